@@ -1,0 +1,73 @@
+* nog: non-overlapping two-phase generator (cross-coupled NOR latch with inverter delay chains)
+* p1 high while clk is high (straight), p2 while clk is low (crossed); p1b, p2b their complements
+*   for the PMOS halves.  rst high: p1 = p2 = 0, p1b = p2b = vdd (third input of each NOR).
+* Non-overlap: each NOR takes the other phase's final output p1 / p2 (after its buffers), so a
+*   phase cannot rise before the other has fallen at the loads; dead time = NOR + delay chain +
+*   output stage, set by two long-L inverters per chain (L = 6u), 5..50 ns at every corner.
+* Skew p vs pb: the slow chain output x is sharpened to u = INV(x); p = INV(u) and pb = INV(INV(u));
+*   the extra small inverter is the only skew (tens to hundreds of ps), far under a fifth of the
+*   dead time.
+* Loads per phase line: CHin and CHfb (2 NMOS 3u or 2 PMOS 6u gates each, ~35 fF) + the OTA's
+*   output chopper (~30 fF) + wire (15 fF), about 80 fF; 0.6u/1.2u output inverters give 10-90 %
+*   edges under 0.7 ns at every corner (benches/dev_nog.sp).
+* Dead time (schematic, dev_nog): 13.8 ns tt, 13.9 ss_cold, 23.2 ss_hot, 16.5 ff_hot; the long-L
+*   chain's delay moves little over corners (mobility and overdrive trade against each other).
+* No static current: CMOS only; the average is C V f plus leakage: 16 nA at tt, 0.15 uA at ff_hot.
+.subckt nog vdd vss clk rst p1 p1b p2 p2b
+* ---- clock input: clk arrives through 1 kOhm with 5 ns edges
+XI0N ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u  ; input inverter: small gate load on the 1 kOhm clk source
+XI0P ckb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x for mobility: threshold near vdd/2
+XI1N ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; restores clk polarity for the p2 NOR
+XI1P ck ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x NMOS width for mobility: symmetric edges on ck
+* ---- NOR A: na = NOR(ckb, p2, rst): high while clk high, p2 low and not in reset -> p1
+XA1N na ckb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; NOR pull-down, one per input: fast fall ends the phase
+XA2N na p2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; feedback from p2 at its load: p1 cannot rise until p2 has fallen
+XA3N na rst vss vss sg13_lv_nmos w=0.3u l=0.13u  ; reset: holds na (and so p1) low
+XA1P sa1 ckb vdd vdd sg13_lv_pmos w=0.9u l=0.13u  ; three in series: 3x the unit PMOS width
+XA2P sa2 p2 sa1 vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, 3x unit width
+XA3P na rst sa2 vdd sg13_lv_pmos w=0.9u l=0.13u  ; reset input opens the pull-up
+* ---- NOR B: nb = NOR(ck, p1, rst): high while clk low, p1 low and not in reset -> p2
+XB1N nb ck vss vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of NOR A (same sizes: equal dead times)
+XB2N nb p1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; feedback from p1 at its load: p2 cannot rise until p1 has fallen
+XB3N nb rst vss vss sg13_lv_nmos w=0.3u l=0.13u  ; reset: holds nb (and so p2) low
+XB1P sb1 ck vdd vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, 3x unit width, as NOR A
+XB2P sb2 p1 sb1 vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, as NOR A
+XB3P nb rst sb2 vdd sg13_lv_pmos w=0.9u l=0.13u  ; reset input opens the pull-up
+* ---- delay chain A (na -> x1): two long-L inverters set the dead time before p2 may rise
+XDA1N da na vss vss sg13_lv_nmos w=0.3u l=6u  ; L = 6u: long L, weak drive into the next long gate; 2 stages give ~14 ns dead time at tt (4u gave 7.5 ns)
+XDA1P da na vdd vdd sg13_lv_pmos w=0.6u l=6u  ; L = 6u, 2x NMOS width: rise and fall delays about equal
+XDA2N x1 da vss vss sg13_lv_nmos w=0.3u l=6u  ; second long-L stage: keeps x1 the polarity of na
+XDA2P x1 da vdd vdd sg13_lv_pmos w=0.6u l=6u  ; L = 6u, 2x NMOS width
+* ---- delay chain B (nb -> x2)
+XDB1N db nb vss vss sg13_lv_nmos w=0.3u l=6u  ; matched to chain A
+XDB1P db nb vdd vdd sg13_lv_pmos w=0.6u l=6u  ; matched to XDA1P
+XDB2N x2 db vss vss sg13_lv_nmos w=0.3u l=6u  ; matched to XDA2N
+XDB2P x2 db vdd vdd sg13_lv_pmos w=0.6u l=6u  ; matched to XDA2P
+* ---- output stage A: u1 = INV(x1) sharpens the slow chain edge; p1 = INV(u1), p1b = INV(INV(u1))
+XSA1N u1 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; sharpener: min L, its fast edge feeds both drivers
+XSA1P u1 x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x NMOS width: symmetric switching point
+XSA2N w1 u1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; small: its delay (tens of ps) is the p/pb skew
+XSA2P w1 u1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x NMOS width
+XOA1N p1 u1 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; p1 driver: ~80 fF of NMOS gates and wire, edges < 0.7 ns (budget 2 ns)
+XOA1P p1 u1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; 2x NMOS width: equal rise and fall into ~80 fF
+XOA2N p1b w1 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; p1b driver: ~80 fF of PMOS gates and wire, edges < 0.7 ns
+XOA2P p1b w1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; 2x NMOS width: equal rise and fall into ~80 fF
+* ---- output stage B (mirror of A)
+XSB1N u2 x2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of stage A: equal dead times both ways
+XSB1P u2 x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; matched to XSA1P
+XSB2N w2 u2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; matched to XSA2N: the p2/p2b skew
+XSB2P w2 u2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; matched to XSA2P
+XOB1N p2 u2 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; p2 driver, matched to XOA1N
+XOB1P p2 u2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; matched to XOA1P
+XOB2N p2b w2 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; p2b driver, matched to XOA2N
+XOB2P p2b w2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; matched to XOA2P
+* ---- wire-load estimates, removed when drawn
+CWP1 p1 vss 15f  ; wire-load estimate, removed when drawn (phase line to three choppers)
+CWP1B p1b vss 15f  ; wire-load estimate, removed when drawn
+CWP2 p2 vss 15f  ; wire-load estimate, removed when drawn
+CWP2B p2b vss 15f  ; wire-load estimate, removed when drawn
+CWNA na vss 1f  ; wire-load estimate, removed when drawn
+CWNB nb vss 1f  ; wire-load estimate, removed when drawn
+CWX1 x1 vss 2f  ; wire-load estimate, removed when drawn
+CWX2 x2 vss 2f  ; wire-load estimate, removed when drawn
+.ends nog

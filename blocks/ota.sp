@@ -1,0 +1,158 @@
+* ota: chopped, Miller-compensated two-stage fully differential OTA (chopthermo)
+*
+* First stage: folded cascode, PMOS input pair (gp, gn). Output chopper at the cascode sources:
+* NMOS switches between the fold nodes (fa, fb) and the NMOS cascode sources (ca, cb), PMOS
+* switches between the top current sources (ta, tb) and the PMOS cascode sources (da, db), so
+* the pair, the sinks and the top sources are all chopped. p1 high: straight, p2 high: crossed.
+* Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
+* Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
+* with an rppd nulling resistor in series.
+* CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
+* divider -> PMOS diode mirrored into a controlled part of the input-pair tail. The tail is common
+* to both sides, so the control element adds no differential offset.
+* Bias: the ibias port takes one PTAT unit current (1 uA at 27 C) into a diode NMOS; every
+* current is a ratio of it. gp, gn: PMOS pseudo-resistors to vcmi (own n-well at vcmi), switched
+* to vcmi in reset.
+* Reset (rst high; the nog holds p1 = p2 = 0): the ota keeps its running bias. The first stage's
+* straight path is closed by rst switches beside the p1 chopper switches, so the CMFB loop stays
+* closed (outputs' common mode at vdd/2), and o1a-o1b and outp-outn are shorted (no differential
+* charge on the Miller caps); rstb comes from a small inverter here. At release the outputs' common
+* mode moves < 0.3 mV (dev_ota_chan, tt, ss_hot, ss_cold, ff_hot).
+*
+* The CM sense is its own subcircuit (ota_cms) so a bench can break the CMFB loop at vcms by
+* Middlebrook's method; ota (ota_core plus ota_cms) is the block, and a bench that breaks the
+* CMFB loop lists ota_core and ota_cms as cells as well.
+*
+* Budget at tt (1 uA in ibias): first stage 4 uA (tail 1 fixed + 2 CMFB-controlled, top sources
+* 2 x 0.5), second stage 4 uA (2 x 2; 2 x 2.6 by DIBL in XMB5), bias and CMFB 4.3 uA (vbp 1,
+* vcn 0.5, vcp 0.5, vcmi 0.5, vbn2 0.5, CMFB tail 1, divider 0.3): 14 uA at the vdd pin
+* (dev_ota_ol, tt, schematic).
+
+.subckt ota_cms outp outn vcms vss
+* CM sense, linear over the whole output swing: two equal rppd from each output to vcms
+XRS1 outp vcms vss rppd w=0.5u l=3846u  ; 2 Mohm (7692 sq): loads each output with 2 Mohm, A2 loses < 6 dB
+XRS2 outn vcms vss rppd w=0.5u l=3846u  ; 2 Mohm, matched to XRS1 (a mismatch only moves the CM, not DM)
+XCS1 vcms outp cap_cmim w=8.2u l=8.2u  ; 0.1 pF across XRS1: feed-forward zero, keeps the sense pole off the CM loop
+XCS2 vcms outn cap_cmim w=8.2u l=8.2u  ; 0.1 pF, as XCS1 (bottom plates on the driven outputs)
+Cw_vcms vcms vss 5f  ; wire-load estimate, removed when drawn
+.ends ota_cms
+
+.subckt ota_core vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst vcms
+* ---- bias. ibias is the vbn line: NMOS mirror family, L = 16 um, 4 um fingers (the kit's VT
+* moves with finger width), 2 uA/sq at tt. PMOS family: L = 16 um, 8 um fingers, 0.5 uA/sq. ----
+XMB0 ibias ibias vss vss sg13_lv_nmos w=8u l=16u ng=2  ; diode for the 1 uA PTAT unit: 2 uA/sq, gm/ID ~ 14
+XMB1 vbp ibias vss vss sg13_lv_nmos w=8u l=16u ng=2  ; 1 uA into the vbp diode (about 8 % high from DIBL at 0.6 V; only the 0.5 uA tops follow it, the CMFB takes up the 0.04 uA)
+XPB0 vbp vbp vdd vdd sg13_lv_pmos w=32u l=16u ng=4  ; vbp diode: 1 uA at 0.5 uA/sq (low VDSsat for the top sources at 1.08 V, 125 C)
+XPB1 vcn vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the vcn stack
+XMB2 vcn vcn nst vss sg13_lv_nmos w=40u l=8u ng=8  ; vcn stack top: NMOS cascode replica (same size and current as XN3/XN4, same VGS)
+XMB6 nst nst vss vss sg13_lv_nmos w=4u l=16u ng=1  ; vcn stack bottom at the mirror density: the sinks sit at VDS = VGS (0.28-0.33 V), VDSsat + 0.08 V at ss_hot
+XMB4 vcp ibias vss vss sg13_lv_nmos w=4u l=16u ng=1  ; 0.5 uA out of the vcp replica
+XPB3 vcp vcp nrcp vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode replica (same size and current as XP3/XP4), bulk at vdd like them
+XRCP vdd nrcp vss rppd w=0.5u l=420u  ; 218 kohm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot): the top sources' VSD; the PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): 0.18 V (360 kohm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives ff_hot A1 61.5 dB, tt 71.5 dB, ss_hot ends A0 86.6 dB unchanged (dev_ota_ol)
+XPB2 vcmi vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the input common-mode diode
+XMB3 vcmi vcmi vss vss sg13_lv_nmos w=2u l=16u ng=1  ; vcmi = VGS at 4 uA/sq: ~0.34 V, keeps the tail >= 0.2 V VSD at ss_cold 1.08 V
+XCM vcmi vss cap_cmim w=25.8u l=25.8u  ; 1 pF: holds vcmi against the reset switches' kick
+XPB4 vbn2 vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the second-stage load diode
+XMB5 vbn2 vbn2 vss vss sg13_lv_nmos w=32u l=16u ng=8  ; load line at 0.25 uA/sq: weak inversion, so the loads keep gain at the 0.15 V swing end at 125 C
+
+* ---- input: pseudo-resistors and reset switches to vcmi ----
+XPRA1 gp gp vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; pseudo-resistor: anti-parallel diode PMOS (no floating mid node: the series form fails the op at ss_cold); own n-well at vcmi: its p+ junctions sit at zero bias, so no well leakage into gp (bulk at vdd put 59 pA into gp at ff_hot; with the pair's 90 pA gate current gp rose 33 mV/ms); 1.8e8 ohm at ff_hot, > 1e12 ohm at ss_cold (dev_ota_leak)
+XPRA2 vcmi vcmi gp vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; the other direction of the gp pseudo-resistor, same n-well
+XPRB1 gn gn vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; gn pseudo-resistor, matched to the gp one
+XPRB2 vcmi vcmi gn vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; the other direction of the gn pseudo-resistor
+XSRA gp rst vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gp to vcmi: small, L = 0.5 um for low leakage when off
+XSRB gn rst vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gn to vcmi, matched to XSRA so release charge is common mode
+
+* ---- reset state = the running state's bias (rst high; the nog holds p1 = p2 = 0 then) ----
+* With every chopper switch open the fold current had nowhere to go: the CMFB drove the tail to
+* its maximum, fa, fb and cs rose to 1.09 V, the pair went into strong inversion (about 2 pC of
+* channel charge), and at release that charge fell onto gp, gn (-0.39 V, gp at 0 V after release,
+* dev_ota_chan tt). So in reset the straight path is closed by switches in parallel with XS1, XS2,
+* XS5, XS6; the CMFB loop then holds the outputs' common mode at vdd/2, and o1a-o1b and outp-outn
+* are shorted so no differential charge sits on the Miller caps (the loop is open through CHfb).
+XIRP rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; rst complement for the PMOS reset switches: minimum size, drives about 15 fF
+XIRN rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum size; the 2:1 PMOS sets its threshold near vdd/2
+XR1 fa rst ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; reset: straight path fa -> ca, as XS1 (static in running: no chopping charge)
+XR2 fb rst cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; reset: straight path fb -> cb, matched to XR1
+XR5 ta rstb da vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; reset: straight path ta -> da, as XS5
+XR6 tb rstb db vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; reset: straight path tb -> db, matched to XR5
+XRO1N o1a rst o1b vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; reset: o1a-o1b short, carries only the offset current (tens of nA); minimum size, ~1 fF on the Miller nodes
+XRO1P o1a rstb o1b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; PMOS half: o1 sits at vdd - VSG2 (0.7-1.0 V), where the NMOS half is weak
+XRO2N outp rst outn vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; reset: outp-outn short, zero differential output at release; minimum size
+XRO2P outp rstb outn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; PMOS half: the outputs sit at vdd/2, both halves conduct
+
+* ---- first stage: PMOS pair, tail, sinks, chopper, cascodes, top sources ----
+XPT0 cs vbp vdd vdd sg13_lv_pmos w=32u l=16u ng=4  ; fixed tail 1 uA
+XPT1 cs cmd1 vdd vdd sg13_lv_pmos w=8u l=2u ng=4  ; CMFB-controlled tail 2 uA (4 x XPC1, range 0..4 uA); short L keeps the CMFB pole high
+XP1 fa gp cs cs sg13_lv_pmos w=100u l=4u ng=10  ; pair 400 um2: sigma dVT = 0.16 mV; Cgg ~ 1.8 pF keeps beta >= 1/17; 0.06 uA/sq weak inversion
+XP2 fb gn cs cs sg13_lv_pmos w=100u l=4u ng=10  ; pair, own n-well tied to cs (no body effect: headroom at ss_cold)
+XN1 fa ibias vss vss sg13_lv_nmos w=28u l=32u ng=7  ; sink 2 uA = pair half 1.5 + branch 0.5 (L = 32 um copies 15 % more than L = 16 um, so 7 fingers, not 8); the kit's NMOS VA (~4 V) sets A1: long L, low current; 900 um2
+XN2 fb ibias vss vss sg13_lv_nmos w=28u l=32u ng=7  ; sink 2 uA, matched to XN1 (chopped)
+XS1 fa p1 ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper straight: small, ~3 kohm << 1/gm of the cascode (40 kohm)
+XS2 fb p1 cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper straight
+XS3 fa p2 cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper crossed
+XS4 fb p2 ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper crossed
+XN3 o1a vcn ca vss sg13_lv_nmos w=40u l=8u ng=8  ; NMOS cascode 0.5 uA at 0.1 uA/sq: weak inversion; L = 8 um for gm ro ~ 40 (its pole ~ 3 MHz, far above the loop's 50 kHz)
+XN4 o1b vcn cb vss sg13_lv_nmos w=40u l=8u ng=8  ; NMOS cascode, as XN3
+XP3 o1a vcp da vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode 0.5 uA, weak inversion
+XP4 o1b vcp db vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode, as XP3
+XS5 ta p1b da vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper straight (PMOS, on while p1b low)
+XS6 tb p1b db vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper straight
+XS7 ta p2b db vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper crossed
+XS8 tb p2b da vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper crossed
+XP5 ta vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; top source 0.5 uA at 0.5 uA/sq, long L (chopped)
+XP6 tb vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; top source, matched to XP5
+
+* ---- second stage: PMOS common source, NMOS load, Miller compensation ----
+XP7 outp o1a vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; 2 uA at 0.25 uA/sq: weak inversion for gain at the 0.93 V end; VSG ~ 0.41 V (tt) keeps o1 inside the cascodes' limits; gm2 ~ 45 uS
+XP8 outn o1b vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; as XP7
+XN5 outp vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; load 2 uA (4 x XMB5): weak inversion for the 0.15 V end, L = 16 um for A2
+XN6 outn vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; as XN5
+XRZA o1a mza vss rppd w=1u l=115u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane
+XRZB o1b mzb vss rppd w=1u l=115u  ; as XRZA
+XCCA mza outp cap_cmim w=73u l=73u  ; Cc 8 pF: GBW = gm1/(2 pi Cc) ~ 0.75 MHz at tt (low GBW: less equilibrium ripple)
+XCCB mzb outn cap_cmim w=73u l=73u  ; as XCCA
+
+* ---- CMFB amplifier: NMOS pair, vcms against vref = vdd/2 ----
+XRV1 vdd vref vss rppd w=0.5u l=3846u  ; 2 Mohm: vref = vdd/2 exactly, 0.3 uA at 1.2 V
+XRV2 vref vss vss rppd w=0.5u l=3846u  ; 2 Mohm, matched to XRV1
+XCV vref vss cap_cmim w=18u l=18u  ; 0.5 pF: filters supply noise on vref
+XMC0 cmt ibias vss vss sg13_lv_nmos w=8u l=16u ng=2  ; CMFB tail 1 uA
+XMC1 cmd1 vcms cmt vss sg13_lv_nmos w=4u l=2u ng=1  ; sense side, 0.5 uA weak inversion: gm ~ 12 uS
+XMC2 cmd2 vref cmt vss sg13_lv_nmos w=4u l=2u ng=1  ; reference side
+XPC1 cmd1 cmd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; diode, mirrored x4 into XPT1; small gate area puts its pole > 10 MHz
+XPC2 cmd2 cmd2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; diode, balances the pair
+
+* wire-load estimates
+Cw_gp gp vss 10f  ; wire-load estimate, removed when drawn
+Cw_gn gn vss 10f  ; wire-load estimate, removed when drawn
+Cw_cs cs vss 5f  ; wire-load estimate, removed when drawn
+Cw_fa fa vss 5f  ; wire-load estimate, removed when drawn
+Cw_fb fb vss 5f  ; wire-load estimate, removed when drawn
+Cw_ca ca vss 3f  ; wire-load estimate, removed when drawn
+Cw_cb cb vss 3f  ; wire-load estimate, removed when drawn
+Cw_ta ta vss 5f  ; wire-load estimate, removed when drawn
+Cw_tb tb vss 5f  ; wire-load estimate, removed when drawn
+Cw_da da vss 3f  ; wire-load estimate, removed when drawn
+Cw_db db vss 3f  ; wire-load estimate, removed when drawn
+Cw_o1a o1a vss 5f  ; wire-load estimate, removed when drawn
+Cw_o1b o1b vss 5f  ; wire-load estimate, removed when drawn
+Cw_outp outp vss 20f  ; wire-load estimate, removed when drawn
+Cw_outn outn vss 20f  ; wire-load estimate, removed when drawn
+Cw_bias ibias vss 10f  ; wire-load estimate, removed when drawn
+Cw_vcn vcn vss 5f  ; wire-load estimate, removed when drawn
+Cw_vbn2 vbn2 vss 10f  ; wire-load estimate, removed when drawn
+Cw_vcp vcp vss 5f  ; wire-load estimate, removed when drawn
+Cw_vbp vbp vss 10f  ; wire-load estimate, removed when drawn
+Cw_cmd1 cmd1 vss 3f  ; wire-load estimate, removed when drawn
+Cw_p1 p1 vss 5f  ; wire-load estimate, removed when drawn
+Cw_p1b p1b vss 5f  ; wire-load estimate, removed when drawn
+Cw_p2 p2 vss 5f  ; wire-load estimate, removed when drawn
+Cw_p2b p2b vss 5f  ; wire-load estimate, removed when drawn
+Cw_rstb rstb vss 5f  ; wire-load estimate, removed when drawn
+.ends ota_core
+
+.subckt ota vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst
+Xcore vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst vcms ota_core
+Xcms outp outn vcms vss ota_cms
+.ends ota

@@ -1,0 +1,73 @@
+* ptat_ref: weak-inversion MOS beta-multiplier PTAT current reference with start-up
+*
+* I = dVGS / R: XN1 (one unit) against XN2A..H (K = 8 units) with R = rppd in XN2's source.
+* In pure weak inversion with the bulks on vss, dVGS = VT ln K = 53.8 mV at 27 C; here XN1 runs
+* at gm/Id 23 (upper weak inversion) and XN2 sees 0.5 V more VDS (DIBL), so dVGS = 80 mV at
+* 1 uA, n VT ln K with an effective n of 1.49, and R = 308 squares = 80 kOhm (tuned in
+* benches/dev_ref_temp.sp at tt: 0.99 uA at 27 C).
+* Unit current, tt: 0.78 uA at -40 C, 1.00 uA at 27 C, 1.36 uA at 125 C (slightly above PTAT at
+* the hot end; rppd +0.02 %/K). Corners: 0.66 uA at ss_cold, 1.17 uA at ss_hot, 1.61 uA at ff_hot.
+* The absolute current sets bias only; dVBE depends on the mirror ratio alone.
+*
+* Unit PMOS device (every PTAT mirror, here and in bjt_core, hangs on vbp):
+*   sg13_lv_pmos w=16u l=8u; one instance = one unit = 1 uA at 27 C.
+*   L = 8 um: VA >= 18 V at VSD 0.3 V (ss_cold), so VT/VA <= 0.15 %;
+*   W/L = 2: gm/Id 15 at tt, 17 at ss_cold (edge of weak inversion, IC about 1),
+*   VSG 0.44 V (tt) .. 0.48 V (ss_cold, 0.66 uA), VSD,sat about 0.1 V.
+*
+* Start-up: XS1 (a unit copy on vbp) sources into su against the weak leaker XS2, whose gate is
+* on vbp. While the loop is at zero, vbp sits near vdd: XS1 is off, XS2 holds su at vss and XS3
+* injects into vn, which turns XN1 and XN2 on and pulls vbp down. Running, XS1 (1 uA available)
+* beats XS2 (0.09 uA at ss_cold .. 0.24 uA at ff_hot, its VGS now only vbp), su rises to within
+* 10-30 mV of vdd and XS3 is off (0.18 nA at ff_hot, 1 fA at ss_cold).
+*
+* Budget (tt, from benches/startup.sp): two branches 2 x 1 uA + leaker 0.18 uA = 2.18 uA
+* (about 3 uA allowed); the ibias output (1 uA, into the ota) comes on top.
+*
+* Ports: vdd vss; vbp = PMOS gate line (output to bjt_core and used here); ibias = one unit
+* sourced into the ota's diode-connected NMOS bias input (0.22 - 0.5 V there, XP5 saturated
+* down to 0.6 V of VSD).
+
+.subckt ptat_ref vdd vss vbp ibias
+
+* ---- PMOS 1:1 mirror, unit devices ----
+XP3 vn  vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit: feeds XN1's 1 uA; VSD = vdd - VGS(XN1) >= 0.7 V
+XP4 vbp vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit, diode: sets vbp from XN2's 1 uA; VA 18 V: the 0.5 V VSD step to XP3 costs 3 % of current
+
+* ---- NMOS K = 8 pair, unit NMOS w=8u l=4u (gm/Id 23 at 1 uA, 32 at 0.125 uA: weak inversion) ----
+* common centroid 3 x 3: XN1 at the centre, XN2A..H around it
+XN1  vn  vn vss vss sg13_lv_nmos w=8u l=4u  ; unit, diode at 1 uA: VGS 0.21 V (tt), 0.27 V (ss_cold: 0.18 V over VDS,sat); 32 um2: 0.4 mV sigma, 0.5 % of I
+XN2A vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; one of K = 8 units at 1/8 uA each, deep weak inversion
+XN2B vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+XN2C vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+XN2D vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+XN2E vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+XN2F vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+XN2G vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+XN2H vbp vn vs  vss sg13_lv_nmos w=8u l=4u  ; K unit
+
+* ---- PTAT resistor: dVGS / 1 uA = 80 mV / 1 uA = 80 kOhm; four equal pieces for a folded layout ----
+XR1 vs  r1  vss rppd w=1u l=77u  ; 1/4 of R: 4 x 77 um x 1 um = 308 sq, 80 kOhm at 260 ohm/sq -> 1.0 uA at tt, 27 C
+XR2 r1  r2  vss rppd w=1u l=77u  ; 1/4 of R
+XR3 r2  r3  vss rppd w=1u l=77u  ; 1/4 of R
+XR4 r3  vss vss rppd w=1u l=77u  ; 1/4 of R
+
+* ---- start-up ----
+XS1 su  vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit copy: 1 uA available when running, lifts su to within 10-30 mV of vdd (triode)
+XS2 su  vbp vss vss sg13_lv_nmos w=0.3u l=100u  ; leaker, gate on vbp: on at zero (vbp near vdd); running 0.09-0.24 uA, under XS1's 0.66 uA at ss_cold
+XS3 vn  su  vdd vdd sg13_lv_pmos w=0.5u l=4u  ; injector: several uA into vn while su is low; off once running (VSG 10-30 mV: 0.18 nA at ff_hot, 1e-4 of the unit)
+
+* ---- ibias output ----
+XP5 ibias vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit: sources 1 uA into the ota's NMOS bias diode (VSD >= 0.6 V)
+
+* ---- wire-load estimates ----
+CW1 vbp vss 20f  ; wire-load estimate, removed when drawn (long net to bjt_core and the mirrors)
+CW2 vn  vss 5f   ; wire-load estimate, removed when drawn
+CW3 vs  vss 5f   ; wire-load estimate, removed when drawn
+CW4 su  vss 2f   ; wire-load estimate, removed when drawn
+CW5 ibias vss 20f ; wire-load estimate, removed when drawn (long net to the ota)
+CW6 r1  vss 3f   ; wire-load estimate, removed when drawn
+CW7 r2  vss 3f   ; wire-load estimate, removed when drawn
+CW8 r3  vss 3f   ; wire-load estimate, removed when drawn
+
+.ends ptat_ref

@@ -1,0 +1,95 @@
+# chopthermo
+
+A chopper-stabilised PTAT temperature front end, hard IP on IHP SG13G2 for automotive and
+industrial controllers. A 1:8 npn13G2 pair gives dVBE = nf (kT/q) ln 8; a capacitively-coupled
+chopper instrumentation amplifier (CCIA) with a drawn gain Cin/Cfb = 69/7 = 9.857 and a passive
+three-pole RC low-pass turn it into a differential output of 1.79 mV/C: 0.418 V at -40 C,
+0.538 V at 27 C, 0.713 V at 125 C. One supply, 1.08 to 1.32 V; the 20 kHz chopping clock comes
+from outside. A later phase puts a second-order delta-sigma converter behind it.
+
+This is the first cut: every block is a hand-written SPICE subcircuit on the kit's devices, and
+the whole channel works in ngspice on transistors at typical and at the corners. Nothing is
+drawn yet; the model and the sequencing logic are later work (signoff/pending lists every open
+item).
+
+## How it works
+
+```
+             vbp
+  ptat_ref ───────> bjt_core ── vbe1, vbe8 ──> CHin ── xp, xn ──> Cin ──┐
+     │ ibias                                                          gp, gn
+     │                                          CHfb ── fp, fn ──> Cfb ──┤
+     │                                           ^                       v
+     └──────────────────────────────────────────────────────────────>  ota
+                                                 │                       │ outp, outn
+                                                 └───────────────────────┤
+                                                                         └──> lpf ──> voutp, voutn
+  clk ──> nog ──> p1 p1b p2 p2b ──> CHin, CHfb and the ota's output chopper
+  rst_n ──> rst: nog (all phases low), CHin and CHfb (outputs tied to their input), ota (gp, gn to bias)
+```
+
+- **ptat_ref**: a weak-inversion MOS beta-multiplier, I = n VT ln 8 / R (R an 80 kOhm rppd),
+  1 uA at 27 C, with a start-up that acts only while the loop sits at zero.
+- **bjt_core**: PTAT PMOS mirrors (2 uA a side, L = 8 um) into diode-connected npn13G2, one unit
+  on vbe1 and eight on vbe8. The kit's npn13G2 has nf = 1.018 and a temperature coefficient of nf
+  (tnf = 1.5e-4/K) that bends dVBE by 1.5 % per 100 K; a sink transistor on vbe1, driven from a
+  tap at (1 - 1/15) of vbe8, takes a share of the current that grows as exp(-VBE8/(15 nf VT))
+  and cancels the bend (dVBE / ((kT/q) ln 8) = 1.0265, 1.0245, 1.0227 at -40, 27, 125 C, tt).
+- **nog, chopper**: a NOR-latch non-overlapping generator (14 ns dead time at tt) drives three
+  choppers on the same phases: CHin (the core's pair onto Cin), CHfb (the OTA's outputs onto Cfb)
+  and the ota's own output chopper at the cascode sources. p1 high is straight, p2 crossed.
+- **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim: the drawn ratio 9.857 is 10 / 1.0245
+  plus the input loading of the core's impedance (4 f Cin re, about 0.5 %).
+- **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
+  two Miller-compensated common-source stages, resistive-sense CMFB to vdd/2, gp and gn biased by
+  PMOS pseudo-resistors.
+- **lpf**: rppd and cap_cmim ladder, three poles, |H(20 kHz)| = 1.3e-3 at tt.
+
+In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb)(vbe1 - vbe8). While rst is high the
+array is held at zero differential charge (design review R1); rst_n is released at 80 us in the
+benches, after the reference has settled.
+
+What changed from the 65 nm CCIA this is carried from: the DC servo loop is dropped (a dVBE
+source has no electrode offset); the ripple-reduction loop gives way to the passive low-pass
+(temperature moves slowly); the input chopper is a transmission gate (the inputs sit at 0.45 to
+0.8 V, around mid-supply, where both halves conduct).
+
+## Signals
+
+| signal | direction | domain | meaning |
+|---|---|---|---|
+| vdd, vss | supply | | 1.08 to 1.32 V |
+| clk | input | vdd | 20 kHz chopping clock, high: p1 (straight) |
+| rst_n | input | vdd | low: reset (choppers open, array at zero charge); release after the reference settles |
+| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each |
+
+## Results (schematic)
+
+Each figure is a schematic figure (hand-written SPICE with estimated wire loads, no layout), from
+`signoff run signoff/chopthermo.toml` as recorded in docs/results.md, which names the run of each.
+
+RESULTS_TABLE
+
+## Use
+
+    make sim     # the whole channel on transistors at typical; prints the transfer
+    make test    # what CI runs: source checks, `signoff run` on each configuration, the pending list, script tests
+
+`make bench B=gain C=ss_hot` runs one bench at one corner. `.ci/run` installs what it uses and
+calls `make test`.
+
+The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
+`make test` runs `signoff run` whole on each configuration in signoff/. Only a last line
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is listed in
+signoff/pending with its reason. It also needs ngspice 45 and the IHP SG13G2 kit under PDK_ROOT.
+
+## Files
+
+- blocks/: one subcircuit per file (ptat_ref, bjt_core, nog, chopper, cap_array, ota, lpf), and
+  the two levels above, ccia.sp and chopthermo.sp, which decks include.
+- benches/: the sign-off benches as plain ngspice decks (channel, channel_p2, offset, gain,
+  stability, startup) and the blocks' own development decks (dev_*.sp).
+- signoff/: chopthermo.toml (cells, benches, options), the locked limits and the pending list.
+- scripts/: gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc).
+- docs/: design-notes.md (each design failure, cause and fix), review.md (the review findings and
+  the run that covers each), results.md.

@@ -1,0 +1,94 @@
+# Design notes
+
+Each design failure met while building chopthermo: what failed, the cause, the fix, and the run
+that showed it fixed. Every figure here is a schematic figure (hand-written SPICE with estimated
+wire loads). A run is named as `BENCH CORNER`, meaning
+`signoff sim signoff/chopthermo.toml BENCH --corner CORNER`, or by the block's development deck
+(benches/dev_*.sp) run the same way through a configuration that lists that block.
+
+## ptat_ref
+1. **Leaker too strong.** The start-up's leaker with its gate on vdd (w=0.3u l=40u) drew 1.23 uA at
+   tt, so ptat_ref took 4.16 uA against a budget of about 3. Cause: gate at vdd puts it in strong
+   inversion. Fix: gate on vbp (near vdd only while the loop sits at zero) and l=100u. Run:
+   startup tt, ptat_ref's own current 2.18 uA (leaker 0.18 uA; 0.09 at ss_cold, 0.24 at ff_hot).
+2. **Unit current 46 % high.** R sized from VT ln 8 (220 squares) gave 1.46 uA at tt. Cause: the
+   pair's dVGS is 80 mV, not 53.8 mV (the single NMOS is not deep in weak inversion, and DIBL acts
+   between the sides). Fix: R = 308 squares (80 kOhm). Run: dev_ref_temp tt, 1.001 uA at 27 C.
+
+## bjt_core
+3. **dVBE bends with temperature.** dVBE / ((kT/q) ln 8) was 1.012, 1.024, 1.041 at -40, 27, 125 C
+   at every corner: 1.11 C of nonlinearity after a two-point trim, and +/-1.4 % of transfer error
+   with the best single gain (dev_ref_temp tt; the same on ideal sources, dev_ref_npn). Cause: the
+   kit's npn13G2 has tnf = 1.5e-4/K, a T^2 term in dVBE that no fixed gain removes.
+   - Attempt: a CTAT bleed from vbe8 (VBE8/Rb, 5.7 MOhm). It left 1.12 C: VBE/(R I) is linear in T,
+     so it tilts dVBE and leaves the T^2 term (dev_core_ideal tt).
+   - Attempt: reverse-mode diodes; they bend too (1.04 C; dev_core_ideal tt).
+   - Fix: a sink npn13G2 (XQX) from vbe1, its base on a tap at (1 - 1/15) of vbe8: it takes one Q8
+     unit's current times exp(-VBE8 / (15 nf VT)), which grows like T^3 and cancels the bend; the
+     divider's own current (12 MOhm) is the bleed that removes the remaining tilt. Both parts are
+     ratios of like devices, so the corners cancel. Run: dev_ref_temp: INL after trim 0.014 C (tt),
+     0.044 C (ss), 0.039 C (ff); dVBE / ((kT/q) ln 8) = 1.0265, 1.0245, 1.0227 at tt.
+   - A first divider of 10.7 MOhm left +/-0.26 % of tilt (bleed too large); 12.0 MOhm gives
+     +/-0.18 % (dev_core_tune, dev_ref_temp).
+4. **ngspice stopped in the chopped channel** ('timestep too small' on an npn13G2's thermal node:
+   XQX about 18 us after release at tt, then XQ8H once XQX was calmed, then XQ1 with a series
+   resistor in the loop). Cause: the kit's self-heating network (selft=1) at these low currents,
+   kicked by Cin's charge at each chopper edge. Solver settings (gear order 2, looser abstol and
+   vntol) moved the stop from 98 us to 415 us but did not remove it. Fix: the core's npn13G2 are
+   simulated with selft=0. The neglected rise is rth x P = 17 mK on XQ1 (2 mK on each Q8 unit):
+   about 30 uV of dVBE, 0.05 %, kept in the budget. Run: channel tt (-40, 27, 125 C) runs to 2.2 ms.
+
+## nog
+5. **Dead time too short.** Two L = 2u delay inverters gave 2.8 ns at tt (dev_nog tt). Fix: L = 6u:
+   13.8 ns at tt, 13.9 to 23.2 ns over the corners (dev_nog).
+6. **Slow edges.** With L = 6u, p1b taken straight off the slow chain node had 1.83 ns edges at
+   ff_hot. Fix: a minimum-length sharpening inverter before both drivers (p = INV(u),
+   pb = INV(INV(u))): 0.63 ns worst (dev_nog ss_hot).
+
+## chopper
+7. **Too narrow at ss_cold, mid-supply.** W = 0.6u/1.2u passed the reference cell's 10 uA
+   on-resistance bench (29.6 kOhm) but settled with tau 446 ns in the clocked bench. Cause: 10 uA
+   through tens of kOhm pulls the output down about 0.3 V and hides the mid-supply peak; the
+   small-signal R_on was 235 kOhm. Fix: a 0.1 uA copy of the bench (the worse of the two counts)
+   and W = 3u/6u: 29 kOhm, 210 ns at ss_cold (dev_chopper ss_cold; clocked tau 128 ns,
+   dev_chopper_clk ss_cold).
+8. **The reset short left the array's common mode floating.** With CHin and CHfb only shorting
+   their outputs together in reset, xp, xn, fp, fn drifted to 0.15 V, and at release they jumped
+   to 0.65 V (the core) and 0.9 V (the ota's outputs): gp, gn stepped up by 0.45 V common mode and
+   sat at 0.52 V for milliseconds, far above the pair's bias (channel tt, waveforms of gp, xp, fp).
+   Fix: in reset each chopper ties both outputs to its inp through two equal transmission gates:
+   zero differential charge as before, and the running common mode at release.
+
+## ota
+9. **Finger width moves VT.** One 100 um PMOS finger carried ten times less current than ten
+   10 um fingers (the kit's model moves VT strongly with finger width; NMOS by 2x from 5 to
+   40 um). Fix: equal finger widths within each mirror family.
+10. **Output CM 40 mV low at tt**, CMFB pair saturated: mirror ratios off by 10 % (finger widths,
+   DIBL). Fix: equal fingers, the CMFB-controlled share of the tail raised to 2/3 (dev_ota_ol tt:
+   outputs 0.599 V).
+11. **A1 62 dB at tt**: top sources at the triode edge and the kit's NMOS VA of 3 to 5 V even at
+   L = 16 um. Fix: sinks L = 32 um at 2 uA, branch current 0.5 uA, cascodes L = 8 um, a resistor
+   drop for the top sources' VSD (dev_ota_ol tt: 72 dB).
+12. **ss_hot: both cascodes in triode, A1 51 dB.** Cause: a cascode bias made of PTAT current times
+   rppd grew 1.46x at ss_hot. Fix: vcn from a diode stack (the sinks' VDS = their own VGS), the vcp
+   drop cut to 0.18 V (dev_ota_ol ss_hot: 66 dB).
+13. **ss_hot A0 at the swing ends 78 dB**: output devices in moderate inversion in triode 0.15 V
+   from the rails. Fix: a weak-inversion second stage with its own load line (dev_ota_ol ss_hot:
+   86.6 dB at the ends).
+14. **No operating point at ss_cold**: the series pseudo-resistor's mid node floats. Fix:
+   anti-parallel diode PMOS with no mid node (dev_ota_ol ss_cold converges).
+15. **Bias dead state at ss_cold** in the reset transient: a cascode took its gate from a line that
+   itself came from vbp. Fix: that cascode removed (dev_ota_rst ss_cold recovers).
+
+## Benches
+16. **The CMFB loop was not broken by common-mode injection at the outputs**: the CM sense sits on
+   the driving side of that break, so it measured only the weak outer CM path. Fix: the ota is
+   ota_core plus ota_cms, and the stability bench breaks the CMFB loop at the sense node vcms.
+17. **No operating point in the stability bench** with a current-mode servo into the pseudo-
+   resistors and with a 1 GOhm voltage servo (Newton failed through the pseudo-resistors'
+   exponential law). Fix: gp, gn set at DC from the ota's own vcmi through 1e15 H, the servo gain
+   0.01, rshunt = 1e15 (stability tt converges in every case).
+18. **Phase margin printed as 421 deg for the CMFB loop.** With the CMFB loop broken, the output CM
+   feeds back positively through Cfb and the pair's source (a right-half-plane pole near 1 Hz), so
+   the unwrapped phase starts at +116 deg. Fix: the crossover phase wrapped into (-180, 180] and
+   the margin taken as its distance from 180 (stability tt: 61.3 deg, as the ota's own bench).
