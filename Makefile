@@ -5,6 +5,7 @@
 #   make bench B=NAME C=CORNER   one bench at one corner while working
 #   make dev B=dev_nog C=tt      one of the blocks' development decks (benches/dev_*.sp), through
 #                a configuration written to build/dev.toml (the project's cells and these decks)
+#   make results write docs/results.md from the last `signoff run` (scripts/results.py)
 #   make lock    refresh the project's copy of the locked limits (developers only; CI never
 #                reads outside the project)
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 B ?= channel
 C ?= tt
 
-.PHONY: sim test bench dev lock check-tools signoff pending pytest clean
+.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean
 
 sim: check-tools
 	signoff sim signoff/chopthermo.toml channel --corner tt
@@ -42,6 +43,9 @@ signoff: check-tools
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
+results:
+	python3 scripts/results.py
+
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
@@ -50,7 +54,7 @@ pending:
 pytest:
 	python3 -m pytest -q tests
 
-test: check-tools pytest signoff pending
+test: check-tools pytest pending signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

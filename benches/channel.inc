@@ -4,7 +4,13 @@
 .include blocks/chopthermo.sp
 .include benches/include/force.inc
 * ---- options
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 gmin=1e-10
+* rshunt, gmin: 1e12 Ohm from every node to ground and 1e-10 S across the junctions of the
+* kit's built-in devices (the npn13G2). Without them ngspice stopped at some clock edges
+* ('timestep too small' on the core's npn13G2; docs/design-notes.md). They move the pseudo-
+* resistors' nodes gp, gn (6e10 Ohm at tt, up to 1e12 at ss_cold) in common mode only, and
+* the npn13G2 currents by about 1e-4 (tens of pA against 0.25 to 2 uA: dVBE by about
+* -0.03 %). The PSP MOS models ignore gmin.
 * ---- parameters
 * trel: rst_n release at 80 us; tstop: 2.12 ms after release (design review R2 asks for at
 * least 2 ms at ff_hot), whole chopping periods averaged at the end
@@ -20,6 +26,11 @@ Cl_n voutn vss 2p
 * tstep 100 ns: with 20 ns, ngspice stopped at a clock edge at ss_cold ('timestep too small' on
 * an npn13G2 at the breakpoint; docs/design-notes.md); the step is still capped at 1 us
 tran 100n 2.2m 0 1u
+* a transient that stops short prints no figure: its averages would be over a cut window
+if time[length(time)-1] < 2.2m*0.999
+  echo "error: the transient stopped before 2.2m; no figures"
+  quit 1
+end
 let vout = v(voutp) - v(voutn)
 let vota = v(xdut.outp) - v(xdut.outn)
 let idd = -i(vdd)

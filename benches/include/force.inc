@@ -6,6 +6,8 @@
 * supply: 0 to {vdd} in 10 us, from t = 1 us
 Vdd vdd_src 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 Rdd vdd_src vdd 1      ; supply source resistance, 1 Ohm
+Cdd vdd 0 100p         ; the supply's decoupling beside the IP (without it the supply node's
+*                        1 Ohm x pF time constant made ngspice stop at clock edges)
 Vss vss 0 0
 * clk: 20 kHz, 5 ns edges, 1 kOhm source impedance, starts after the ramp
 Vclk clk_src 0 PULSE(0 {vdd} {clkdel} {tedge} {tedge} {tper/2-tedge} {tper})

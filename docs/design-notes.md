@@ -80,15 +80,49 @@ wire loads). A run is named as `BENCH CORNER`, meaning
 15. **Bias dead state at ss_cold** in the reset transient: a cascode took its gate from a line that
    itself came from vbp. Fix: that cascode removed (dev_ota_rst ss_cold recovers).
 
+16. **Reset left the first stage with no path.** With every output-chopper switch open in reset,
+   the fold current had nowhere to go; the CMFB (its loop open) drove the tail to its maximum, the
+   pair's source rose to 1.09 V and the pair went into strong inversion; at release its channel
+   charge put -0.39 V on gp, gn (channel tt, old ota). Fix: switches on rst beside the straight
+   NMOS and PMOS chopper switches (rstb from an inverter inside the ota) keep the straight path
+   closed in reset, and small gates short o1a to o1b and outp to outn, so the CMFB holds the
+   outputs at vdd/2 with no differential charge on the Miller caps (dev_ota_chan tt: output CM step
+   at release -0.09 mV; gp, gn step -19 to -33 mV over the corners, from CHin's tie to vbe1).
+17. **gp, gn drifted up 33 mV/ms at ff_hot** from the pseudo-resistors' junction leakage (n-well at
+   vdd, 59 pA) and the pair's gate current. Fix: the pseudo-resistors' n-well at vcmi (dev_ota_chan
+   ff_hot over 2.2 ms: settles 7 mV above vcmi).
+18. **A1 59.4 dB at ff_hot**: the PMOS cascode in triode, the top sources' resistor drop growing with
+   temperature while the driver's VSG shrinks. Fix: that drop cut from 0.18 V to 0.11 V (XRCP
+   420 um): dev_ota_ol ff_hot 61.5 to 62.6 dB, ss_hot swing-end A0 still 86.6 dB.
+
 ## Benches
-16. **The CMFB loop was not broken by common-mode injection at the outputs**: the CM sense sits on
+19. **The CMFB loop was not broken by common-mode injection at the outputs**: the CM sense sits on
    the driving side of that break, so it measured only the weak outer CM path. Fix: the ota is
    ota_core plus ota_cms, and the stability bench breaks the CMFB loop at the sense node vcms.
-17. **No operating point in the stability bench** with a current-mode servo into the pseudo-
+20. **No operating point in the stability bench** with a current-mode servo into the pseudo-
    resistors and with a 1 GOhm voltage servo (Newton failed through the pseudo-resistors'
    exponential law). Fix: gp, gn set at DC from the ota's own vcmi through 1e15 H, the servo gain
    0.01, rshunt = 1e15 (stability tt converges in every case).
-18. **Phase margin printed as 421 deg for the CMFB loop.** With the CMFB loop broken, the output CM
+21. **Phase margin printed as 421 deg for the CMFB loop.** With the CMFB loop broken, the output CM
    feeds back positively through Cfb and the pair's source (a right-half-plane pole near 1 Hz), so
    the unwrapped phase starts at +116 deg. Fix: the crossover phase wrapped into (-180, 180] and
    the margin taken as its distance from 180 (stability tt: 61.3 deg, as the ota's own bench).
+22. **The loop gain crossed 0 dB twice at ff_hot**: with the pseudo-resistors at 1.8e8 Ohm there,
+   the feedback factor falls off below about 120 Hz and the loop gain crosses 0 dB again near
+   0.1 Hz; the first crossing gave PM -90 deg (dev_ota_cl ff_hot). Fix: the crossover is the last
+   0 dB crossing (cross=last).
+23. **ngspice stopped at clock edges in some runs** ('timestep too small' at a rising clk edge, on
+   the core's XQ1 or on vdd): channel at ss_cold, at tt -40 C and 27 C, offset samples 1, 5, 21,
+   gain at tt. Each stop is repeatable, but moves with any change of step, method or circuit, so
+   no single failing run tells a fix from luck; every candidate was held to all the failing runs
+   at once. What did not hold: tstep 100 ns (moved the stops), rerunning a stopped transient with
+   another step inside the deck (signoff voids a run whose log holds any ngspice error), 100 pF
+   of supply decoupling, 2 pF on vbe1 and vbe8, a clock made by inverters from a sine (no
+   breakpoints; the gain run still stopped, at non-edge times), itl4 = 100, rshunt = 1e14 or 1e13,
+   the trapezoidal method, looser abstol. What held for every failing run: gear with
+   rshunt = 1e12 and gmin = 1e-11, with abstol 1e-12 and vntol 1e-6 (channel ss_cold, tt -40 C,
+   tt 27 C, offset sample 21, gain tt all finish). Their effect: 1e12 Ohm to ground moves gp, gn
+   in common mode (their pseudo-resistors are 6e10 Ohm at tt); 1e-11 S across the npn13G2's
+   junctions is 7 pA against 2 uA. The supply's 100 pF was kept as the bench's decoupling. This is
+   a simulator setting that a later change of circuit may upset again: the first sign is a row
+   'not measured' with this message.

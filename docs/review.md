@@ -16,3 +16,17 @@ part stands in signoff/pending), *analysis* (worked by hand, no simulation yet).
 | R7 | the offset bench biased the chopper where the channel never is | bench `offset` puts both CHin inputs on vbe1 of the real core | run |
 | R8 | the agreement limit was below what the model left out | the agreement bench; the model prints the parameters it took | open: no model yet (chopthermo:spec:agreement) |
 | R9 | hold or a stopped clock leaves ready high on a wrong output | a logic-bench case for hold; a channel run with clk stopped for 5 periods | open: chop_seq and its bench not built yet (chop_seq in signoff/pending) |
+
+## Second review of the plan (S1 to S5)
+
+Five cases found by reading the plan (nothing simulated by the reviewer), each checked here by
+the shortest run that would show it, or placed as a rule into the part that is not built yet.
+doc/design_review.rst enters each case, in the project's words.
+
+| id | case | test or run that covers it | status |
+|---|---|---|---|
+| S1 | the pseudo-resistors force the average of gp - gn to zero while the loop holds it at Vos, so the chopped-domain charge on Cfb grows until the edge spikes cancel Vos: an OTA-output ripple of Vos x GBW x 25 us (GBW in rad/s), reached only after Rps x Ctot | analysis holds for this topology: with GBW about 0.7 MHz (4.4 Mrad/s, dev_ota_ol tt) and Vos = 0.5 mV it gives about 55 mVpp at the OTA output and, through the lpf (2.2e-3 at 20 kHz, ff_hot) with its 4/pi, about 150 uVpp at the output, against 90. Rps x Ctot is now 1.3 ms at ff_hot (pseudo-resistors 1.8e8 Ohm there), so the 2.12 ms channel run at ff_hot reaches the equilibrium, but the channel has no mismatch, so its Vos is near zero and ripple_growth_pct cannot show it | open: the ripple row (model) must take the ripple at this equilibrium, with the leakage offset; the fix (GBW near 350 kHz, or a stronger filter, or a DC path that does not see Vos) is not chosen yet (signoff/pending: case_S1_ripple_equilibrium) |
+| S2 | after a hold, ready rises while the array still carries a false charge | chop_seq is not built; the rule is in its pending row: when hold falls, chop_seq repeats the whole reset sequence (rst_ana and rst_bias, then the ordered release) before the settling count, and the channel bench gets a hold case | not built yet (chop_seq) |
+| S3 | offset, gain and phase margin are judged on schematics, though bound to extracted transistors | the decks instantiate the blocks by name, so once chopper, cap_array and ota are drawn and carry their `layout` key in signoff/chopthermo.toml, every deck (offset, gain, stability, channel) simulates their extracted netlists together in the closed loop, with no second copy of a deck | not built yet (drawn_core, extracted_rows) |
+| S4 | the nonlinearity row leaves out the amplifier's change with temperature | the rule is in the model's pending row: the ccia runs with the real core at several temperatures from -40 to 125 C in each process corner, and the model takes slope and intercept as tables against temperature | not built yet (model) |
+| S5 | one rst signal cannot release the bias switches before the plates | bench dev_release (`make dev B=dev_release C=CORNER`): after rst_n rises, rst falls through 0.5 V in 1.1 to 1.3 ns, and the first phase reaches 0.5 V 15 to 18 ns later (the nog's delay chain): a margin of 14.2 ns (tt), 14.5 ns (ss_cold), 16.8 ns (ff_hot), before CHin can conduct. chop_seq's pending row carries rst_bias, falling one clock before rst_ana | already handled until chop_seq exists (schematic run); the rule is in chop_seq's row |
