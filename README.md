@@ -68,7 +68,25 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 Each figure is a schematic figure (hand-written SPICE with estimated wire loads, no layout), from
 `signoff run signoff/chopthermo.toml` as recorded in docs/results.md, which names the run of each.
 
-RESULTS_TABLE
+| row | limit | worst (schematic) | where |
+|---|---|---|---|
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.452 % | tt, -40 C (+0.239 % at 27 C, +0.049 % at 125 C) |
+| transfer at every corner | within +-2 % | +0.461 % | ss_cold (-0.031 % ss_hot, +0.108 % ff_hot) |
+| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.239 % | tt |
+| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.0 uV | tt, 30 fixed-seed samples |
+| closed-loop gain against the drawn ratio 9.857 | within +-1.5 % | -0.61 % | ss_hot |
+| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold |
+| CMFB phase margin | at least 55 deg | 59.1 deg | ff_hot |
+| PTAT reference settling after a 10 us ramp | at most 50 us | 1.19 us | tt |
+| ripple at the filter output, nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) |
+| logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) |
+
+All figures above: schematic, from `signoff run signoff/chopthermo.toml` of 2026-12-24 05:59
+(docs/results.md lists every run and figure). The channel bench also prints, without a limit of
+its own, the OTA-output ripple (306 to 648 mVpp, mostly the chop-edge glitch) and the output
+ripple (5.8 to 54 uVpp, ss_hot largest) on the schematic with zero offset; the ripple row, with
+3-sigma offset, waits for the model.
 
 ## Use
 

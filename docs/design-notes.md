@@ -119,10 +119,16 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    another step inside the deck (signoff voids a run whose log holds any ngspice error), 100 pF
    of supply decoupling, 2 pF on vbe1 and vbe8, a clock made by inverters from a sine (no
    breakpoints; the gain run still stopped, at non-edge times), itl4 = 100, rshunt = 1e14 or 1e13,
-   the trapezoidal method, looser abstol. What held for every failing run: gear with
-   rshunt = 1e12 and gmin = 1e-11, with abstol 1e-12 and vntol 1e-6 (channel ss_cold, tt -40 C,
-   tt 27 C, offset sample 21, gain tt all finish). Their effect: 1e12 Ohm to ground moves gp, gn
-   in common mode (their pseudo-resistors are 6e10 Ohm at tt); 1e-11 S across the npn13G2's
-   junctions is 7 pA against 2 uA. The supply's 100 pF was kept as the bench's decoupling. This is
-   a simulator setting that a later change of circuit may upset again: the first sign is a row
-   'not measured' with this message.
+   the trapezoidal method, looser abstol. Gear with rshunt = 1e12, gmin = 1e-11, abstol 1e-12 and
+   vntol 1e-6 let the failing runs of that day finish, but the next full sign-off still stopped
+   in other runs, so it was not a fix.
+   - Attempt that held: the clock's PULSE source written as the same waveform in a repeating PWL
+     whose period wraps in the middle of the low phase (benches/include/force.inc). With PULSE
+     the stops were reproduced on 2026-12-24 at rising edges 15 us + k x 50 us (channel tt 27 C at
+     1.315 ms, tt -40 C at 1.165 ms, same options); with the PWL form every run of the full
+     `signoff run signoff/chopthermo.toml` of 2026-12-24 05:59 finished. The cause is suspected to
+     lie in ngspice's breakpoints on a PULSE source; the ngspice source was not read far enough to
+     confirm it. Options kept: gear, reltol 1e-4, abstol 1e-12, vntol 1e-6, rshunt 1e12,
+     gmin 1e-10 (benches/channel.inc gives their effect on the figures). The supply's 100 pF was
+     kept as the bench's decoupling. This is still a numerics fragility that a later change of
+     circuit may upset: the first sign is a row 'not measured' with this message.

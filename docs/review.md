@@ -10,7 +10,7 @@ part stands in signoff/pending), *analysis* (worked by hand, no simulation yet).
 | R1 | reset left the input's charge on the array; at release Cin held Cin (vbe1 - vbe8) | while rst is high the nog holds every phase low, CHin and CHfb short their outputs, the ota ties gp, gn to its bias (blocks/nog.sp, chopper.sp, ota.sp); bench `channel` (release in p1) and `channel_p2` (release in p2) print `ota_ripple_mvpp` and `out_ripple_uvpp` after release | run |
 | R2 | chopped-domain DC said to drift to A0 Vos | bench `channel` runs 2.12 ms after release at every corner, ff_hot included, and prints the OTA-output ripple growth `ripple_growth_pct` between the third and fourth periods after release and the last two | run |
 | R3 | the input pair's capacitance left out of the feedback factor | bench `stability` prints `beta` (from the injected loop at 10 kHz, pair capacitance included) and `a0_db` for each held phase and parked output, at every corner | run |
-| R4 | npn13G2's nf = 1.018 left the transfer 1.8 % high at a ratio of 10 | the drawn ratio Cin/Cfb in whole units (benches/include/ratio.inc, blocks/cap_array.sp, `make check-ratio`); bench `channel` at tt prints `error_pct` | run |
+| R4 | npn13G2's nf = 1.018 left the transfer 1.8 % high at a ratio of 10 | the drawn ratio Cin/Cfb in whole units (benches/include/ratio.inc, blocks/cap_array.sp, both written by scripts/gen_cap_array.py; `make pytest` checks that the committed files are what it writes); bench `channel` at tt prints `error_pct` | run |
 | R5 | the ripple filter was budgeted on a sine at typical | the model bench prints the lpf response and the ripple at every corner | open: no model yet (chopthermo:spec:ripple in signoff/pending) |
 | R6 | 3 mV of output-swing margin at ss_hot | bench `gain` steps between 41.8 and 71.3 mV at every corner; bench `stability` parks the outputs at both swing ends | run |
 | R7 | the offset bench biased the chopper where the channel never is | bench `offset` puts both CHin inputs on vbe1 of the real core | run |
