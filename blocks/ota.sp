@@ -6,7 +6,9 @@
 * the pair, the sinks and the top sources are all chopped. p1 high: straight, p2 high: crossed.
 * Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
 * Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
-* with an rppd nulling resistor in series.
+* with an rppd nulling resistor in series. Cc = 24 pF a side holds GBW to 185 to 277 kHz over
+* the corners, so the offset ripple at the pseudo-resistor equilibrium stays within the ripple
+* limit (second review S1; bench ripple_eq).
 * CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
 * divider -> PMOS diode mirrored into a controlled part of the input-pair tail. The tail is common
 * to both sides, so the control element adds no differential offset.
@@ -92,7 +94,7 @@ XS1 fa p1 ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper straight: small, ~3 k
 XS2 fb p1 cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper straight
 XS3 fa p2 cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper crossed
 XS4 fb p2 ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper crossed
-XN3 o1a vcn ca vss sg13_lv_nmos w=40u l=8u ng=8  ; NMOS cascode 0.5 uA at 0.1 uA/sq: weak inversion; L = 8 um for gm ro ~ 40 (its pole ~ 3 MHz, far above the loop's 50 kHz)
+XN3 o1a vcn ca vss sg13_lv_nmos w=40u l=8u ng=8  ; NMOS cascode 0.5 uA at 0.1 uA/sq: weak inversion; L = 8 um for gm ro ~ 40 (its pole ~ 3 MHz, far above the loop's 16 kHz crossover)
 XN4 o1b vcn cb vss sg13_lv_nmos w=40u l=8u ng=8  ; NMOS cascode, as XN3
 XP3 o1a vcp da vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode 0.5 uA, weak inversion
 XP4 o1b vcp db vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode, as XP3
@@ -110,8 +112,12 @@ XN5 outp vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; load 2 uA (4 x XMB5): w
 XN6 outn vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; as XN5
 XRZA o1a mza vss rppd w=1u l=115u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane
 XRZB o1b mzb vss rppd w=1u l=115u  ; as XRZA
-XCCA mza outp cap_cmim w=73u l=73u  ; Cc 8 pF: GBW = gm1/(2 pi Cc) ~ 0.75 MHz at tt (low GBW: less equilibrium ripple)
+XCCA mza outp cap_cmim w=73u l=73u  ; Cc 24 pF in three 8 pF units: GBW = gm1/(2 pi Cc) ~ 0.25 MHz at tt. The offset ripple at the pseudo-resistor equilibrium is Vos x GBW x 25 us (second review S1): with Cc 8 pF (0.75 MHz) the filter output at ff_hot with 0.63 mV offset reached 140 uVpp at 6 ms and was still rising, about 200 uVpp by extrapolation (dev_ripple_eq); the ripple row allows 90 uVpp
+XCCA2 mza outp cap_cmim w=73u l=73u  ; Cc unit 2 of 3
+XCCA3 mza outp cap_cmim w=73u l=73u  ; Cc unit 3 of 3
 XCCB mzb outn cap_cmim w=73u l=73u  ; as XCCA
+XCCB2 mzb outn cap_cmim w=73u l=73u  ; as XCCA2
+XCCB3 mzb outn cap_cmim w=73u l=73u  ; as XCCA3
 
 * ---- CMFB amplifier: NMOS pair, vcms against vref = vdd/2 ----
 XRV1 vdd vref vss rppd w=0.5u l=3846u  ; 2 Mohm: vref = vdd/2 exactly, 0.3 uA at 1.2 V

@@ -3,7 +3,7 @@ Design review: cases from the second reading of the plan
 
 The second reading of the plan (the specification, architecture and first design review; nothing
 simulated by the reader) raised five cases. Each is entered here in the project's own words,
-with the run or rule that answers it. All five held for the plan. The table of every review
+with the run or rule that answers it. All five held for the plan; S1 is fixed in the circuit. The table of every review
 finding with its status is docs/review.md; the open items stand in signoff/pending.
 
 S1. The pseudo-resistors pull the ripple far above 2 Vos / beta
@@ -11,11 +11,14 @@ S1. The pseudo-resistors pull the ripple far above 2 Vos / beta
 The settled loop holds gp - gn at the OTA's offset Vos, while the pseudo-resistors pull the
 average of gp - gn to zero. The chopped-domain charge on Cfb then grows (time constant
 Rps x Ctot) until the spikes after each chopper edge cancel Vos on average: an OTA-output ripple
-of Vos x GBW x 25 us peak to peak, GBW in rad/s. With this OTA (GBW about 0.7 MHz) and
-Vos = 0.5 mV that is about 55 mVpp, and about 150 uVpp after the low-pass at ff_hot, against
-the 90 uVpp ripple row. Held by analysis. The fix is not chosen (lower GBW near 350 kHz, a
-stronger filter, or a DC path that does not see Vos); the model's ripple figure must be taken
-at this equilibrium. Open in signoff/pending (case_S1_ripple_equilibrium).
+of about Vos x GBW x 25 us peak to peak, GBW in rad/s. Held: with the first OTA (Miller caps of
+8 pF, GBW about 0.75 MHz) and 0.63 mV on one input device, the filter output at ff_hot, where
+Rps x Ctot is only 1.3 ms, reached 140 uVpp after 6 ms and was still rising, against the 90 uVpp
+ripple limit; the 2.2 ms channel run, with no offset, never showed it. Fixed by tripling the
+Miller caps (GBW 185 to 277 kHz over the corners, phase margins up). The project's own row
+ripple_equilibrium runs the whole channel at ff_hot for 8 ms with that offset: 44.7 uVpp at the
+filter output, still growing by 0.14 % per ms (schematic). The model's ripple figure must be
+taken at this equilibrium too.
 
 S2. After a hold, ready rises on a falsely charged array
 -------------------------------------------------------

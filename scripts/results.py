@@ -24,6 +24,8 @@ SHOWN = {
     "channel_p2": ["vout_mv", "ideal_mv", "error_pct", "ota_ripple_mvpp", "out_ripple_uvpp"],
     "gain": ["gain", "ratio", "error_pct"],
     "stability": ["pm_deg", "cmfb_pm_deg", "beta", "a0_db", "fc_hz"],
+    "ripple_eq": ["out_ripple_uvpp", "out_ripple_uvpp_7ms", "ripple_growth_pct", "ota_sq_mvpp",
+                  "gp_gn_avg_uv"],
     "startup": ["settle_us", "iref_ua", "dvbe_mv", "vbe1_mv", "idd_ua"],
 }
 

@@ -41,8 +41,9 @@ item).
 - **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim: the drawn ratio 9.857 is 10 / 1.0245
   plus the input loading of the core's impedance (4 f Cin re, about 0.5 %).
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
-  two Miller-compensated common-source stages, resistive-sense CMFB to vdd/2, gp and gn biased by
-  PMOS pseudo-resistors.
+  two Miller-compensated common-source stages (Cc 24 pF a side: GBW 185 to 277 kHz, low enough
+  that the offset's ripple at the pseudo-resistor equilibrium stays small, second review S1),
+  resistive-sense CMFB to vdd/2, gp and gn biased by PMOS pseudo-resistors.
 - **lpf**: rppd and cap_cmim ladder, three poles, |H(20 kHz)| = 1.3e-3 at tt.
 
 In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb)(vbe1 - vbe8). While rst is high the
@@ -70,23 +71,25 @@ Each figure is a schematic figure (hand-written SPICE with estimated wire loads,
 
 | row | limit | worst (schematic) | where |
 |---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.452 % | tt, -40 C (+0.239 % at 27 C, +0.049 % at 125 C) |
-| transfer at every corner | within +-2 % | +0.461 % | ss_cold (-0.031 % ss_hot, +0.108 % ff_hot) |
-| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.239 % | tt |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.458 % | tt, -40 C (+0.245 % at 27 C, +0.055 % at 125 C) |
+| transfer at every corner | within +-2 % | +0.467 % | ss_cold (-0.025 % ss_hot, +0.115 % ff_hot) |
+| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.246 % | tt |
 | supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) |
-| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.0 uV | tt, 30 fixed-seed samples |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.2 uV | tt, 30 fixed-seed samples |
 | closed-loop gain against the drawn ratio 9.857 | within +-1.5 % | -0.61 % | ss_hot |
-| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold |
-| CMFB phase margin | at least 55 deg | 59.1 deg | ff_hot |
+| OTA phase margin, choppers held in either phase | at least 55 deg | 90.5 deg | ss_cold |
+| CMFB phase margin | at least 55 deg | 79.4 deg | ff_hot |
 | PTAT reference settling after a 10 us ramp | at most 50 us | 1.19 us | tt |
-| ripple at the filter output, nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) |
+| ripple at the filter output at the pseudo-resistor equilibrium, 0.63 mV OTA offset (project row, review S1) | at most 90 uVpp | 44.7 uVpp | ff_hot, 8 ms from release |
+| ripple at the filter output (model), nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) |
 | logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) |
 
-All figures above: schematic, from `signoff run signoff/chopthermo.toml` of 2026-12-24 05:59
+All figures above: schematic, from `signoff run signoff/chopthermo.toml` of 2026-12-24 07:04
 (docs/results.md lists every run and figure). The channel bench also prints, without a limit of
-its own, the OTA-output ripple (306 to 648 mVpp, mostly the chop-edge glitch) and the output
-ripple (5.8 to 54 uVpp, ss_hot largest) on the schematic with zero offset; the ripple row, with
-3-sigma offset, waits for the model.
+its own, the OTA-output ripple (305 to 646 mVpp, mostly the chop-edge glitch) and the output
+ripple (4.9 to 56 uVpp, ss_hot largest; at ss_hot and ss_cold mostly the output still
+settling, by 28 to 44 uV a period at 2 ms, dev_channel_tail) on the schematic with zero offset; the ripple row of the
+specification, with 3-sigma offset, waits for the model.
 
 ## Use
 
@@ -106,7 +109,7 @@ signoff/pending with its reason. It also needs ngspice 45 and the IHP SG13G2 kit
 - blocks/: one subcircuit per file (ptat_ref, bjt_core, nog, chopper, cap_array, ota, lpf), and
   the two levels above, ccia.sp and chopthermo.sp, which decks include.
 - benches/: the sign-off benches as plain ngspice decks (channel, channel_p2, offset, gain,
-  stability, startup) and the blocks' own development decks (dev_*.sp).
+  stability, startup, ripple_eq) and the blocks' own development decks (dev_*.sp).
 - signoff/: chopthermo.toml (cells, benches, options), the locked limits and the pending list.
 - scripts/: gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc).
 - docs/: design-notes.md (each design failure, cause and fix), review.md (the review findings and

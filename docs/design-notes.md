@@ -132,3 +132,38 @@ wire loads). A run is named as `BENCH CORNER`, meaning
      gmin 1e-10 (benches/channel.inc gives their effect on the figures). The supply's 100 pF was
      kept as the bench's decoupling. This is still a numerics fragility that a later change of
      circuit may upset: the first sign is a row 'not measured' with this message.
+
+24. **The channel's out_ripple_uvpp at the ss corners is mostly settling, not ripple.** The
+   channel bench printed 56 uVpp at ss_hot and 26 at ss_cold against 5 to 9 at tt and ff_hot
+   (signoff run of 2026-12-24 07:04). Per whole period from 2.0 to 2.2 ms at ss_hot the filter
+   output's average still moved by 44, 35 and 28 uV (a tail of about 0.2 ms), while the peak to
+   peak within a period fell from 49 to 25 uV, no more than that drift (dev_channel_tail ss_hot).
+   The figure has no row (the ripple row is the model's); it is left as printed, and the README
+   says what it holds. The transfer average over 2.0 to 2.2 ms moves by about 0.01 % with it.
+
+## ccia (the closed loop)
+25. **Ripple at the pseudo-resistor equilibrium over the limit** (second review S1). The
+   pseudo-resistors pull the average of gp - gn to zero while the loop holds it at the OTA's
+   offset, so charge builds on the array (time constant Rps x Ctot, about 1.3 ms at ff_hot) until
+   the spikes after each chop edge average to the offset: an OTA-output ripple of about
+   Vos x GBW x 25 us (GBW in rad/s), not the plan's 2 Vos / beta. With Cc = 8 pF (GBW about
+   0.75 MHz) and a 0.63 mV offset on one pair device, the filter output at ff_hot reached
+   86 uVpp at 2 ms and 140 uVpp at 6 ms, still rising (about 200 uVpp by extrapolation), against
+   the ripple limit of 90 uVpp; the channel bench (zero offset, 2.2 ms) never showed it
+   (dev_ripple_eq ff_hot). Fix: Cc = 24 pF per side (three 8 pF cap_cmim units), GBW = fc / beta
+   = 238 kHz at tt, 277 kHz at ff_hot, 221 kHz at ss_cold, 185 kHz at ss_hot (stability at each
+   corner, 2026-12-24). With it: 38.9, 42.4, 43.7, 44.3, 44.6 uVpp at 2 to 6 ms (dev_ripple_eq
+   ff_hot); the row ripple_equilibrium (bench ripple_eq, 8 ms at ff_hot) holds it at 90 uVpp. The
+   slower loop cost nothing measured: phase margin 90.7 deg and CMFB phase margin 79.7 deg at tt
+   (79.4 at ff_hot, was 59.1), gain error -0.61 % at ss_hot, transfer +0.46 % at tt -40 C,
+   offset 24 uV (|mean| + 3 sigma, 30 samples) at tt; each OTA side gains 16000 um2 of cap_cmim.
+   The loop's crossover (16 kHz at tt) is below the chopping frequency: the signal is DC at the
+   OTA output (its chopper sits at the cascode sources), so only the offset's square wave and the
+   edge spikes need the loop's speed.
+26. **The OTA's offset before chopping, 3 sigma, is over the plan's 0.5 mV.** The 0.63 mV used
+   by ripple_eq was a hand estimate (pair 400 um2 per device, sinks and top sources referred to
+   the pair). A mismatch run of the OTA alone (dev_ota_vos tt, 30 fixed-seed samples, DC servo on
+   gp - gn) gives a chopped offset of sigma 0.198 mV, 3 sigma 0.59 mV, and a residual (unchopped)
+   part of sigma 7.4 uV. 0.63 mV stays the bench's offset, as it covers the simulated 3 sigma;
+   the budget of 0.5 mV is not met and was left as it is (the offset row, 100 uV after chopping,
+   is met at 24 uV).

@@ -25,7 +25,7 @@ doc/design_review.rst enters each case, in the project's words.
 
 | id | case | test or run that covers it | status |
 |---|---|---|---|
-| S1 | the pseudo-resistors force the average of gp - gn to zero while the loop holds it at Vos, so the chopped-domain charge on Cfb grows until the edge spikes cancel Vos: an OTA-output ripple of Vos x GBW x 25 us (GBW in rad/s), reached only after Rps x Ctot | analysis holds for this topology: with GBW about 0.7 MHz (4.4 Mrad/s, dev_ota_ol tt) and Vos = 0.5 mV it gives about 55 mVpp at the OTA output and, through the lpf (2.2e-3 at 20 kHz, ff_hot) with its 4/pi, about 150 uVpp at the output, against 90. Rps x Ctot is now 1.3 ms at ff_hot (pseudo-resistors 1.8e8 Ohm there), so the 2.12 ms channel run at ff_hot reaches the equilibrium, but the channel has no mismatch, so its Vos is near zero and ripple_growth_pct cannot show it | open: the ripple row (model) must take the ripple at this equilibrium, with the leakage offset; the fix (GBW near 350 kHz, or a stronger filter, or a DC path that does not see Vos) is not chosen yet (signoff/pending: case_S1_ripple_equilibrium) |
+| S1 | the pseudo-resistors force the average of gp - gn to zero while the loop holds it at Vos, so the chopped-domain charge on Cfb grows until the edge spikes cancel Vos: an OTA-output ripple of Vos x GBW x 25 us (GBW in rad/s), reached only after Rps x Ctot | shown by dev_ripple_eq ff_hot (whole chopthermo, 0.63 mV on one pair device, 6 ms, where Rps x Ctot is 1.3 ms): with Cc 8 pF the filter output reached 140 uVpp at 6 ms, still rising, against 90. Fixed at the cause: Cc 24 pF per side, GBW 185 to 277 kHz over the corners (stability). The project's row ripple_equilibrium (bench ripple_eq, 8 ms at ff_hot, the corner with the highest GBW and the lowest filter R and C) holds it: 44.7 uVpp, 0.14 % growth over the last ms (schematic, docs/design-notes.md note 25) | fixed (schematic); the model's ripple row must still take its figure at this equilibrium (rule in the model's pending row) |
 | S2 | after a hold, ready rises while the array still carries a false charge | chop_seq is not built; the rule is in its pending row: when hold falls, chop_seq repeats the whole reset sequence (rst_ana and rst_bias, then the ordered release) before the settling count, and the channel bench gets a hold case | not built yet (chop_seq) |
 | S3 | offset, gain and phase margin are judged on schematics, though bound to extracted transistors | the decks instantiate the blocks by name, so once chopper, cap_array and ota are drawn and carry their `layout` key in signoff/chopthermo.toml, every deck (offset, gain, stability, channel) simulates their extracted netlists together in the closed loop, with no second copy of a deck | not built yet (drawn_core, extracted_rows) |
 | S4 | the nonlinearity row leaves out the amplifier's change with temperature | the rule is in the model's pending row: the ccia runs with the real core at several temperatures from -40 to 125 C in each process corner, and the model takes slope and intercept as tables against temperature | not built yet (model) |
