@@ -1,24 +1,10 @@
 * Body of the channel bench (benches/channel.sp and benches/channel_p2.sp set clkdel).
-* ---- include
-.include blocks/ccia.sp
-.include blocks/chopthermo.sp
-.include benches/include/force.inc
-* ---- options
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 gmin=1e-10
-* rshunt, gmin: 1e12 Ohm from every node to ground and 1e-10 S across the junctions of the
-* kit's built-in devices (the npn13G2). Without them ngspice stopped at some clock edges
-* ('timestep too small' on the core's npn13G2; docs/design-notes.md). They move the pseudo-
-* resistors' nodes gp, gn (6e10 Ohm at tt, up to 1e12 at ss_cold) in common mode only, and
-* the npn13G2 currents by about 1e-4 (tens of pA against 0.25 to 2 uA: dVBE by about
-* -0.03 %). The PSP MOS models ignore gmin.
+* ---- include: the IP, bench sources, options and loads
+.include benches/include/dut.inc
 * ---- parameters
 * trel: rst_n release at 80 us; tstop: 2.12 ms after release (design review R2 asks for at
 * least 2 ms at ff_hot), whole chopping periods averaged at the end
 .param trel=80u tstop=2.2m
-* ---- DUT
-XDUT vdd vss clk rst_n voutp voutn chopthermo
-Cl_p voutp vss 2p   ; the next stage's input, 2 pF per output
-Cl_n voutn vss 2p
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk)
 * ---- control

@@ -7,14 +7,8 @@ dev_channel_tail: is the channel's filter-output ripple at the ss corners ripple
 *   avg_uv_pN   the filter output's average over period N (1 to 4), less the last period's
 *   pp_uv_pN    its peak to peak within period N
 * A steady drift of the averages means a settling tail; equal averages and a large pp, ripple.
-.include blocks/ccia.sp
-.include blocks/chopthermo.sp
-.include benches/include/force.inc
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 gmin=1e-10
+.include benches/include/dut.inc
 .param clkdel=15u trel=80u
-XDUT vdd vss clk rst_n voutp voutn chopthermo
-Cl_p voutp vss 2p
-Cl_n voutn vss 2p
 .save v(voutp) v(voutn)
 .control
 tran 100n 2.2m 0 1u

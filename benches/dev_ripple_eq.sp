@@ -15,17 +15,9 @@ dev_ripple_eq: chopping ripple at the pseudo-resistor equilibrium, with an OTA i
 *   ota_pp_mv_usT    the OTA output's peak to peak, glitch included
 *   out_pp_uv_usT    the filter output's peak to peak (the ripple row's figure, 90 uV at most)
 *   gp_gn_avg_uv_usT the average of gp - gn: the pseudo-resistors pull it to zero, the loop to -Vos
-* ---- include
-.include blocks/ccia.sp
-.include blocks/chopthermo.sp
-.include benches/include/force.inc
-* ---- options (as the channel bench, benches/channel.inc)
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 gmin=1e-10
+* ---- include: the IP, bench sources, options and loads, as the channel bench
+.include benches/include/dut.inc
 .param clkdel=15u trel=80u
-* ---- DUT
-XDUT vdd vss clk rst_n voutp voutn chopthermo
-Cl_p voutp vss 2p   ; the next stage's input, 2 pF per output
-Cl_n voutn vss 2p
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(clk) v(vdd) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control

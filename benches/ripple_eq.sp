@@ -9,8 +9,8 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 * first runs (dev_ripple_eq), and ripple_growth_pct prints its change over the last 1 ms.
 * The whole chopthermo as in the channel bench (supply ramp, clock and reset through their source
 * impedances, 2 pF loads), released in p1 at 80 us. The offset is a threshold shift of one input-
-* pair device (XP1, the gp side), 0.63 mV: the OTA's estimated 3-sigma input offset
-* (docs/design-notes.md, "OTA offset"). The shift is set by name on the schematic's device; an
+* pair device (XP1, the gp side), 0.63 mV: above the OTA's simulated 3-sigma chopped offset of
+* 0.59 mV (docs/design-notes.md, note 26). The shift is set by name on the schematic's device; an
 * extracted ota renames its devices, so this deck must name the extracted device when the ota is
 * drawn (signoff/pending, drawn_core).
 * Prints:
@@ -27,18 +27,10 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 *                      points at the 0.65 Vpp edge glitch entering it by its sampled area (not
 *                      confirmed)
 *   gp_gn_avg_uv       the average of gp - gn over the last two periods
-* ---- include
-.include blocks/ccia.sp
-.include blocks/chopthermo.sp
-.include benches/include/force.inc
-* ---- options: as the channel bench (benches/channel.inc gives the reasons)
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 gmin=1e-10
+* ---- include: the IP, bench sources, options and loads, as the channel bench
+.include benches/include/dut.inc
 * clk rises at 15 us: the release at 80 us falls in p1
 .param clkdel=15u trel=80u
-* ---- DUT
-XDUT vdd vss clk rst_n voutp voutn chopthermo
-Cl_p voutp vss 2p   ; the next stage's input, 2 pF per output
-Cl_n voutn vss 2p
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control
