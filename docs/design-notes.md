@@ -157,7 +157,12 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    slower loop cost nothing measured: phase margin 90.7 deg and CMFB phase margin 79.7 deg at tt
    (79.4 at ff_hot, was 59.1), gain error -0.61 % at ss_hot, transfer +0.46 % at tt -40 C,
    offset 24 uV (|mean| + 3 sigma, 30 samples) at tt; each OTA side gains 16000 um2 of cap_cmim.
-   The loop's crossover (16 kHz at tt) is below the chopping frequency: the signal is DC at the
+   A first measure of the OTA's square wave in ripple_eq, the average of (outp - outn) times
+   the phase's sign over whole periods, gave about 23 mV in windows ending at 2 to 5 ms and
+   10 mV in the window ending at the run's end (dev_ripple_eq ff_hot); the 0.65 Vpp edge glitch
+   entering it by its sampled area is the suspected cause, not confirmed. Fix: ripple_eq takes
+   the difference of the last 10 us of a p1 and a p2 half period, after the spikes have decayed
+   (19.1 mV at 8 ms). The loop's crossover (16 kHz at tt) is below the chopping frequency: the signal is DC at the
    OTA output (its chopper sits at the cascode sources), so only the offset's square wave and the
    edge spikes need the loop's speed.
 26. **The OTA's offset before chopping, 3 sigma, is over the plan's 0.5 mV.** The 0.63 mV used
