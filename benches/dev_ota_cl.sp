@@ -44,7 +44,7 @@ rxp xin xp 30k
 rxn xin xn 30k
 
 * ---- DUT: ota_core and ota_cms as in ota, with the CM loop break at vcms ----
-xcore vdd 0 gp gn ap an p1 p1b p2 p2b ibias rst vcmsb ota_core
+xcore vdd 0 gp gn ap an p1 p1b p2 p2b ibias rst rst vcmsb ota_core
 xcms ap an vcmsa 0 ota_cms
 vzc vcmsa vcmsb dc 0 ac 0
 izc 0 vcmsb dc 0 ac 0

@@ -1,4 +1,5 @@
 dev_ota_ol: ota open loop, choppers held in p1 and in p2, outputs at zero and parked at the swing ends
+.include blocks/ccia.sp  ; the ota (ota_core + ota_cms) is defined there, the level above the cells
 * Dev bench (schematic). The operating point is held by a bench-only DC servo: the output
 * difference, less a target, through 1e12 ohm into 1 F (pole at 1.6e-13 Hz), fed back to gp/gn
 * with the sign of the held phase; the AC loop is open. Input common mode = the ota's own vcmi.
@@ -34,7 +35,7 @@ vacp gp gpx dc 0 ac 0.5
 vacn gn gnx dc 0 ac 0.5 180
 
 * ---- DUT ----
-xdut vdd 0 gp gn outp outn p1 p1b p2 p2b ibias rst ota
+xdut vdd 0 gp gn outp outn p1 p1b p2 p2b ibias rst rst ota
 * each output's next stage, as in the loop: CHfb on-resistance into Cfb, the lpf's first rppd into its cap
 rfbp outp fp 2.5k
 rfbn outn fn 2.5k

@@ -1,4 +1,5 @@
 dev_ota_rst: ota in the chopped ccia loop through reset (all phases low) and release
+.include blocks/ccia.sp  ; the ota (ota_core + ota_cms) is defined there, the level above the cells
 * Dev bench (schematic), bench-side ideal switches for CHin and CHfb (dev benches only).
 * 0..20 us: rst high, so p1 = p2 = 0 and p1b = p2b = vdd (every chopper switch in the ota open),
 * CHin and CHfb open with their outputs shorted in pairs, gp and gn tied to vcmi inside the ota.
@@ -48,7 +49,7 @@ rlk3 fp cmx 1e12
 rlk4 fn cmx 1e12
 
 * ---- DUT and the array ----
-xdut vdd 0 gp gn outp outn p1 p1b p2 p2b ibias rst ota
+xdut vdd 0 gp gn outp outn p1 p1b p2 p2b ibias rst rst ota
 xcinp xp gp cap_cmim w=57.7u l=57.7u
 xcinn xn gn cap_cmim w=57.7u l=57.7u
 xcfbp fp gn cap_cmim w=18.26u l=18.26u

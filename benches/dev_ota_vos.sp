@@ -1,4 +1,5 @@
 dev_ota_vos: the ota's input offset, held in p1 and in p2, with mismatch (samples)
+.include blocks/ccia.sp  ; the ota (ota_core + ota_cms) is defined there, the level above the cells
 * Dev bench (schematic), the force and loads of dev_ota_ol: a bench-only DC servo sets gp - gn so
 * that the output difference is zero, in p1 and in p2. The pair, sinks and top sources sit before
 * the output chopper (at the cascode sources), so their offset appears in gp - gn with the same
@@ -36,7 +37,7 @@ vacp gp gpx dc 0 ac 0.5
 vacn gn gnx dc 0 ac 0.5 180
 
 * ---- DUT ----
-xdut vdd 0 gp gn outp outn p1 p1b p2 p2b ibias rst ota
+xdut vdd 0 gp gn outp outn p1 p1b p2 p2b ibias rst rst ota
 * each output's next stage, as in the loop: CHfb on-resistance into Cfb, the lpf's first rppd into its cap
 rfbp outp fp 2.5k
 rfbn outn fn 2.5k

@@ -25,7 +25,7 @@ XMBP rstb rst   vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XMBN rstb rst   vss vss sg13_lv_nmos w=0.5u l=0.13u
 XREF  vdd vss vbp ibias ptat_ref
 XNOG  vdd vss clk rst p1 p1b p2 p2b nog
-XAMP  vdd vss vinp vinn outp outn p1 p1b p2 p2b rst rstb ibias ccia
+XAMP  vdd vss vinp vinn outp outn p1 p1b p2 p2b rst rstb rst ibias ccia
 XLPF  outp outn voutp voutn vss lpf
 Cl_p voutp vss 2p
 Cl_n voutn vss 2p

@@ -15,7 +15,7 @@ XMBN rstb rst   vss vss sg13_lv_nmos w=0.5u l=0.13u
 XREF  vdd vss vbp ibias ptat_ref
 XCORE vdd vss vbp vbe1 vbe8 bjt_core
 XNOG  vdd vss clk rst p1 p1b p2 p2b nog
-XAMP  vdd vss vbe1 vbe1 outp outn p1 p1b p2 p2b rst rstb ibias ccia
+XAMP  vdd vss vbe1 vbe1 outp outn p1 p1b p2 p2b rst rstb rst ibias ccia
 XLPF  outp outn voutp voutn vss lpf
 Cl_p voutp vss 2p   ; the next stage's input
 Cl_n voutn vss 2p

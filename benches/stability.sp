@@ -37,7 +37,7 @@ Rsn vcm vinn 13k
 * ---- DUT: the reference for the ota bias, the ccia, the lpf and the next stage
 XREF vdd vss vbp ibias ptat_ref
 XNET vss vdd vinp vinn fbp fbn gp gn p1 p1b p2 p2b rst rstb ccia_net
-XOTC vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst vcmc ota_core
+XOTC vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst rst vcmc ota_core
 XOTS outp outn vcms vss ota_cms
 XLPF outp outn voutp voutn vss lpf
 Cl_p voutp vss 2p

@@ -24,7 +24,12 @@ Cw_gp gp vss 15f  ; wire-load estimate: array top plates to the input pair, abou
 Cw_gn gn vss 15f  ; wire-load estimate: array top plates to the input pair, about 60 um
 .ends ccia_net
 
-.subckt ccia vdd vss vinp vinn outp outn p1 p1b p2 p2b rst rstb ibias
+.subckt ota vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst rst_bias
+Xcore vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst rst_bias vcms ota_core
+Xcms outp outn vcms vss ota_cms
+.ends ota
+
+.subckt ccia vdd vss vinp vinn outp outn p1 p1b p2 p2b rst rstb rst_bias ibias
 XNET vss vdd vinp vinn outp outn gp gn p1 p1b p2 p2b rst rstb ccia_net
-XOTA vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst ota
+XOTA vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst rst_bias ota
 .ends ccia

@@ -14,7 +14,7 @@ XMBN rstb rst   vss vss sg13_lv_nmos w=0.5u  l=0.13u  ; minimum length
 XREF  vdd vss vbp ibias ptat_ref
 XCORE vdd vss vbp vbe1 vbe8 bjt_core
 XNOG  vdd vss clk rst p1 p1b p2 p2b nog
-XAMP  vdd vss vbe1 vbe8 outp outn p1 p1b p2 p2b rst rstb ibias ccia
+XAMP  vdd vss vbe1 vbe8 outp outn p1 p1b p2 p2b rst rstb rst ibias ccia  ; rst_bias tied to rst until the sequencing logic drives it
 XLPF  outp outn voutp voutn vss lpf
 * wire-load estimates between the blocks, removed when drawn
 Cw_vbe1 vbe1 vss 20f  ; wire-load estimate: core to CHin, about 80 um

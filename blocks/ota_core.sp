@@ -1,45 +1,4 @@
-* ota: chopped, Miller-compensated two-stage fully differential OTA (chopthermo)
-*
-* First stage: folded cascode, PMOS input pair (gp, gn). Output chopper at the cascode sources:
-* NMOS switches between the fold nodes (fa, fb) and the NMOS cascode sources (ca, cb), PMOS
-* switches between the top current sources (ta, tb) and the PMOS cascode sources (da, db), so
-* the pair, the sinks and the top sources are all chopped. p1 high: straight, p2 high: crossed.
-* Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
-* Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
-* with an rppd nulling resistor in series. Cc = 24 pF a side holds GBW to 185 to 277 kHz over
-* the corners, so the offset ripple at the pseudo-resistor equilibrium stays within the ripple
-* limit (second review S1; bench ripple_eq).
-* CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
-* divider -> PMOS diode mirrored into a controlled part of the input-pair tail. The tail is common
-* to both sides, so the control element adds no differential offset.
-* Bias: the ibias port takes one PTAT unit current (1 uA at 27 C) into a diode NMOS; every
-* current is a ratio of it. gp, gn: PMOS pseudo-resistors to vcmi (own n-well at vcmi), switched
-* to vcmi in reset.
-* Reset (rst high; the nog holds p1 = p2 = 0): the ota keeps its running bias. The first stage's
-* straight path is closed by rst switches beside the p1 chopper switches, so the CMFB loop stays
-* closed (outputs' common mode at vdd/2), and o1a-o1b and outp-outn are shorted (no differential
-* charge on the Miller caps); rstb comes from a small inverter here. At release the outputs' common
-* mode moves < 0.3 mV (dev_ota_chan, tt, ss_hot, ss_cold, ff_hot).
-*
-* The CM sense is its own subcircuit (ota_cms) so a bench can break the CMFB loop at vcms by
-* Middlebrook's method; ota (ota_core plus ota_cms) is the block, and a bench that breaks the
-* CMFB loop lists ota_core and ota_cms as cells as well.
-*
-* Budget at tt (1 uA in ibias): first stage 4 uA (tail 1 fixed + 2 CMFB-controlled, top sources
-* 2 x 0.5), second stage 4 uA (2 x 2; 2 x 2.6 by DIBL in XMB5), bias and CMFB 4.3 uA (vbp 1,
-* vcn 0.5, vcp 0.5, vcmi 0.5, vbn2 0.5, CMFB tail 1, divider 0.3): 14 uA at the vdd pin
-* (dev_ota_ol, tt, schematic).
-
-.subckt ota_cms outp outn vcms vss
-* CM sense, linear over the whole output swing: two equal rppd from each output to vcms
-XRS1 outp vcms vss rppd w=0.5u l=3846u  ; 2 Mohm (7692 sq): loads each output with 2 Mohm, A2 loses < 6 dB
-XRS2 outn vcms vss rppd w=0.5u l=3846u  ; 2 Mohm, matched to XRS1 (a mismatch only moves the CM, not DM)
-XCS1 vcms outp cap_cmim w=8.2u l=8.2u  ; 0.1 pF across XRS1: feed-forward zero, keeps the sense pole off the CM loop
-XCS2 vcms outn cap_cmim w=8.2u l=8.2u  ; 0.1 pF, as XCS1 (bottom plates on the driven outputs)
-Cw_vcms vcms vss 5f  ; wire-load estimate, removed when drawn
-.ends ota_cms
-
-.subckt ota_core vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst vcms
+.subckt ota_core vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst rst_bias vcms
 * ---- bias. ibias is the vbn line: NMOS mirror family, L = 16 um, 4 um fingers (the kit's VT
 * moves with finger width), 2 uA/sq at tt. PMOS family: L = 16 um, 8 um fingers, 0.5 uA/sq. ----
 XMB0 ibias ibias vss vss sg13_lv_nmos w=8u l=16u ng=2  ; diode for the 1 uA PTAT unit: 2 uA/sq, gm/ID ~ 14
@@ -62,8 +21,8 @@ XPRA1 gp gp vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; pseudo-resistor: anti-par
 XPRA2 vcmi vcmi gp vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; the other direction of the gp pseudo-resistor, same n-well
 XPRB1 gn gn vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; gn pseudo-resistor, matched to the gp one
 XPRB2 vcmi vcmi gn vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; the other direction of the gn pseudo-resistor
-XSRA gp rst vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gp to vcmi: small, L = 0.5 um for low leakage when off
-XSRB gn rst vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gn to vcmi, matched to XSRA so release charge is common mode
+XSRA gp rst_bias vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gp to vcmi: small, L = 0.5 um for low leakage when off
+XSRB gn rst_bias vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gn to vcmi, matched to XSRA so release charge is common mode
 
 * ---- reset state = the running state's bias (rst high; the nog holds p1 = p2 = 0 then) ----
 * With every chopper switch open the fold current had nowhere to go: the CMFB drove the tail to
@@ -157,8 +116,3 @@ Cw_p2 p2 vss 5f  ; wire-load estimate, removed when drawn
 Cw_p2b p2b vss 5f  ; wire-load estimate, removed when drawn
 Cw_rstb rstb vss 5f  ; wire-load estimate, removed when drawn
 .ends ota_core
-
-.subckt ota vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst
-Xcore vdd vss gp gn outp outn p1 p1b p2 p2b ibias rst vcms ota_core
-Xcms outp outn vcms vss ota_cms
-.ends ota
