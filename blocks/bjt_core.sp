@@ -19,7 +19,7 @@
 * bends by +2.8 % from -40 to 125 C (1.11 C INL after a two-point trim). That is a T^2 term in dVBE;
 * it needs ln(I1/I8) to fall LINEARLY in T (about -3.6e-4/K). A plain CTAT bleed VBE8/Rb cannot do
 * it: VT x VBE8/(Rb I) is linear in T, so it tilts and offsets dVBE but leaves the T^2 term (ideal
-* check, benches/dev_core_ideal.sp: ratio flat to +/-0.3 %, INL still 1.12 C).
+* check, benches/dev/dev_core_ideal.sp: ratio flat to +/-0.3 %, INL still 1.12 C).
 * Here one extra npn13G2 unit XQX, collector on vbe1, base on a tap of a divider across vbe8, pulls
 *   Ix = (I8/8) exp(-a VBE8 / (nf VT)),  a = RT/(RT+RB) = 1/15 (tap 41.9 mV under vbe8 at 27 C)
 * out of vbe1. VBE8 = Vg0' - cT makes Ix/I8 Arrhenius-like, exp(-a Vg0'/(nf VT)), about T^3 near
@@ -29,8 +29,8 @@
 * ratio of identical units (res corners cancel), VBE8 itself.
 * The divider's own current VBE8/(RT+RB), 0.05 uA at 27 C (2.6 % of I8), is a CTAT bleed that
 * takes out the remaining 1/T tilt of dVBE/VT: 15 units of 799 kOhm = 12.0 MOhm
-* (benches/dev_core_tune.sp: 10.7 MOhm leaves +/-0.26 %, 13.3 MOhm +/-0.12 %, at tt).
-* Result (benches/dev_ref_temp.sp, schematic): dVBE/((kT/q) ln 8) = 1.0265 / 1.0245 / 1.0227 at
+* (benches/dev/dev_core_tune.sp: 10.7 MOhm leaves +/-0.26 %, 13.3 MOhm +/-0.12 %, at tt).
+* Result (benches/dev/dev_ref_temp.sp, schematic): dVBE/((kT/q) ln 8) = 1.0265 / 1.0245 / 1.0227 at
 * -40 / 27 / 125 C, tt; INL after a two-point trim 0.014 C (tt), 0.044 C (ss), 0.039 C (ff).
 * Mismatch: Qx's Is against the Q8 average (kit: 10 % sigma per instance) moves the correction
 * by 10 %: INL sigma 0.077 C at tt (30 samples, worst 0.28 C).

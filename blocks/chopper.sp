@@ -10,7 +10,7 @@
 *   least channel charge.  W set by the settling budget (R_on + 13 kOhm) 5 pF < 250 ns over
 *   0.15..1.0 V at every corner, i.e. R_on < 37 kOhm.  The worst place is ss_cold (1.08 V, -40 C)
 *   at mid-supply, where both halves sit below threshold: there the small-signal R_on is 29 kOhm
-*   at W = 3u (210 ns; benches/dev_chopper.sp, 0.1 uA copy).  W = 0.6u looked fine on the 10 uA
+*   at W = 3u (210 ns; benches/dev/dev_chopper.sp, 0.1 uA copy).  W = 0.6u looked fine on the 10 uA
 *   bench alone (29.6 kOhm) but is 235 kOhm small-signal (1.24 us); 2.5u gives 37 kOhm (251 ns).
 *   Charge per edge ~ W L Cox Vov / 2 = 1.7 fC: 0.3 mV on Cin = 5 pF, so the residual offset
 *   2 f tau dV_spike stays far under 1 uV even at 10 % spike mismatch; CHfb (0.5 pF, driven by the

@@ -10,7 +10,7 @@
 *   2 x 11.2 MOhm = 86,000 squares = 32,200 um2; cap_cmim 53.8 pF at 1.5 fF/um2 = 35,800 um2;
 *   about 0.068 mm2 side by side (the MIM may be stacked over the poly resistors in layout).
 *   0.06 mm2 is reachable only with tau about 220 us (see h3-notes); the lead chooses.
-* Schematic figures (benches/dev_lpf.sp): tt f3dB 773 Hz, |H(20k)| 1.30e-3, tau_slow 182 us;
+* Schematic figures (benches/dev/dev_lpf.sp): tt f3dB 773 Hz, |H(20k)| 1.30e-3, tau_slow 182 us;
 *   ff_hot |H(20k)| 2.18e-3 (limit 2.5e-3), tau 153 us; ss_hot tau 222 us (12 tau = 2.7 ms).
 * Each differential capacitor is split into two halves with opposite top plates (PLUS on p,
 *   PLUS on n) so both legs see the same bottom-plate parasitic (no CM-to-DM conversion).

@@ -9,7 +9,7 @@
 *   dead time.
 * Loads per phase line: CHin and CHfb (2 NMOS 3u or 2 PMOS 6u gates each, ~35 fF) + the OTA's
 *   output chopper (~30 fF) + wire (15 fF), about 80 fF; 0.6u/1.2u output inverters give 10-90 %
-*   edges under 0.7 ns at every corner (benches/dev_nog.sp).
+*   edges under 0.7 ns at every corner (benches/dev/dev_nog.sp).
 * Dead time (schematic, dev_nog): 13.8 ns tt, 13.9 ss_cold, 23.2 ss_hot, 16.5 ff_hot; the long-L
 *   chain's delay moves little over corners (mobility and overdrive trade against each other).
 * No static current: CMOS only; the average is C V f plus leakage: 16 nA at tt, 0.15 uA at ff_hot.

@@ -4,7 +4,7 @@
 * In pure weak inversion with the bulks on vss, dVGS = VT ln K = 53.8 mV at 27 C; here XN1 runs
 * at gm/Id 23 (upper weak inversion) and XN2 sees 0.5 V more VDS (DIBL), so dVGS = 80 mV at
 * 1 uA, n VT ln K with an effective n of 1.49, and R = 308 squares = 80 kOhm (tuned in
-* benches/dev_ref_temp.sp at tt: 0.99 uA at 27 C).
+* benches/dev/dev_ref_temp.sp at tt: 0.99 uA at 27 C).
 * Unit current, tt: 0.78 uA at -40 C, 1.00 uA at 27 C, 1.36 uA at 125 C (slightly above PTAT at
 * the hot end; rppd +0.02 %/K). Corners: 0.66 uA at ss_cold, 1.17 uA at ss_hot, 1.61 uA at ff_hot.
 * The absolute current sets bias only; dVBE depends on the mirror ratio alone.

@@ -4,7 +4,7 @@ Each design failure met while building chopthermo: what failed, the cause, the f
 that showed it fixed. Every figure here is a schematic figure (hand-written SPICE with estimated
 wire loads). A run is named as `BENCH CORNER`, meaning
 `signoff sim signoff/chopthermo.toml BENCH --corner CORNER`, or by the block's development deck
-(benches/dev_*.sp) run the same way through a configuration that lists that block.
+(benches/dev/dev_*.sp) run the same way through a configuration that lists that block.
 
 ## ptat_ref
 1. **Leaker too strong.** The start-up's leaker with its gate on vdd (w=0.3u l=40u) drew 1.23 uA at
