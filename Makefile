@@ -7,7 +7,9 @@
 #                a configuration written to build/dev.toml (the project's cells and these decks)
 #   make layout  build/gds/CELL.gds of each drawn cell from its script layout/CELL.py (KLayout's
 #                Python with the kit's PCells); GDS is built, never committed
-#   make results write docs/results.md from the last `signoff run` (scripts/results.py)
+#   make crossings  each block's shortest bench once at each crossing of the specification's ranges
+#                (signoff/include/crossings.toml), outside CI; writes doc/crossings.md
+#   make results write doc/results.md from the last `signoff run` (scripts/results.py)
 #   make lock    refresh the project's copy of the locked limits (developers only; CI never
 #                reads outside the project)
 SHELL := /bin/bash
@@ -20,7 +22,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout
+.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings
 
 layout: $(GDS)
 
@@ -59,13 +61,16 @@ signoff: check-tools
 results:
 	python3 scripts/results.py
 
+crossings: check-tools layout
+	python3 scripts/crossings.py --jobs 3
+
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
 # the measurement and generator scripts' tests (the drawn ratio that the benches divide by is
 # generated with the array from one count: tests/test_gen_cap_array.py)
 pytest:
-	python3 -m pytest -q tests
+	/usr/bin/python3 -m pytest -q tests
 
 test: check-tools pytest pending signoff
 

@@ -10,7 +10,7 @@
 * ---- control
 .control
 * tstep 100 ns: with 20 ns, ngspice stopped at a clock edge at ss_cold ('timestep too small' on
-* an npn13G2 at the breakpoint; docs/design-notes.md); the step is still capped at 1 us
+* an npn13G2 at the breakpoint; doc/design-notes.md); the step is still capped at 1 us
 tran 100n 2.2m 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
 if time[length(time)-1] < 2.2m*0.999

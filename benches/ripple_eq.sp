@@ -10,7 +10,7 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 * The whole chopthermo as in the channel bench (supply ramp, clock and reset through their source
 * impedances, 2 pF loads), released in p1 at 80 us. The offset is a threshold shift of one input-
 * pair device (XP1, the gp side), 0.63 mV: above the OTA's simulated 3-sigma chopped offset of
-* 0.59 mV (docs/design-notes.md, note 26). The shift is set by name on the schematic's device; an
+* 0.59 mV (doc/design-notes.md, note 26). The shift is set by name on the schematic's device; an
 * extracted ota renames its devices, so this deck must name the extracted device when the ota is
 * drawn (signoff/pending, drawn_core).
 * Prints:

@@ -59,6 +59,10 @@ Bgp gpx 0 V=v(xotc.vcmi) - pol*0.01*v(sf)
 Bgn gnx 0 V=v(xotc.vcmi) + pol*0.01*v(sf)
 Lsp gpx gp 1e15
 Lsn gnx gn 1e15
+* a first guess for Newton at the operating point (bench equipment: it moves no solution). Without
+* it the operating point failed at the crossing ff, 1.32 V, -40 C, best-case passives (every node
+* NaN after gmin and source stepping; design notes)
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vbp)={vdd-0.44} v(ibias)=0.28
 * ---- control
 .control
 set units=degrees
@@ -122,6 +126,14 @@ foreach phv 1 0
     let cmfb_pm_deg = 180-abs(phw)
     set cmpm_v = "$&cmfb_pm_deg"
     alter izc acmag=0
+    * a case whose operating point or measure failed prints no figure: an empty value is no figure
+    foreach fig "$pm_v" "$cmpm_v" "$beta_v" "$a0_v" "$fc_v"
+      strcmp nofig "$fig" ""
+      if $nofig = 0
+        echo "error: p$phv held, parked at $park V: a figure has no value (operating point or measure failed)"
+        quit 1
+      end
+    end
     echo "case: p$phv held (1: p1, 0: p2), outputs parked at $park V differential"
     echo "pm_deg = $pm_v"
     echo "cmfb_pm_deg = $cmpm_v"

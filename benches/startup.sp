@@ -1,8 +1,9 @@
 startup: ptat_ref start-up from a 10 us supply ramp, loaded by bjt_core and the ota's bias input
 *
 * Circuit: ptat_ref with its real loads: bjt_core on vbp (4 unit PMOS into the 1:8 npn13G2
-* pair) and, on ibias, an NMOS diode standing in for the ota's bias input. The supply ramps from
-* 0 to vdd between t = 1 us and 11 us through 10 ohm of source impedance.
+* pair) and, on ibias, the ota itself (ota_core and ota_cms as blocks/ccia.sp wires them) held in
+* reset with every phase low, as the channel holds it until rst_n rises at 80 us. The supply ramps
+* from 0 to vdd between t = 1 us and 11 us through 10 ohm of source impedance.
 * Metering only: 0 V sources in the wires between the blocks (VMI in the ibias wire, VMC in
 * bjt_core's supply pin).
 *
@@ -17,9 +18,10 @@ startup: ptat_ref start-up from a 10 us supply ramp, loaded by bjt_core and the 
 *   vbe1_mv, dvbe_mv   vbe1 and vbe1 - vbe8, averaged over the last 20 us
 *   dvbe_ideal_mv      1.018 (kT/q) ln 8 at the run's temperature, for comparison
 *   vibias_mv  the ota bias-input node voltage
-*   idd_ua     total supply current (ptat_ref + ibias + bjt_core), last 20 us average
+*   idd_ua     total supply current (ptat_ref, bjt_core and the ota in reset), last 20 us average
 *   iref_self_ua ptat_ref's own current (its supply pin less the ibias output)
 
+.include blocks/ccia.sp  ; the ota (ota_core + ota_cms)
 VSUP vsup 0 PWL(0 0 1u 0 11u {vdd})
 RSUP vsup vdd 10  ; source impedance of the supply
 VMR vdd vdd_ref 0  ; meter: ptat_ref supply pin
@@ -28,8 +30,8 @@ VMC vdd vdd_core 0  ; meter: bjt_core supply pin
 XREF vdd_ref 0 vbp ibias_r ptat_ref
 XCORE vdd_core 0 vbp vbe1 vbe8 bjt_core
 VMI ibias_r ibias 0  ; meter: the ibias wire
-XNL ibias ibias 0 0 sg13_lv_nmos w=2u l=2u  ; the ota's bias input stand-in: 1 uA weak-inversion NMOS diode
-CWL ibias 0 20f  ; wire to the ota
+XOTA vdd 0 gp gn outp outn 0 vdd 0 vdd ibias vdd vdd ota  ; the ota's real bias input, in reset (p1 = p2 = 0, rst = rst_bias = 1)
+CWL ibias 0 10f  ; wire from the reference to the ota (the top level's estimate)
 BTK tk 0 V=temper+273.15  ; run temperature in kelvin, for the ideal dVBE only
 
 .options method=gear reltol=1e-4

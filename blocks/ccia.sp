@@ -1,16 +1,5 @@
-* ccia: capacitively-coupled chopper instrumentation amplifier (level above the leaf cells;
-* included by decks, never listed as a cell).
-*   CHin chops the bipolar core's pair onto Cin; CHfb chops the OTA outputs onto Cfb; the OTA
-*   chops its own first stage at the cascode sources. All three run on p1/p1b/p2/p2b.
-*   Gain in the chop-averaged domain: v(outp)-v(outn) = +Cin/Cfb (v(vinp)-v(vinn)).
-*   While rst is high: the nog holds every phase low, CHin and CHfb tie their outputs to their
-*   inputs' level, and the ota ties gp, gn to its bias, so the array holds no differential
-*   charge at release (design review R1).
-*
-* Two levels, so the stability bench can open the loop without a second copy of the wiring:
-*   ccia_net  CHin, cap_array and CHfb with the wires between them; fbinp, fbinn are CHfb's
-*             inputs and gp, gn the virtual grounds that the ota takes.
-*   ccia      ccia_net closed by the ota: CHfb's inputs on the ota's outputs.
+* ccia: CHin, cap_array, CHfb and the ota (levels above the cells; decks include this file)
+* ccia_net leaves the loop open at CHfb's inputs (fbinp, fbinn) for the stability bench.
 .subckt ccia_net vss vdd vinp vinn fbinp fbinn gp gn p1 p1b p2 p2b rst rstb
 XCHin vinp vinn xp xn p1 p1b p2 p2b rst rstb vdd vss chopper
 XCARR xp xn fp fn gp gn cap_array

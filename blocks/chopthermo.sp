@@ -1,12 +1,6 @@
-* chopthermo: chopper-stabilised PTAT temperature front end, the whole IP (level above the
-* leaf cells; included by decks, never listed as a cell).
-*   ptat_ref -> bjt_core (vbe1: one npn13G2, vbe8: eight) -> ccia (gain Cin/Cfb near 9.85)
-*   -> lpf (three poles) -> voutp - voutn = 10 (kT/q) ln 8, 1.79 mV/C.
-*   Until chop_seq exists, clk drives the nog directly and rst_n reaches rst through an
-*   inverter (rstb through a second one); hold, hold_ph and ready are absent.
+* chopthermo: the whole IP (level above the cells; decks include this file)
 .subckt chopthermo vdd vss clk rst_n voutp voutn
-* reset inverters: small, minimum length; they drive the choppers' reset gates and the
-* nog and ota reset inputs (a few tens of fF), so edges stay well under 10 ns
+* ---- reset inverters (until the sequencing logic exists)
 XMRP rst  rst_n vdd vdd sg13_lv_pmos w=1u    l=0.13u  ; rst = not rst_n; 2x the NMOS for equal edges
 XMRN rst  rst_n vss vss sg13_lv_nmos w=0.5u  l=0.13u  ; minimum length, small load
 XMBP rstb rst   vdd vdd sg13_lv_pmos w=1u    l=0.13u  ; rstb = not rst for the PMOS halves of the reset gates

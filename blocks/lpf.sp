@@ -1,20 +1,3 @@
-* lpf: three-pole passive RC ladder on the OTA outputs (rppd in series, cap_cmim across the pair)
-* Ports: inp inn (OTA outputs, a few kOhm), outp outn (to the next stage, 2 pF each to vss), vss.
-* Ripple budget: |H(20 kHz)| <= 2.5e-3 at ff_hot (rppd and cap_cmim at bcs, 125 C).
-*   |H(20k)| ~ 1 / (w^3 R1 R2 R3 C1 C2 C3), so the product of the section time constants
-*   sets it: about (71 us)^3 at tt, since at ff_hot each R C falls by about 0.82.
-* Impedance rises section by section (R x2.6, x2.9; C /3, /3.3) so the sections load each other
-*   little and the slowest pole stays near 0.9 kHz (tau about 180 us, 12 tau about 2.2 ms at tt),
-*   not the 0.4 kHz of three equal sections of the same area.
-* Area (estimate): rppd w=0.5u at a pitch of w+0.18u plus heads, about 0.37 um2 per square:
-*   2 x 11.2 MOhm = 86,000 squares = 32,200 um2; cap_cmim 53.8 pF at 1.5 fF/um2 = 35,800 um2;
-*   about 0.068 mm2 side by side (the MIM may be stacked over the poly resistors in layout).
-*   0.06 mm2 is reachable only with tau about 220 us (see h3-notes); the lead chooses.
-* Schematic figures (benches/dev/dev_lpf.sp): tt f3dB 773 Hz, |H(20k)| 1.30e-3, tau_slow 182 us;
-*   ff_hot |H(20k)| 2.18e-3 (limit 2.5e-3), tau 153 us; ss_hot tau 222 us (12 tau = 2.7 ms).
-* Each differential capacitor is split into two halves with opposite top plates (PLUS on p,
-*   PLUS on n) so both legs see the same bottom-plate parasitic (no CM-to-DM conversion).
-* rppd bn on vss.  Sizes: leff = (b+1) l + 0.727u b at w = 0.5u; R = 260 ohm/sq * leff / 0.506u.
 .subckt lpf inp inn outp outn vss
 * ---- section 1: R1 = 1.0 MOhm per leg, Cd1 = 37.9 pF across (half-circuit 2 Cd1 = 76 pF, 76 us)
 XR1P inp a1p vss rppd w=0.5u l=47.94u b=39  ; 1.00 MOhm: lowest impedance section, 3846 sq; OTA's few kOhm adds < 0.5 %

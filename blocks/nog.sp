@@ -1,18 +1,3 @@
-* nog: non-overlapping two-phase generator (cross-coupled NOR latch with inverter delay chains)
-* p1 high while clk is high (straight), p2 while clk is low (crossed); p1b, p2b their complements
-*   for the PMOS halves.  rst high: p1 = p2 = 0, p1b = p2b = vdd (third input of each NOR).
-* Non-overlap: each NOR takes the other phase's final output p1 / p2 (after its buffers), so a
-*   phase cannot rise before the other has fallen at the loads; dead time = NOR + delay chain +
-*   output stage, set by two long-L inverters per chain (L = 6u), 5..50 ns at every corner.
-* Skew p vs pb: the slow chain output x is sharpened to u = INV(x); p = INV(u) and pb = INV(INV(u));
-*   the extra small inverter is the only skew (tens to hundreds of ps), far under a fifth of the
-*   dead time.
-* Loads per phase line: CHin and CHfb (2 NMOS 3u or 2 PMOS 6u gates each, ~35 fF) + the OTA's
-*   output chopper (~30 fF) + wire (15 fF), about 80 fF; 0.6u/1.2u output inverters give 10-90 %
-*   edges under 0.7 ns at every corner (benches/dev/dev_nog.sp).
-* Dead time (schematic, dev_nog): 13.8 ns tt, 13.9 ss_cold, 23.2 ss_hot, 16.5 ff_hot; the long-L
-*   chain's delay moves little over corners (mobility and overdrive trade against each other).
-* No static current: CMOS only; the average is C V f plus leakage: 16 nA at tt, 0.15 uA at ff_hot.
 .subckt nog vdd vss clk rst p1 p1b p2 p2b
 * ---- clock input: clk arrives through 1 kOhm with 5 ns edges
 XI0N ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u  ; input inverter: small gate load on the 1 kOhm clk source

@@ -1,33 +1,3 @@
-* ptat_ref: weak-inversion MOS beta-multiplier PTAT current reference with start-up
-*
-* I = dVGS / R: XN1 (one unit) against XN2A..H (K = 8 units) with R = rppd in XN2's source.
-* In pure weak inversion with the bulks on vss, dVGS = VT ln K = 53.8 mV at 27 C; here XN1 runs
-* at gm/Id 23 (upper weak inversion) and XN2 sees 0.5 V more VDS (DIBL), so dVGS = 80 mV at
-* 1 uA, n VT ln K with an effective n of 1.49, and R = 308 squares = 80 kOhm (tuned in
-* benches/dev/dev_ref_temp.sp at tt: 0.99 uA at 27 C).
-* Unit current, tt: 0.78 uA at -40 C, 1.00 uA at 27 C, 1.36 uA at 125 C (slightly above PTAT at
-* the hot end; rppd +0.02 %/K). Corners: 0.66 uA at ss_cold, 1.17 uA at ss_hot, 1.61 uA at ff_hot.
-* The absolute current sets bias only; dVBE depends on the mirror ratio alone.
-*
-* Unit PMOS device (every PTAT mirror, here and in bjt_core, hangs on vbp):
-*   sg13_lv_pmos w=16u l=8u; one instance = one unit = 1 uA at 27 C.
-*   L = 8 um: VA >= 18 V at VSD 0.3 V (ss_cold), so VT/VA <= 0.15 %;
-*   W/L = 2: gm/Id 15 at tt, 17 at ss_cold (edge of weak inversion, IC about 1),
-*   VSG 0.44 V (tt) .. 0.48 V (ss_cold, 0.66 uA), VSD,sat about 0.1 V.
-*
-* Start-up: XS1 (a unit copy on vbp) sources into su against the weak leaker XS2, whose gate is
-* on vbp. While the loop is at zero, vbp sits near vdd: XS1 is off, XS2 holds su at vss and XS3
-* injects into vn, which turns XN1 and XN2 on and pulls vbp down. Running, XS1 (1 uA available)
-* beats XS2 (0.09 uA at ss_cold .. 0.24 uA at ff_hot, its VGS now only vbp), su rises to within
-* 10-30 mV of vdd and XS3 is off (0.18 nA at ff_hot, 1 fA at ss_cold).
-*
-* Budget (tt, from benches/startup.sp): two branches 2 x 1 uA + leaker 0.18 uA = 2.18 uA
-* (about 3 uA allowed); the ibias output (1 uA, into the ota) comes on top.
-*
-* Ports: vdd vss; vbp = PMOS gate line (output to bjt_core and used here); ibias = one unit
-* sourced into the ota's diode-connected NMOS bias input (0.22 - 0.5 V there, XP5 saturated
-* down to 0.6 V of VSD).
-
 .subckt ptat_ref vdd vss vbp ibias
 
 * ---- PMOS 1:1 mirror, unit devices ----

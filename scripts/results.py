@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write docs/results.md from the last `signoff run signoff/chopthermo.toml`.
+"""Write doc/results.md from the last `signoff run signoff/chopthermo.toml`.
 
 It reads what that run left in build/signoff/chopthermo/: the row table spec/table.md, and the
 `name = value` lines that each bench printed in spec/BENCH/RUN/run.log. It runs nothing. The
@@ -76,7 +76,7 @@ def bench_table(bench, runs):
 
 
 def main():
-    out = pathlib.Path("docs/results.md")
+    out = pathlib.Path("doc/results.md")
     if "--out" in sys.argv:
         out = pathlib.Path(sys.argv[sys.argv.index("--out") + 1])
     run_dir = RUN

@@ -1,4 +1,4 @@
-"""scripts/results.py turns a run's folder into docs/results.md: rows, every printed figure,
+"""scripts/results.py turns a run's folder into doc/results.md: rows, every printed figure,
 and a plain 'no figure' where a run printed none."""
 import pathlib
 import subprocess

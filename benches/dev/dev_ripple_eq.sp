@@ -6,7 +6,7 @@ dev_ripple_eq: chopping ripple at the pseudo-resistor equilibrium, with an OTA i
 * other corners (Rps 6e10 Ohm at tt: 0.4 s), so run it at ff_hot: make dev B=dev_ripple_eq C=ff_hot.
 * The whole chopthermo as in the channel bench, released in p1 at 80 us, run to 6 ms (4.5 Rps Ctot
 * at ff_hot). The offset is a threshold shift of one input-pair device (XP1), set with alter:
-* vos_mv, 0.63 mV, the OTA's estimated 3-sigma input offset (docs/design-notes.md).
+* vos_mv, 0.63 mV, the OTA's estimated 3-sigma input offset (doc/design-notes.md).
 * Prints, for two whole periods ending at each time T in us (300, 1000, 2000 ... 6000):
 *   ota_sq_mv_usT    the OTA output's chopped square-wave amplitude, peak to peak: twice the average
 *                  of (outp - outn) x (+1 in p1, -1 in p2); the chop-edge glitch enters it by its area.

@@ -17,7 +17,7 @@ Vss vss 0 0
 * edges, 15 us + k x 50 us (reproduced on 2026-12-24: tt 27 C at 1.315 ms, tt -40 C at 1.165 ms);
 * with this PWL form every run of the sign-off finished. The cause is suspected to lie in how
 * ngspice sets its breakpoints on a PULSE; the ngspice source was not read far enough to confirm
-* it (docs/design-notes.md).
+* it (doc/design-notes.md).
 Vclk clk_src 0 PWL(0 0 {tper/4} 0 {tper/4+tedge} {vdd} {3*tper/4} {vdd} {3*tper/4+tedge} 0 {tper} 0)
 + r=0 td={clkdel-tper/4}
 Rclk clk_src clk 1k

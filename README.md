@@ -67,7 +67,7 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 ## Results (schematic)
 
 Each figure is a schematic figure (hand-written SPICE with estimated wire loads, no layout), from
-`signoff run signoff/chopthermo.toml` as recorded in docs/results.md, which names the run of each.
+`signoff run signoff/chopthermo.toml` as recorded in doc/results.md, which names the run of each.
 
 | row | limit | worst (schematic) | where |
 |---|---|---|---|
@@ -85,7 +85,7 @@ Each figure is a schematic figure (hand-written SPICE with estimated wire loads,
 | logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) |
 
 All figures above: schematic, from `signoff run signoff/chopthermo.toml` of 2026-12-24 07:04
-(docs/results.md lists every run and figure). The channel bench also prints, without a limit of
+(doc/results.md lists every run and figure). The channel bench also prints, without a limit of
 its own, the OTA-output ripple (305 to 646 mVpp, mostly the chop-edge glitch) and the output
 ripple (4.9 to 56 uVpp, ss_hot largest; at ss_hot and ss_cold mostly the output still
 settling, by 28 to 44 uV a period at 2 ms, dev_channel_tail) on the schematic with zero offset; the ripple row of the

@@ -1,0 +1,161 @@
+# How each block is sized
+
+The derivations behind the block files in blocks/, kept here so that the netlists stay lean
+(a short reason beside each device there). Figures are schematic figures from the runs named
+beside them (benches/dev/ decks and sign-off benches, `signoff sim` at the corner named); the
+drawn cells' extracted figures are in doc/results.md.
+
+## ptat_ref: the PTAT current reference
+
+```
+I = dVGS / R: XN1 (one unit) against XN2A..H (K = 8 units) with R = rppd in XN2's source.
+In pure weak inversion with the bulks on vss, dVGS = VT ln K = 53.8 mV at 27 C; here XN1 runs
+at gm/Id 23 (upper weak inversion) and XN2 sees 0.5 V more VDS (DIBL), so dVGS = 80 mV at
+1 uA, n VT ln K with an effective n of 1.49, and R = 308 squares = 80 kOhm (tuned in
+benches/dev/dev_ref_temp.sp at tt: 0.99 uA at 27 C).
+Unit current, tt: 0.78 uA at -40 C, 1.00 uA at 27 C, 1.36 uA at 125 C (slightly above PTAT at
+the hot end; rppd +0.02 %/K). Corners: 0.66 uA at ss_cold, 1.17 uA at ss_hot, 1.61 uA at ff_hot.
+The absolute current sets bias only; dVBE depends on the mirror ratio alone.
+
+Unit PMOS device (every PTAT mirror, here and in bjt_core, hangs on vbp):
+  sg13_lv_pmos w=16u l=8u; one instance = one unit = 1 uA at 27 C.
+  L = 8 um: VA >= 18 V at VSD 0.3 V (ss_cold), so VT/VA <= 0.15 %;
+  W/L = 2: gm/Id 15 at tt, 17 at ss_cold (edge of weak inversion, IC about 1),
+  VSG 0.44 V (tt) .. 0.48 V (ss_cold, 0.66 uA), VSD,sat about 0.1 V.
+
+Start-up: XS1 (a unit copy on vbp) sources into su against the weak leaker XS2, whose gate is
+on vbp. While the loop is at zero, vbp sits near vdd: XS1 is off, XS2 holds su at vss and XS3
+injects into vn, which turns XN1 and XN2 on and pulls vbp down. Running, XS1 (1 uA available)
+beats XS2 (0.09 uA at ss_cold .. 0.24 uA at ff_hot, its VGS now only vbp), su rises to within
+10-30 mV of vdd and XS3 is off (0.18 nA at ff_hot, 1 fA at ss_cold).
+
+Budget (tt, from benches/startup.sp): two branches 2 x 1 uA + leaker 0.18 uA = 2.18 uA
+(about 3 uA allowed); the ibias output (1 uA, into the ota) comes on top.
+
+Ports: vdd vss; vbp = PMOS gate line (output to bjt_core and used here); ibias = one unit
+sourced into the ota's diode-connected NMOS bias input (0.22 - 0.5 V there, XP5 saturated
+down to 0.6 V of VSD).
+```
+
+## bjt_core: the 1:8 npn13G2 pair
+
+```
+Each side: two unit PMOS (ptat_ref's unit, sg13_lv_pmos w=16u l=8u, 1 uA at 27 C) in
+parallel = 2 uA, into diode-connected npn13G2 (c = b, e = bn = vss):
+  vbe1: one npn13G2 (Nx=1) at 2 uA;
+  vbe8: eight npn13G2 (Nx=1) as eight separate instances, 0.25 uA each.
+dVBE = vbe1 - vbe8 = nf (kT/q) ln 8, nf = 1.018: 53.7 mV at 27 C, 179 uV/C.
+
+Mirror: VSD = vdd - VBE, 0.31 V at 1.08 V and -40 C (VBE 0.77 V), against VSD,sat about
+0.1 V; L = 8 um gives VA >= 18 V there, so the VSD difference between the sides (dVBE)
+moves the current ratio by dVBE/VA <= 0.4 % and dVBE by VT/VA <= 0.15 % (budget 0.2 %).
+
+Layout intent (common centroid):
+  PMOS: A B B A (A = vbe1 side, B = vbe8 side), dummies at both ends, gates on vbp;
+  npn:  3 x 3 array, XQ1 at the centre, XQ8A..H around it, a ring of dummies, XQX in that ring;
+  divider: 15 identical folded rppd units side by side, XRT in the middle of the row.
+
+Curvature correction: the kit's npn13G2 has tnf = 1.5e-4/K, so dVBE = nf(T) (kT/q) ln(8 I1/I8)
+bends by +2.8 % from -40 to 125 C (1.11 C INL after a two-point trim). That is a T^2 term in dVBE;
+it needs ln(I1/I8) to fall LINEARLY in T (about -3.6e-4/K). A plain CTAT bleed VBE8/Rb cannot do
+it: VT x VBE8/(Rb I) is linear in T, so it tilts and offsets dVBE but leaves the T^2 term (ideal
+check, benches/dev/dev_core_ideal.sp: ratio flat to +/-0.3 %, INL still 1.12 C).
+Here one extra npn13G2 unit XQX, collector on vbe1, base on a tap of a divider across vbe8, pulls
+  Ix = (I8/8) exp(-a VBE8 / (nf VT)),  a = RT/(RT+RB) = 1/15 (tap 41.9 mV under vbe8 at 27 C)
+out of vbe1. VBE8 = Vg0' - cT makes Ix/I8 Arrhenius-like, exp(-a Vg0'/(nf VT)), about T^3 near
+27 C: Ix = 1.1 % of I1 at -40 C, 2.5 % at 27 C, 4.9 % at 125 C (tt), and T ln(1 - Ix/I1) cancels
+the T^2 term; with a near 1/15 the cubic term of the exponential nearly vanishes too.
+Only ratios enter: Qx against one Q8 unit (same Is: hbt corners cancel), a from a resistor
+ratio of identical units (res corners cancel), VBE8 itself.
+The divider's own current VBE8/(RT+RB), 0.05 uA at 27 C (2.6 % of I8), is a CTAT bleed that
+takes out the remaining 1/T tilt of dVBE/VT: 15 units of 799 kOhm = 12.0 MOhm
+(benches/dev/dev_core_tune.sp: 10.7 MOhm leaves +/-0.26 %, 13.3 MOhm +/-0.12 %, at tt).
+Result (benches/dev/dev_ref_temp.sp, schematic): dVBE/((kT/q) ln 8) = 1.0265 / 1.0245 / 1.0227 at
+-40 / 27 / 125 C, tt; INL after a two-point trim 0.014 C (tt), 0.044 C (ss), 0.039 C (ff).
+Mismatch: Qx's Is against the Q8 average (kit: 10 % sigma per instance) moves the correction
+by 10 %: INL sigma 0.077 C at tt (30 samples, worst 0.28 C).
+Costs: no extra supply current (Ix and the bleed come out of the two mirror outputs);
+area of the divider about 0.016 mm2 at the folded device's own pitch (0.68 um), 0.023 mm2 at
+a 1 um pitch; one npn in the array's ring.
+
+Self-heating: every npn13G2 here is simulated with selft=0 (the kit's default is 1). At these
+currents the rise is rth x P = 12 kK/W x 1.4 uW = 17 mK on XQ1 and about 2 mK on each Q8 unit:
+-2 mV/K x 15 mK = 30 uV of dVBE, 0.05 % (0.02 C), below every figure here. With it on, ngspice
+stops in the chopped channel ('timestep too small' on an npn13G2 thermal node, tt, about 18 us
+after release; doc/design-notes.md), as the kit's self-heating network is known to do at low
+current. The 30 uV term is kept in the budget, not in the simulation.
+```
+
+## nog: the non-overlapping phase generator
+
+```
+p1 high while clk is high (straight), p2 while clk is low (crossed); p1b, p2b their complements
+  for the PMOS halves.  rst high: p1 = p2 = 0, p1b = p2b = vdd (third input of each NOR).
+Non-overlap: each NOR takes the other phase's final output p1 / p2 (after its buffers), so a
+  phase cannot rise before the other has fallen at the loads; dead time = NOR + delay chain +
+  output stage, set by two long-L inverters per chain (L = 6u), 5..50 ns at every corner.
+Skew p vs pb: the slow chain output x is sharpened to u = INV(x); p = INV(u) and pb = INV(INV(u));
+  the extra small inverter is the only skew (tens to hundreds of ps), far under a fifth of the
+  dead time.
+Loads per phase line: CHin and CHfb (2 NMOS 3u or 2 PMOS 6u gates each, ~35 fF) + the OTA's
+  output chopper (~30 fF) + wire (15 fF), about 80 fF; 0.6u/1.2u output inverters give 10-90 %
+  edges under 0.7 ns at every corner (benches/dev/dev_nog.sp).
+Dead time (schematic, dev_nog): 13.8 ns tt, 13.9 ss_cold, 23.2 ss_hot, 16.5 ff_hot; the long-L
+  chain's delay moves little over corners (mobility and overdrive trade against each other).
+No static current: CMOS only; the average is C V f plus leakage: 16 nA at tt, 0.15 uA at ff_hot.
+```
+
+## ota (ota_core and ota_cms): the chopped two-stage OTA
+
+```
+First stage: folded cascode, PMOS input pair (gp, gn). Output chopper at the cascode sources:
+NMOS switches between the fold nodes (fa, fb) and the NMOS cascode sources (ca, cb), PMOS
+switches between the top current sources (ta, tb) and the PMOS cascode sources (da, db), so
+the pair, the sinks and the top sources are all chopped. p1 high: straight, p2 high: crossed.
+Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
+Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
+with an rppd nulling resistor in series. Cc = 24 pF a side holds GBW to 185 to 277 kHz over
+the corners, so the offset ripple at the pseudo-resistor equilibrium stays within the ripple
+limit (second review S1; bench ripple_eq).
+CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
+divider -> PMOS diode mirrored into a controlled part of the input-pair tail. The tail is common
+to both sides, so the control element adds no differential offset.
+Bias: the ibias port takes one PTAT unit current (1 uA at 27 C) into a diode NMOS; every
+current is a ratio of it. gp, gn: PMOS pseudo-resistors to vcmi (own n-well at vcmi), switched
+to vcmi in reset.
+Reset (rst high; the nog holds p1 = p2 = 0): the ota keeps its running bias. The first stage's
+straight path is closed by rst switches beside the p1 chopper switches, so the CMFB loop stays
+closed (outputs' common mode at vdd/2), and o1a-o1b and outp-outn are shorted (no differential
+charge on the Miller caps); rstb comes from a small inverter here. At release the outputs' common
+mode moves < 0.3 mV (dev_ota_chan, tt, ss_hot, ss_cold, ff_hot).
+
+The CM sense is its own subcircuit (ota_cms) so a bench can break the CMFB loop at vcms by
+Middlebrook's method; ota (ota_core plus ota_cms) is the block, and a bench that breaks the
+CMFB loop lists ota_core and ota_cms as cells as well.
+
+Budget at tt (1 uA in ibias): first stage 4 uA (tail 1 fixed + 2 CMFB-controlled, top sources
+2 x 0.5), second stage 4 uA (2 x 2; 2 x 2.6 by DIBL in XMB5), bias and CMFB 4.3 uA (vbp 1,
+vcn 0.5, vcp 0.5, vcmi 0.5, vbn2 0.5, CMFB tail 1, divider 0.3): 14 uA at the vdd pin
+(dev_ota_ol, tt, schematic).
+```
+
+## lpf: the output low-pass
+
+```
+Ports: inp inn (OTA outputs, a few kOhm), outp outn (to the next stage, 2 pF each to vss), vss.
+Ripple budget: |H(20 kHz)| <= 2.5e-3 at ff_hot (rppd and cap_cmim at bcs, 125 C).
+  |H(20k)| ~ 1 / (w^3 R1 R2 R3 C1 C2 C3), so the product of the section time constants
+  sets it: about (71 us)^3 at tt, since at ff_hot each R C falls by about 0.82.
+Impedance rises section by section (R x2.6, x2.9; C /3, /3.3) so the sections load each other
+  little and the slowest pole stays near 0.9 kHz (tau about 180 us, 12 tau about 2.2 ms at tt),
+  not the 0.4 kHz of three equal sections of the same area.
+Area (estimate): rppd w=0.5u at a pitch of w+0.18u plus heads, about 0.37 um2 per square:
+  2 x 11.2 MOhm = 86,000 squares = 32,200 um2; cap_cmim 53.8 pF at 1.5 fF/um2 = 35,800 um2;
+  about 0.068 mm2 side by side (the MIM may be stacked over the poly resistors in layout).
+  0.06 mm2 is reachable only with tau about 220 us ; the 0.068 mm2 version is the one built.
+Schematic figures (benches/dev/dev_lpf.sp): tt f3dB 773 Hz, |H(20k)| 1.30e-3, tau_slow 182 us;
+  ff_hot |H(20k)| 2.18e-3 (limit 2.5e-3), tau 153 us; ss_hot tau 222 us (12 tau = 2.7 ms).
+Each differential capacitor is split into two halves with opposite top plates (PLUS on p,
+  PLUS on n) so both legs see the same bottom-plate parasitic (no CM-to-DM conversion).
+rppd bn on vss.  Sizes: leff = (b+1) l + 0.727u b at w = 0.5u; R = 260 ohm/sq * leff / 0.506u.
+```
