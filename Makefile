@@ -7,6 +7,7 @@
 #                a configuration written to build/dev.toml (the project's cells and these decks)
 #   make layout  build/gds/CELL.gds of each drawn cell from its script layout/CELL.py (KLayout's
 #                Python with the kit's PCells); GDS is built, never committed
+#   make pictures  doc/layout/CELL.png of each drawn cell from its GDS (scripts/layout_png.py)
 #   make crossings  each block's shortest bench once at each crossing of the specification's ranges
 #                (signoff/include/crossings.toml), outside CI; writes doc/crossings.md
 #   make results write doc/results.md from the last `signoff run` (scripts/results.py)
@@ -22,9 +23,14 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings
+.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures
 
 layout: $(GDS)
+
+pictures: $(DRAWN:%=doc/layout/%.png)
+
+doc/layout/%.png: build/gds/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 640
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds

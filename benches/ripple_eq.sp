@@ -8,11 +8,13 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 * row runs at ff_hot, for 8 ms (6 Rps Ctot): the figure changed by 0.7 % from 5 to 6 ms in the
 * first runs (dev_ripple_eq), and ripple_growth_pct prints its change over the last 1 ms.
 * The whole chopthermo as in the channel bench (supply ramp, clock and reset through their source
-* impedances, 2 pF loads), released in p1 at 80 us. The offset is a threshold shift of one input-
-* pair device (XP1, the gp side), 0.63 mV: above the OTA's simulated 3-sigma chopped offset of
-* 0.59 mV (doc/design-notes.md, note 26). The shift is set by name on the schematic's device; an
-* extracted ota renames its devices, so this deck must name the extracted device when the ota is
-* drawn (signoff/pending, drawn_core).
+* impedances, 2 pF loads), released in p1 at 80 us. The offset is a threshold shift of 0.63 mV on
+* every device of the input pair's gp side (gate on gp, source on cs), above the OTA's simulated
+* 3-sigma chopped offset of 0.59 mV (doc/design-notes.md, note 26). The drawn pair is several
+* extracted devices, and a shift on one of k of them is an offset of 0.63/k mV, so this deck is
+* run by benches/ripple_eq.py, which finds those devices in the netlist that the sign-off gives,
+* puts an alter line for each at the marker below, and first measures the offset applied on the
+* OTA alone (benches/ripple_eq_vos.sp).
 * Prints:
 *   out_ripple_uvpp    the filter output's peak to peak over the last two whole periods (7.9 to
 *                      8.0 ms): the project's row ripple_equilibrium, 90 uV at most
@@ -35,8 +37,8 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control
 .control
-* 0.63 mV on the threshold of XP1, the input-pair device on gp
-alter @n.xdut.xamp.xota.xcore.xp1.nsg13_lv_pmos[delvto]=0.63e-3
+* 0.63 mV on the threshold of every gp-side input-pair device (alter lines from benches/ripple_eq.py)
+* @pair_shift xdut.xamp.xota.xcore
 tran 100n 8m 0 1u
 if time[length(time)-1] < 8m*0.999
   echo "error: the transient stopped before 8m; no figures"
