@@ -5,6 +5,7 @@
 #   make bench B=NAME C=CORNER   one bench at one corner while working
 #   make dev B=dev_nog C=tt      one of the blocks' development decks (benches/dev/dev_*.sp), through
 #                a configuration written to build/dev.toml (the project's cells and these decks)
+#   make rules   LU.b and the wide-metal spacing rules measured on every drawn GDS
 #   make layout  build/gds/CELL.gds of each drawn cell from its script layout/CELL.py (KLayout's
 #                Python with the kit's PCells); GDS is built, never committed
 #   make pictures  doc/layout/CELL.png of each drawn cell from its GDS (scripts/layout_png.py)
@@ -23,7 +24,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures
+.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures rules
 
 layout: $(GDS)
 
@@ -78,7 +79,12 @@ pending:
 pytest:
 	/usr/bin/python3 -m pytest -q tests
 
-test: check-tools pytest pending signoff
+# the project's own measurement of two of the kit's rules on every drawn GDS (LU.b latch-up
+# distance and wide-metal spacing): scripts/layout_rules.py, tested in tests/test_layout_rules.py
+rules: layout
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+
+test: check-tools pytest pending layout rules signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

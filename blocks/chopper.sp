@@ -4,14 +4,15 @@
 *   (rstb its complement): the outputs are shorted together, so the array holds no differential
 *   charge at release, and they sit at the input's level, so the plates' common mode does not
 *   step at release either (a floating short drifted to 0.15 V in reset and lifted gp, gn by
-*   0.45 V at release: docs/design-notes.md). The four gates are open then because the nog holds
+*   0.45 V at release: doc/design-notes.md). The four gates are open then because the nog holds
 *   p1 = p2 = 0 in reset.
 * Sizing: PMOS twice the NMOS width, minimum L = 0.13u (the reference cell): least R_on for the
 *   least channel charge.  W set by the settling budget (R_on + 13 kOhm) 5 pF < 250 ns over
 *   0.15..1.0 V at every corner, i.e. R_on < 37 kOhm.  The worst place is ss_cold (1.08 V, -40 C)
 *   at mid-supply, where both halves sit below threshold: there the small-signal R_on is 29 kOhm
-*   at W = 3u (210 ns; benches/dev/dev_chopper.sp, 0.1 uA copy).  W = 0.6u looked fine on the 10 uA
-*   bench alone (29.6 kOhm) but is 235 kOhm small-signal (1.24 us); 2.5u gives 37 kOhm (251 ns).
+*   at W = 3u (210 ns; schematic, benches/dev/dev_chopper.sp, 0.1 uA copy); extracted 29.1 kOhm,
+*   210 ns (signoff run signoff/chopper.toml, 2026-12-24 09:07).  W = 0.6u looked fine on the
+*   10 uA bench alone (29.6 kOhm) but is 235 kOhm small-signal (1.24 us); 2.5u gives 37 kOhm (251 ns).
 *   Charge per edge ~ W L Cox Vov / 2 = 1.7 fC: 0.3 mV on Cin = 5 pF, so the residual offset
 *   2 f tau dV_spike stays far under 1 uV even at 10 % spike mismatch; CHfb (0.5 pF, driven by the
 *   OTA) settles in under 20 ns.
@@ -32,9 +33,4 @@ XR1N outp rst inp vss sg13_lv_nmos w=3u l=0.13u  ; reset tie outp-inp, NMOS: sam
 XR1P outp rstb inp vdd sg13_lv_pmos w=6u l=0.13u  ; reset tie outp-inp, PMOS
 XR2N outn rst inp vss sg13_lv_nmos w=3u l=0.13u  ; reset tie outn-inp, NMOS: matched to XR1N so the release charge is common mode
 XR2P outn rstb inp vdd sg13_lv_pmos w=6u l=0.13u  ; reset tie outn-inp, PMOS
-* ---- wire-load estimates, removed when drawn
-CWIP inp vss 3f  ; wire-load estimate, removed when drawn
-CWIN inn vss 3f  ; wire-load estimate, removed when drawn
-CWOP outp vss 3f  ; wire-load estimate, removed when drawn
-CWON outn vss 3f  ; wire-load estimate, removed when drawn
 .ends chopper

@@ -25,7 +25,7 @@ BENCHES = [
     ("ptat_ref, bjt_core", "signoff/chopthermo.toml", "startup", ["settle_us", "iref_ua", "dvbe_mv"]),
     ("bjt_core", "signoff/chopthermo.toml", "dev_ref_temp", ["inl_2pt_c", "ratio_min", "ratio_max"]),
     ("nog", "signoff/chopthermo.toml", "dev_nog", ["dead_min_ns", "dead_max_ns", "edge_max_ns"]),
-    ("chopper", "signoff/chopper.toml", "chopper_ron", ["ron_max_kohm"]),
+    ("chopper", "signoff/chopper.toml", "chopper", ["ron_ss_max_kohm", "ratio"]),
     ("cap_array", "signoff/cap_array.toml", "cap_array", ["error_pct"]),
     ("ota_core", "signoff/ota_core.toml", "ota_core", ["a0_db"]),
     ("ota_cms", "signoff/ota_cms.toml", "ota_cms", ["err_mv"]),
@@ -36,6 +36,7 @@ BENCHES = [
 
 SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
 ROW = re.compile(r"^row (\S+), (.*)$")
+FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 def crossing_names():
@@ -67,19 +68,26 @@ def run(block, config, bench, figures, crossing):
         return dict(block=block, bench=bench, crossing=crossing, values={},
                     rows=["no configuration %s" % config], kind="", ok=False)
     cfg = config_for(config, bench, crossing)
-    p = subprocess.run(["signoff", "sim", cfg, bench, "--corner", crossing],
+    p = subprocess.run(["signoff", "sim", cfg, bench, "--corner", crossing, "--samples", "0"],
                        capture_output=True, text=True)
     out = p.stdout + p.stderr
     values, rows, kind = {}, [], ""
+    # the figures as the run printed them (the summary line is cut short for long benches)
+    folder = "build/signoff/%s.sim.%s/spec/%s/%s" % (os.path.splitext(os.path.basename(cfg))[0],
+                                                     bench, bench, crossing)
+    for log in ("run.log", "command.log"):
+        path = os.path.join(folder, log)
+        if os.path.exists(path):
+            found = {}
+            for k, v in FIGURE.findall(open(path, errors="replace").read()):
+                found.setdefault(k, []).append(float(v))
+            values = {k: ("%.4g" % min(v) if min(v) == max(v) else "%.4g..%.4g" % (min(v), max(v)))
+                      for k, v in found.items()}
+            break
     for line in out.splitlines():
         m = SUMMARY.match(line)
-        if m and m.group(1) == bench and m.group(2) == crossing:
-            for item in m.group(3).split(", "):
-                if "=" in item:
-                    k, v = item.split("=", 1)
-                    values[k.strip()] = v.strip()
-                else:
-                    values["error"] = item.strip()
+        if m and m.group(1) == bench and m.group(2) == crossing and "ngspice" in m.group(3):
+            values["error"] = m.group(3)[:200]
         r = ROW.match(line)
         if r:
             rows.append("%s: %s" % (r.group(1), r.group(2).split(" (")[0]))
@@ -87,8 +95,9 @@ def run(block, config, bench, figures, crossing):
             kind = line.split("Not a sign-off. ", 1)[1].split(";")[0]
     ok = p.returncode == 0 and all(f in values for f in figures)
     return dict(block=block, bench=bench, crossing=crossing,
-                values={f: values.get(f, "no figure") for f in figures} if values else
-                {"error": out.strip().splitlines()[-1] if out.strip() else "no output"},
+                values=dict({f: values.get(f, "no figure") for f in figures},
+                            **({"error": values["error"]} if "error" in values else {}))
+                if values else {"error": out.strip().splitlines()[-1] if out.strip() else "no output"},
                 rows=rows, kind=kind, ok=ok)
 
 

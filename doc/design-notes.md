@@ -172,3 +172,26 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    part of sigma 7.4 uV. 0.63 mV stays the bench's offset, as it covers the simulated 3 sigma;
    the budget of 0.5 mV is not met and was left as it is (the offset row, 100 uV after chopping,
    is met at 24 uV).
+
+## Benches (the drawn core's round)
+27. **No operating point in the stability bench at a crossing.** At ff, 1.32 V, -40 C with
+   best-case passives (the crossing x_ff_cold_hi of signoff/include/crossings.toml) the first case
+   (p1 held, outputs at mid swing) found no operating point: every node NaN after gmin and source
+   stepping, 'Transient op failed, timestep too small'; the deck then printed `pm_deg =` with no
+   number. Each of three changes let it converge (looser abstol and vntol, no rshunt, or a first
+   guess); the kept fix is a first guess at the operating point (.nodeset of outp, outn at vdd/2,
+   vbp at vdd - 0.44 V, ibias at 0.28 V: bench equipment, no solution moves), and the deck now
+   stops with an error instead of printing an empty figure (`signoff sim build/crossings.toml
+   stability --corner x_ff_cold_hi`, schematic: PM 90.8 deg, CMFB PM 78.2 deg).
+28. **The ripple run set its offset on one device by name** (design review R13). Once the input
+   pair is drawn as several extracted devices, a shift on one of k is an offset of 0.63/k mV.
+   Fix: ripple_eq is a command bench (benches/ripple_eq.py) that finds every MOS of ota_core with
+   its gate on gp and its source on cs in the netlist the sign-off gives, shifts each, and prints
+   the chopped offset applied, from a DC run of the ota with the same shift
+   (benches/ripple_eq_vos.sp); the row ripple_equilibrium_offset holds it to 0.59 mV
+   (`signoff sim signoff/chopthermo.toml ripple_eq --corner ff_hot`, schematic, one device:
+   applied 0.632 mV, filter-output ripple 44.9 uVpp).
+29. **The start-up bench loaded ibias with a stand-in NMOS diode.** It now loads it with the ota
+   itself (ota_core and ota_cms), held in reset with every phase low as the channel holds it
+   before rst_n rises (`signoff sim signoff/chopthermo.toml startup --corner tt`, schematic:
+   settles in 1.17 us, ibias 1.001 uA).
