@@ -1,47 +1,205 @@
-Design review: cases from the second reading of the plan
-=========================================================
+Design review table
+===================
 
-The second reading of the plan (the specification, architecture and first design review; nothing
-simulated by the reader) raised five cases. Each is entered here in the project's own words,
-with the run or rule that answers it. All five held for the plan; S1 is fixed in the circuit. The table of every review
-finding with its status is docs/review.md; the open items stand in signoff/pending.
+Every finding of the plan's reviews, each with the test or run in this project that covers it
+and its status: the first review (R1 to R9), the second (S1 to S5), the review of the plan for
+the drawn core, the model and the logic (R10 to R14), and the cases met while drawing the core
+(D1 to D8). Status words: *run* (a bench or command runs it in CI and prints its figure),
+*fixed* (shown, mended in the circuit or bench, and kept as a run), *open* (no run yet: the
+part stands in signoff/pending with its reason). A run named ``BENCH CORNER`` is
+``signoff sim signoff/chopthermo.toml BENCH --corner CORNER``. Figures say schematic or
+extracted; doc/results.md holds those of the last whole sign-off run.
 
-S1. The pseudo-resistors pull the ripple far above 2 Vos / beta
----------------------------------------------------------------
-The settled loop holds gp - gn at the OTA's offset Vos, while the pseudo-resistors pull the
-average of gp - gn to zero. The chopped-domain charge on Cfb then grows (time constant
-Rps x Ctot) until the spikes after each chopper edge cancel Vos on average: an OTA-output ripple
-of about Vos x GBW x 25 us peak to peak, GBW in rad/s. Held: with the first OTA (Miller caps of
-8 pF, GBW about 0.75 MHz) and 0.63 mV on one input device, the filter output at ff_hot, where
-Rps x Ctot is only 1.3 ms, reached 140 uVpp after 6 ms and was still rising, against the 90 uVpp
-ripple limit; the 2.2 ms channel run, with no offset, never showed it. Fixed by tripling the
-Miller caps (GBW 185 to 277 kHz over the corners, phase margins up). The project's own row
-ripple_equilibrium runs the whole channel at ff_hot for 8 ms with that offset: 44.7 uVpp at the
-filter output, still growing by 0.14 % per ms (schematic). The model's ripple figure must be
-taken at this equilibrium too.
+First review (R1 to R9)
+-----------------------
 
-S2. After a hold, ready rises on a falsely charged array
--------------------------------------------------------
-With the choppers held there is no DC feedback, so the pseudo-resistors charge Cfb through the
-loop's Vos; when chopping resumes, that charge is a chopped offset that bleeds off only in
-Rps x Ctot, long after the settling count. Rule for chop_seq (not built yet): when hold falls,
-repeat the whole reset sequence before counting, and give the channel bench a hold case.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
 
-S3. Rows bound to extracted transistors were judged on schematics
------------------------------------------------------------------
-The offset, gain and stability decks instantiate the blocks by name. Once chopper, cap_array
-and ota are drawn and carry their layout key in the project's sign-off configuration, every
-deck simulates the three extracted netlists together in the closed loop. Not built yet.
+   * - id
+     - finding
+     - test or run that covers it
+     - status
+   * - R1
+     - reset left the input's charge on the array: at release Cin held Cin (vbe1 - vbe8)
+     - while rst is high the nog holds every phase low, CHin and CHfb tie their outputs to their
+       input, the ota ties gp, gn to its bias; bench ``channel`` (release in p1) and
+       ``channel_p2`` (release in p2, row transfer_release_p2) print the OTA-output and
+       filter-output ripple after release
+     - run
+   * - R2
+     - chopped-domain DC said to drift to A0 Vos
+     - bench ``channel`` runs 2.12 ms after release at every corner and prints
+       ``ripple_growth_pct``; bench ``ripple_eq`` runs 8 ms at ff_hot to the pseudo-resistor
+       equilibrium (S1)
+     - run
+   * - R3
+     - the input pair's capacitance left out of the feedback factor
+     - bench ``stability`` prints ``beta`` (pair capacitance included) and ``a0_db`` for each held
+       phase and parked output, at every corner
+     - run
+   * - R4
+     - npn13G2's nf = 1.018 left the transfer 1.8 % high at a ratio of 10
+     - the drawn ratio 69/7 in whole units (blocks/cap_array.sp and benches/include/ratio.inc
+       written by scripts/gen_cap_array.py from one count; tests/test_gen_cap_array.py); bench
+       ``channel`` prints ``error_pct``; the drawn array's extracted ratio is cap_array's own row
+     - run
+   * - R5
+     - the ripple filter was budgeted on a sine at typical
+     - the model bench prints the lpf's response and the ripple at every corner
+     - open: no model yet (chopthermo:spec:ripple in signoff/pending)
+   * - R6
+     - 3 mV of output-swing margin at ss_hot
+     - bench ``gain`` steps between 41.8 and 71.3 mV at every corner; bench ``stability`` parks
+       the outputs at both swing ends
+     - run
+   * - R7
+     - the offset bench biased the chopper where the channel never is
+     - bench ``offset`` puts both CHin inputs on vbe1 of the real core; the chopper's own bench
+       sweeps the on-resistance over 0.15 to 1.0 V (signoff/chopper.toml)
+     - run
+   * - R8
+     - the agreement limit was below what the model left out
+     - the agreement bench; the model prints the parameters it took
+     - open: no model yet (chopthermo:spec:agreement)
+   * - R9
+     - hold or a stopped clock leaves ready high on a wrong output
+     - a logic-bench case for hold; a channel run with clk stopped for 5 periods
+     - open: chop_seq not built yet (chop_seq in signoff/pending)
 
-S4. The nonlinearity row left out the amplifier's change with temperature
--------------------------------------------------------------------------
-Rule for the model (not built yet): the ccia runs with the real core at several temperatures
-from -40 to 125 C at each corner, and the model takes slope and intercept as tables against
-temperature.
+Second review (S1 to S5)
+------------------------
 
-S5. One reset signal cannot order the release of bias and plates
-----------------------------------------------------------------
-Until chop_seq exists, the nog's delay chain gives the order: after rst_n rises, rst falls
-through 0.5 V in 1.1 to 1.3 ns and the first phase reaches 0.5 V 15 to 18 ns later, a margin
-of 14 to 17 ns at tt, ss_cold and ff_hot (bench dev_release, schematic). Rule for chop_seq: an
-output rst_bias for the ota that falls one clock before rst_ana.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - case
+     - test or run that covers it
+     - status
+   * - S1
+     - the pseudo-resistors raise the OTA-output ripple to Vos x GBW x T/2 at their equilibrium,
+       reached only after Rps x Ctot
+     - shown by dev_ripple_eq ff_hot (Cc 8 pF: 140 uVpp at 6 ms, still rising, against 90);
+       fixed with Cc 24 pF a side (GBW 185 to 277 kHz); the row ripple_equilibrium (bench
+       ``ripple_eq``, 8 ms at ff_hot) holds it, with every gp-side pair device shifted (R13)
+     - fixed; the model's ripple row must take its figure at this equilibrium (model's pending
+       row)
+   * - S2
+     - after a hold, ready rises while the array still carries a false charge
+     - rule for chop_seq: when hold falls, the whole reset sequence again before the settling
+       count; the channel bench gets a hold case
+     - open: chop_seq not built yet
+   * - S3
+     - offset, gain and phase margin judged on schematics, though bound to extracted transistors
+     - the drawn cells carry their ``layout`` key in signoff/chopthermo.toml, so every deck that
+       holds them (offset, gain, stability, channel, ripple_eq) simulates their extracted
+       netlists together in the closed loop
+     - run for the cells drawn (D3); see signoff/pending for any cell still schematic
+   * - S4
+     - the nonlinearity row leaves out the amplifier's change with temperature
+     - rule for the model: the ccia with the real core at several temperatures per corner, slope
+       and intercept as tables against temperature
+     - open: no model yet
+   * - S5
+     - one rst signal cannot release the bias switches before the plates
+     - dev_release (tt, ss_cold, ff_hot): the nog's delay chain gives 14.2 to 16.8 ns between rst
+       falling and the first phase (schematic); the pin rst_bias now exists (R10)
+     - run (schematic) until chop_seq drives rst_bias
+
+Third review (R10 to R14)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - finding
+     - test or run that covers it
+     - status
+   * - R10
+     - one rst pin cannot take the logic's early bias release
+     - ota_core has a pin rst_bias that drives only the gp, gn ties (XSRA, XSRB); ota, ccia carry
+       it; chopthermo ties it to rst until chop_seq drives it. The order is checked by the logic
+       bench and the channel with the logic
+     - pin built; the runs come with chop_seq (open)
+   * - R11
+     - the equilibrium ripple cannot be reached at three of the four corners
+     - the model bench at each corner prints the ripple and how it was reached
+     - open: no model yet
+   * - R12
+     - standard cells in every channel-type run break CI's 30 minutes
+     - CI's time per configuration, reported by .ci/run; the cells only in the decks where the
+       logic acts
+     - open: chop_seq not built yet
+   * - R13
+     - the offset of the drawn input pair would be set on one piece of it
+     - bench ``ripple_eq`` (benches/ripple_eq.py) finds every MOS of ota_core with its gate on gp
+       and its source on cs in the netlist it is given, shifts each by 0.63 mV, and prints
+       ``pair_devices`` and ``applied_vos_mv`` from a DC run of the ota with the same shift; the
+       row ripple_equilibrium_offset holds the applied offset to at least 0.59 mV
+     - run
+   * - R14
+     - a circuit fault planted in a drawn cell reaches no bench
+     - the circuit fault is planted in blocks/ccia.sp (CHfb's phase lines swapped), which is
+       simulated as written; the layout fault is planted in a layout script
+     - run (signoff/chopthermo.toml and signoff/cap_array.toml, [[fault]])
+
+Cases of the drawn-core round (D1 to D8)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - case
+     - test or run that covers it
+     - status
+   * - D1
+     - the stability bench found no operating point at the crossing ff, 1.32 V, -40 C,
+       best-case passives, and printed ``pm_deg =`` with no number
+     - a first guess at the operating point (.nodeset, bench equipment); the deck stops with an
+       error where a figure has no value (design note 27); ``make crossings`` runs it at every
+       crossing (doc/crossings.md)
+     - fixed
+   * - D2
+     - the crossings of the specification's ranges were never run
+     - ``make crossings`` (scripts/crossings.py, signoff/include/crossings.toml): each block's
+       shortest bench at six crossings, outside CI; table in doc/crossings.md
+     - run (outside CI)
+   * - D3
+     - rows bound to extracted transistors (offset, gain_error, phase_margin,
+       cmfb_phase_margin) need the drawn core
+     - chopper, cap_array, ota_core and ota_cms drawn by layout/CELL.py with the kit's PCells,
+       each with its own configuration (zero DRC errors, LVS match, one row), and their layout
+       keys in signoff/chopthermo.toml
+     - run
+   * - D4
+     - mismatch where matching matters beside the offset row
+     - rows gain_error_mismatch (30 samples at tt), phase_margin_mismatch and
+       cmfb_phase_margin_mismatch (5 samples at tt) in signoff/chopthermo.toml
+     - run
+   * - D5
+     - two of the kit's rules measured by the project's own script
+     - scripts/layout_rules.py (LU.b, wide-metal spacing) on every drawn GDS in ``make test``,
+       with tests/test_layout_rules.py
+     - run
+   * - D6
+     - the start-up bench loaded ibias with a stand-in NMOS diode
+     - bench ``startup`` loads it with the ota itself, held in reset (design note 29)
+     - fixed
+   * - D7
+     - the chopper's clocked bench never ran (a bench with no row is passed over)
+     - both reference benches in one deck, benches/cells/chopper.sp (design note 30)
+     - fixed
+   * - D8
+     - repairs: CI's test runner under a plain system Python, project files naming an issue or
+       lead, two review tables, long block headers, development decks among the sign-off
+       decks, results written from a state with uncommitted changes
+     - pytest from Debian's package (.ci/run); this table alone; derivations in doc/blocks.md;
+       benches/dev/ (``make dev``); scripts/results.py refuses a dirty tree
+     - fixed
