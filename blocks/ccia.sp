@@ -2,7 +2,7 @@
 * ccia_net leaves the loop open at CHfb's inputs (fbinp, fbinn) for the stability bench.
 .subckt ccia_net vss vdd vinp vinn fbinp fbinn gp gn p1 p1b p2 p2b rst rstb
 XCHin vinp vinn xp xn p1 p1b p2 p2b rst rstb vdd vss chopper
-XCARR xp xn fp fn gp gn cap_array
+XCARR xp xn fp fn gp gn vss cap_array
 XCHfb fbinp fbinn fp fn p1 p1b p2 p2b rst rstb vdd vss chopper
 * wire-load estimates between the blocks, removed when drawn
 Cw_xp xp vss 10f  ; wire-load estimate: CHin to Cin, about 40 um of Metal2

@@ -129,6 +129,19 @@ def lu_b(ly, cell):
     return hi * dbu, violations, where, ""
 
 
+def pairs(edge_pairs):
+    """The number of distinct places: where both lines are wide, the check of metal against its
+    wide part finds each gap from both sides (shielding off, so that neither line's own wide part
+    hides the other), and the two findings are one violation."""
+    seen = set()
+    for ep in edge_pairs.each():
+        a, b = ep.first, ep.second
+        ka = tuple(sorted([(a.p1.x, a.p1.y), (a.p2.x, a.p2.y)]))
+        kb = tuple(sorted([(b.p1.x, b.p1.y), (b.p2.x, b.p2.y)]))
+        seen.add(tuple(sorted([ka, kb])))
+    return len(seen)
+
+
 def spacing(ly, cell, metal, width, run, space):
     """(worst spacing um or None, violations, note) for one wide-metal spacing rule."""
     dbu = ly.dbu
@@ -144,17 +157,17 @@ def spacing(ly, cell, metal, width, run, space):
     d_search = round(max(2 * space, 1.0) / dbu)
 
     def check(d):
-        return m.separation_check(wide, d, False, db.Region.Euclidian, None, minproj, None)
+        return m.separation_check(wide, d, False, db.Region.Euclidian, None, minproj, None, False)
 
-    bad = check(d_rule)
+    bad = pairs(check(d_rule))
     found = check(d_search)
     dists = [ep.distance() for ep in found.each()]
-    if bad.count() and not dists:
+    if bad and not dists:
         raise RuntimeError("violations at %g um but none found within %g um" %
                            (space, d_search * dbu))
     if not dists:
         return None, 0, "none closer than %g um" % (d_search * dbu)
-    return min(dists) * dbu, bad.count(), ""
+    return min(dists) * dbu, bad, ""
 
 
 def check_cell(ly, cell, out):

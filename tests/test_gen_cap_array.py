@@ -36,3 +36,12 @@ def test_unit_counts_in_the_array(tmp_path):
     # negative feedback: Cfb from fp to gn and from fn to gp
     assert all(l.split()[1:3] == ["gn", "fp"] for l in lines if l.startswith("XCFBP"))
     assert all(l.split()[1:3] == ["gp", "fn"] for l in lines if l.startswith("XCFBN"))
+
+
+def test_ports_and_no_wire_loads(tmp_path):
+    subprocess.run([sys.executable, str(GEN), "69", "7", "--root", str(tmp_path)],
+                   check=True, capture_output=True)
+    sp = (tmp_path / "blocks" / "cap_array.sp").read_text()
+    assert ".subckt cap_array xp xn fp fn gp gn vss" in sp.splitlines()
+    # drawn: the extraction gives the wiring capacitance, so no estimate is left
+    assert not [l for l in sp.splitlines() if l.startswith("C")]

@@ -201,6 +201,18 @@ def test_mne_space(tmp_path, n, space, nviol):
     assert rule(out, "M%d.e" % n) == (pytest.approx(space, abs=1e-4), nviol)
 
 
+@pytest.mark.parametrize("n, limit", [(1, 0.22), (5, 0.24)])
+@pytest.mark.parametrize("delta, nviol", [(0.01, 0), (-0.01, 1)])
+def test_two_wide_lines_face_each_other(tmp_path, n, limit, delta, nviol):
+    # both lines wide: each one's own wide part must not hide the other from the check (a
+    # 0.37 um gap between two wide Metal5 plates of the drawn cap_array went unreported so)
+    space = round(limit + delta, 3)
+    gds = draw(tmp_path, "ww%d" % n, {"top": pair(M[n], 0.5, space, 2.0, narrow=0.5)})
+    code, out = check(gds)
+    assert code == (1 if nviol else 0), out
+    assert rule(out, "M%d.e" % n) == (pytest.approx(space, abs=1e-4), nviol)
+
+
 @pytest.mark.parametrize("width, nviol", [(0.39, 0), (0.40, 1)])
 def test_m2e_width_threshold(tmp_path, width, nviol):
     gds = draw(tmp_path, "m2w", {"top": pair(M[2], width, 0.22, 2.0)})

@@ -5,19 +5,19 @@ dev_cap_array: unit, Cin, Cfb and their ratio from small-signal charge (schemati
 * the current through the held plate's source is j w C of that capacitor alone.
 VX1 x1 0 dc 0.6 ac 1
 VG1 g1 0 dc 0.6
-XA1 x1 n1 n1 n1 g1 n1 cap_array   ; Cin p: xp -> gp
+XA1 x1 n1 n1 n1 g1 n1 0 cap_array   ; Cin p: xp -> gp
 VN1 n1 0 dc 0.6
 VX2 x2 0 dc 0.6 ac 1
 VG2 g2 0 dc 0.6
-XA2 n2 x2 n2 n2 n2 g2 cap_array   ; Cin n: xn -> gn
+XA2 n2 x2 n2 n2 n2 g2 0 cap_array   ; Cin n: xn -> gn
 VN2 n2 0 dc 0.6
 VX3 x3 0 dc 0.6 ac 1
 VG3 g3 0 dc 0.6
-XA3 n3 n3 x3 n3 n3 g3 cap_array   ; Cfb p: fp -> gn
+XA3 n3 n3 x3 n3 n3 g3 0 cap_array   ; Cfb p: fp -> gn
 VN3 n3 0 dc 0.6
 VX4 x4 0 dc 0.6 ac 1
 VG4 g4 0 dc 0.6
-XA4 n4 n4 n4 x4 g4 n4 cap_array   ; Cfb n: fn -> gp
+XA4 n4 n4 n4 x4 g4 n4 0 cap_array   ; Cfb n: fn -> gp
 VN4 n4 0 dc 0.6
 * ---- control
 .control

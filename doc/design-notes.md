@@ -59,6 +59,14 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    Fix: in reset each chopper ties both outputs to its inp through two equal transmission gates:
    zero differential charge as before, and the running common mode at release.
 
+30. **The chopper's clocked bench never ran** (drawn-core round). With the reference cell's clocked
+   bench (20 kHz into 100 kOhm and 1 pF to 0.6 V, crossed over straight) as a deck of its own
+   and no row on it, `signoff run` passed it over ('not run, as no row uses them'). Fix: both of
+   the reference cell's benches in one deck, benches/cells/chopper.sp, so the ratio is printed
+   beside the on-resistance row at every corner (`signoff run signoff/chopper.toml` of 09:07,
+   extracted: crossed over straight -1.000000 at every corner; worst small-signal R_on
+   29.1 kOhm at ss_cold, 210 ns of settling, against 37 kOhm).
+
 ## ota
 9. **Finger width moves VT.** One 100 um PMOS finger carried ten times less current than ten
    10 um fingers (the kit's model moves VT strongly with finger width; NMOS by 2x from 5 to
@@ -172,6 +180,31 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    part of sigma 7.4 uV. 0.63 mV stays the bench's offset, as it covers the simulated 3 sigma;
    the budget of 0.5 mV is not met and was left as it is (the offset row, 100 uV after chopping,
    is met at 24 uV).
+
+## The drawn core
+31. **ota_cms: LVS found 21 rppd against 2, and the extracted sense error was 360 mV.** At the
+   bottom end, resistor B's Metal2 joins were drawn on the far side of their Via1, so every B
+   join was open and vcms sat on outp; the same slip gave 38 M2.c1 (via end cap) errors. Fix:
+   each join reaches 0.3 um over its via at both ends (layout/ota_cms.py; `signoff run
+   signoff/ota_cms.toml`, extracted: LVS match, sense error -0.0002 mV at every corner).
+32. **ota_cms: minimum metal area (M2.d, M3.d, M4.d) at the via stacks.** The kit's via_stack
+   with 1 x 2 cuts draws intermediate pads under 0.144 um2. Fix: those metals padded at each stack.
+33. **ota_cms: the first extracted layout turned a polarity swap of the outputs into a 0.40 mV
+   CM glitch.** Resistor A's joins were all on Metal1 and B's all on Metal2, with the vcms bus
+   2.5 um away, so the two mirror-image halves coupled differently into vcms. Fix: each resistor
+   uses Metal1 at one end and Metal2 at the other, and the bus moved 3 um farther out
+   (dm_to_cm_mv 0.016 mV, extracted, tt).
+34. **cap_array: gp-gn coupling 96 fF, not the 3 fF estimate.** The extraction gives 96 fF
+   between the virtual grounds, mostly the adjacent TopMetal2 strips and top plates (and gp-xp
+   41 fF, gp-vss 30 fF, xp-vss 125 fF): about 0.19 pF of differential load on gp, gn, beta about
+   3 % lower than with the estimate. The cap_array's own ratio row is met (+0.045 % at tt,
+   extracted; fp->gn equals fn->gp, 516.162 fF, at every corner); the closed-loop rows are
+   judged with it in the loop.
+35. **The project's spacing measurement missed gaps between two wide lines.** scripts/layout_rules.py
+   checked metal against its wide part with shielding on, so each line's own wide copy hid the
+   other: a legal 0.37 um gap between two wide Metal5 plates of cap_array went unreported, and a
+   violation of the same shape would have been missed. Fix: shielding off, each gap counted once
+   (tests/test_layout_rules.py, test_two_wide_lines_face_each_other: 0.21 and 0.23 um caught).
 
 ## Benches (the drawn core's round)
 27. **No operating point in the stability bench at a crossing.** At ff, 1.32 V, -40 C with
