@@ -9,12 +9,12 @@ XMB2 vcn vcn nst vss sg13_lv_nmos w=40u l=8u ng=8  ; vcn stack top: NMOS cascode
 XMB6 nst nst vss vss sg13_lv_nmos w=4u l=16u ng=1  ; vcn stack bottom at the mirror density: the sinks sit at VDS = VGS (0.28-0.33 V), VDSsat + 0.08 V at ss_hot
 XMB4 vcp ibias vss vss sg13_lv_nmos w=4u l=16u ng=1  ; 0.5 uA out of the vcp replica
 XPB3 vcp vcp nrcp vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode replica (same size and current as XP3/XP4), bulk at vdd like them
-XRCP vdd nrcp vss rppd w=0.5u l=420u  ; 218 kohm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot): the top sources' VSD; the PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): 0.18 V (360 kohm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives ff_hot A1 61.5 dB, tt 71.5 dB, ss_hot ends A0 86.6 dB unchanged (dev_ota_ol)
+XRCP vdd nrcp vss rppd w=0.5u l=420u  ; 218 kohm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot): the top sources' VSD; the PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): 0.18 V (360 kohm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives ff_hot A1 61.5 dB, tt 71.5 dB, ss_hot ends A0 86.6 dB unchanged (dev_ota_ol); drawn in 10 serial segments (LVS merges them)
 XPB2 vcmi vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the input common-mode diode
 XMB3 vcmi vcmi vss vss sg13_lv_nmos w=2u l=16u ng=1  ; vcmi = VGS at 4 uA/sq: ~0.34 V, keeps the tail >= 0.2 V VSD at ss_cold 1.08 V
 XCM vcmi vss cap_cmim w=25.8u l=25.8u  ; 1 pF: holds vcmi against the reset switches' kick
 XPB4 vbn2 vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the second-stage load diode
-XMB5 vbn2 vbn2 vss vss sg13_lv_nmos w=32u l=16u ng=8  ; load line at 0.25 uA/sq: weak inversion, so the loads keep gain at the 0.15 V swing end at 125 C
+XMB5 vbn2 vbn2 vss vss sg13_lv_nmos w=32u l=16u ng=8  ; load line at 0.25 uA/sq: weak inversion, so the loads keep gain at the 0.15 V swing end at 125 C; drawn as two units of 4 fingers beside the loads (LVS merges them)
 
 * ---- input: pseudo-resistors and reset switches to vcmi ----
 XPRA1 gp gp vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; pseudo-resistor: anti-parallel diode PMOS (no floating mid node: the series form fails the op at ss_cold); own n-well at vcmi: its p+ junctions sit at zero bias, so no well leakage into gp (bulk at vdd put 59 pA into gp at ff_hot; with the pair's 90 pA gate current gp rose 33 mV/ms); 1.8e8 ohm at ff_hot, > 1e12 ohm at ss_cold (dev_ota_leak)
@@ -45,10 +45,10 @@ XRO2P outp rstb outn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; PMOS half: the outp
 * ---- first stage: PMOS pair, tail, sinks, chopper, cascodes, top sources ----
 XPT0 cs vbp vdd vdd sg13_lv_pmos w=32u l=16u ng=4  ; fixed tail 1 uA
 XPT1 cs cmd1 vdd vdd sg13_lv_pmos w=8u l=2u ng=4  ; CMFB-controlled tail 2 uA (4 x XPC1, range 0..4 uA); short L keeps the CMFB pole high
-XP1 fa gp cs cs sg13_lv_pmos w=100u l=4u ng=10  ; pair 400 um2: sigma dVT = 0.16 mV; Cgg ~ 1.8 pF keeps beta >= 1/17; 0.06 uA/sq weak inversion
-XP2 fb gn cs cs sg13_lv_pmos w=100u l=4u ng=10  ; pair, own n-well tied to cs (no body effect: headroom at ss_cold)
-XN1 fa ibias vss vss sg13_lv_nmos w=28u l=32u ng=7  ; sink 2 uA = pair half 1.5 + branch 0.5 (L = 32 um copies 15 % more than L = 16 um, so 7 fingers, not 8); the kit's NMOS VA (~4 V) sets A1: long L, low current; 900 um2
-XN2 fb ibias vss vss sg13_lv_nmos w=28u l=32u ng=7  ; sink 2 uA, matched to XN1 (chopped)
+XP1 fa gp cs cs sg13_lv_pmos w=100u l=4u ng=10  ; pair 400 um2: sigma dVT = 0.16 mV; Cgg ~ 1.8 pF keeps beta >= 1/17; 0.06 uA/sq weak inversion; drawn as 10 single fingers, ABBA with XP2 and a dummy at each end (LVS merges them)
+XP2 fb gn cs cs sg13_lv_pmos w=100u l=4u ng=10  ; pair, own n-well tied to cs (no body effect: headroom at ss_cold); drawn as 10 single fingers, ABBA with XP1
+XN1 fa ibias vss vss sg13_lv_nmos w=28u l=32u ng=7  ; sink 2 uA = pair half 1.5 + branch 0.5 (L = 32 um copies 15 % more than L = 16 um, so 7 fingers, not 8); the kit's NMOS VA (~4 V) sets A1: long L, low current; 900 um2; drawn as 7 single fingers, common centroid with XN2 over two rows, dummies at the ends (LVS merges them)
+XN2 fb ibias vss vss sg13_lv_nmos w=28u l=32u ng=7  ; sink 2 uA, matched to XN1 (chopped); drawn as 7 single fingers, common centroid with XN1
 XS1 fa p1 ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper straight: small, ~3 kohm << 1/gm of the cascode (40 kohm)
 XS2 fb p1 cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper straight
 XS3 fa p2 cb vss sg13_lv_nmos w=1u l=0.13u ng=1  ; chopper crossed
@@ -61,16 +61,16 @@ XS5 ta p1b da vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper straight (PMOS, on w
 XS6 tb p1b db vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper straight
 XS7 ta p2b db vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper crossed
 XS8 tb p2b da vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; chopper crossed
-XP5 ta vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; top source 0.5 uA at 0.5 uA/sq, long L (chopped)
-XP6 tb vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; top source, matched to XP5
+XP5 ta vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; top source 0.5 uA at 0.5 uA/sq, long L (chopped); drawn as 2 single fingers, ABBA with XP6, dummies at the ends (LVS merges them)
+XP6 tb vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; top source, matched to XP5; drawn as 2 single fingers, ABBA with XP5
 
 * ---- second stage: PMOS common source, NMOS load, Miller compensation ----
 XP7 outp o1a vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; 2 uA at 0.25 uA/sq: weak inversion for gain at the 0.93 V end; VSG ~ 0.41 V (tt) keeps o1 inside the cascodes' limits; gm2 ~ 45 uS
 XP8 outn o1b vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; as XP7
-XN5 outp vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; load 2 uA (4 x XMB5): weak inversion for the 0.15 V end, L = 16 um for A2
-XN6 outn vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; as XN5
-XRZA o1a mza vss rppd w=1u l=115u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane
-XRZB o1b mzb vss rppd w=1u l=115u  ; as XRZA
+XN5 outp vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; load 2 uA (4 x XMB5): weak inversion for the 0.15 V end, L = 16 um for A2; drawn as 8 units of 4 fingers alternated with XN6 over three rows (LVS merges them)
+XN6 outn vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; as XN5; drawn as 8 units of 4 fingers, alternated with XN5
+XRZA o1a mza vss rppd w=1u l=115u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane; drawn in 4 serial segments (LVS merges them), mirrored by XRZB about the cell's axis
+XRZB o1b mzb vss rppd w=1u l=115u  ; as XRZA; drawn in 4 serial segments, XRZA mirrored
 XCCA mza outp cap_cmim w=73u l=73u  ; Cc 24 pF in three 8 pF units: GBW = gm1/(2 pi Cc) ~ 0.25 MHz at tt. The offset ripple at the pseudo-resistor equilibrium is Vos x GBW x 25 us (second review S1): with Cc 8 pF (0.75 MHz) the filter output at ff_hot with 0.63 mV offset reached 140 uVpp at 6 ms and was still rising, about 200 uVpp by extrapolation (dev_ripple_eq); the ripple row allows 90 uVpp
 XCCA2 mza outp cap_cmim w=73u l=73u  ; Cc unit 2 of 3
 XCCA3 mza outp cap_cmim w=73u l=73u  ; Cc unit 3 of 3
@@ -79,8 +79,8 @@ XCCB2 mzb outn cap_cmim w=73u l=73u  ; as XCCA2
 XCCB3 mzb outn cap_cmim w=73u l=73u  ; as XCCA3
 
 * ---- CMFB amplifier: NMOS pair, vcms against vref = vdd/2 ----
-XRV1 vdd vref vss rppd w=0.5u l=3846u  ; 2 Mohm: vref = vdd/2 exactly, 0.3 uA at 1.2 V
-XRV2 vref vss vss rppd w=0.5u l=3846u  ; 2 Mohm, matched to XRV1
+XRV1 vdd vref vss rppd w=0.5u l=3846u  ; 2 Mohm: vref = vdd/2 exactly, 0.3 uA at 1.2 V; drawn in 96 serial segments (LVS merges series resistors)
+XRV2 vref vss vss rppd w=0.5u l=3846u  ; 2 Mohm, matched to XRV1; drawn in 96 serial segments
 XCV vref vss cap_cmim w=18u l=18u  ; 0.5 pF: filters supply noise on vref
 XMC0 cmt ibias vss vss sg13_lv_nmos w=8u l=16u ng=2  ; CMFB tail 1 uA
 XMC1 cmd1 vcms cmt vss sg13_lv_nmos w=4u l=2u ng=1  ; sense side, 0.5 uA weak inversion: gm ~ 12 uS
@@ -88,31 +88,4 @@ XMC2 cmd2 vref cmt vss sg13_lv_nmos w=4u l=2u ng=1  ; reference side
 XPC1 cmd1 cmd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; diode, mirrored x4 into XPT1; small gate area puts its pole > 10 MHz
 XPC2 cmd2 cmd2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; diode, balances the pair
 
-* wire-load estimates
-Cw_gp gp vss 10f  ; wire-load estimate, removed when drawn
-Cw_gn gn vss 10f  ; wire-load estimate, removed when drawn
-Cw_cs cs vss 5f  ; wire-load estimate, removed when drawn
-Cw_fa fa vss 5f  ; wire-load estimate, removed when drawn
-Cw_fb fb vss 5f  ; wire-load estimate, removed when drawn
-Cw_ca ca vss 3f  ; wire-load estimate, removed when drawn
-Cw_cb cb vss 3f  ; wire-load estimate, removed when drawn
-Cw_ta ta vss 5f  ; wire-load estimate, removed when drawn
-Cw_tb tb vss 5f  ; wire-load estimate, removed when drawn
-Cw_da da vss 3f  ; wire-load estimate, removed when drawn
-Cw_db db vss 3f  ; wire-load estimate, removed when drawn
-Cw_o1a o1a vss 5f  ; wire-load estimate, removed when drawn
-Cw_o1b o1b vss 5f  ; wire-load estimate, removed when drawn
-Cw_outp outp vss 20f  ; wire-load estimate, removed when drawn
-Cw_outn outn vss 20f  ; wire-load estimate, removed when drawn
-Cw_bias ibias vss 10f  ; wire-load estimate, removed when drawn
-Cw_vcn vcn vss 5f  ; wire-load estimate, removed when drawn
-Cw_vbn2 vbn2 vss 10f  ; wire-load estimate, removed when drawn
-Cw_vcp vcp vss 5f  ; wire-load estimate, removed when drawn
-Cw_vbp vbp vss 10f  ; wire-load estimate, removed when drawn
-Cw_cmd1 cmd1 vss 3f  ; wire-load estimate, removed when drawn
-Cw_p1 p1 vss 5f  ; wire-load estimate, removed when drawn
-Cw_p1b p1b vss 5f  ; wire-load estimate, removed when drawn
-Cw_p2 p2 vss 5f  ; wire-load estimate, removed when drawn
-Cw_p2b p2b vss 5f  ; wire-load estimate, removed when drawn
-Cw_rstb rstb vss 5f  ; wire-load estimate, removed when drawn
 .ends ota_core

@@ -206,6 +206,20 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    violation of the same shape would have been missed. Fix: shielding off, each gap counted once
    (tests/test_layout_rules.py, test_two_wide_lines_face_each_other: 0.21 and 0.23 um caught).
 
+36. **ota_core: the rppd PCell's SegmentSpacing is the segment pitch, not the gap.** A pitch of
+   w + 0.7 um failed EXTB.b (0.31 um) and Sal.b (0.42 um), 109 errors each. Fix: pitch w + 0.9 um.
+   Segments of 40.062 um put the resistor ends off the 5 nm grid (Offgrid on seven layers): 40.06 um
+   (96 x 40.06 = 3845.8 um, -0.006 %). (`signoff run signoff/ota_core.toml --only drc`.)
+37. **ota_core: XN3 and XN4 left out of the script's device lists.** LVS counted 25 NMOS in the
+   layout against 27 in the schematic, with ca, cb and o1a unmatched. Fix: added to the third
+   load row (LVS match).
+38. **ota_core: the outputs coupled into the inputs** (extracted, first routing). With the port
+   risers on one edge and tracks packed freely: outp to gn 26.4 fF, outn to gn 19.4 fF, outn to
+   ibias 31.3 fF, gp to gn 50 fF. Fix: risers near their pins, the pseudo-resistors beside the
+   pair, loud and quiet nets never within two tracks of each other: gp to outp 1.7 fF, gn to outn
+   0.35 fF, gp to gn 1.6 fF, outn to ibias 1.3 fF (extracted). The 1.7 fF on gp-outp is not matched
+   by gn-outn; it is about 0.3 % of Cfb.
+
 ## Benches (the drawn core's round)
 27. **No operating point in the stability bench at a crossing.** At ff, 1.32 V, -40 C with
    best-case passives (the crossing x_ff_cold_hi of signoff/include/crossings.toml) the first case
