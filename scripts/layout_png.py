@@ -28,9 +28,12 @@ def main():
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox()
+    if box.empty():
+        sys.exit("layout_png: the top cell of %s is empty" % gds)
     height = max(120, int(width * box.height() / max(box.width(), 1e-9)))
+    view.resize(width, height)
+    view.zoom_fit()
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
     view.save_image(png, width, height)
     print("layout_png: %s -> %s (%d x %d px, cell %.1f x %.1f um)"
