@@ -63,7 +63,8 @@ check-tools:
 signoff: check-tools
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	  echo "== signoff run $$c"; t0=$$(date +%s); signoff run $$c || exit 1; \
+	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; done
 
 results:
 	python3 scripts/results.py

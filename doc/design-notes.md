@@ -242,3 +242,13 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    itself (ota_core and ota_cms), held in reset with every phase low as the channel holds it
    before rst_n rises (`signoff sim signoff/chopthermo.toml startup --corner tt`, schematic:
    settles in 1.17 us, ibias 1.001 uA).
+39. **The extracted ota_core made the closed-loop decks too slow for the sign-off.** With all four
+   drawn cells extracted in the loop, the start-up bench (15 us) took 232 s with ngspice's default
+   sparse solver and 15 s with KLU, the same figures either way; with KLU one channel run at tt
+   still took about 11 CPU minutes and the stability bench 9 minutes, where its crossover measure
+   (fc, phc) found nothing. Cause: the long rppd chains drawn as serial segments (the vref divider's
+   2 x 96, XRCP's 10, the nulling resistors' 2 x 4), each an extracted device with its own
+   coupling capacitors. Kept: ota_core is judged extracted in its own configuration
+   (signoff/ota_core.toml), and the closed-loop decks hold its schematic with the extracted
+   chopper, cap_array and ota_cms (signoff/pending, extracted_ota_in_loop). Way out, not yet
+   tried: the long chains as few bent rppd devices, then the loop timed again.
