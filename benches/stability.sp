@@ -59,10 +59,11 @@ Bgp gpx 0 V=v(xotc.vcmi) - pol*0.01*v(sf)
 Bgn gnx 0 V=v(xotc.vcmi) + pol*0.01*v(sf)
 Lsp gpx gp 1e15
 Lsn gnx gn 1e15
-* a first guess for Newton at the operating point (bench equipment: it moves no solution). Without
-* it the operating point failed at the crossing ff, 1.32 V, -40 C, best-case passives (every node
-* NaN after gmin and source stepping; design notes)
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vbp)={vdd-0.44} v(ibias)=0.28
+* a first guess for Newton at the operating point (bench equipment: it moves no solution), with
+* the outputs at the case's parked difference. Without it the operating point failed at the
+* crossing ff, 1.32 V, -40 C, best-case passives, and with both outputs guessed at vdd/2 it failed
+* at ss, 1.08 V, -40 C, best-case passives, p2 held, parked at -0.72 V (design notes 27, 40)
+.nodeset v(outp)={vdd/2+vpark/2} v(outn)={vdd/2-vpark/2} v(vbp)={vdd-0.44} v(ibias)=0.28
 * ---- control
 .control
 set units=degrees

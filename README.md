@@ -7,10 +7,14 @@ three-pole RC low-pass turn it into a differential output of 1.79 mV/C: 0.418 V 
 0.538 V at 27 C, 0.713 V at 125 C. One supply, 1.08 to 1.32 V; the 20 kHz chopping clock comes
 from outside. A later phase puts a second-order delta-sigma converter behind it.
 
-This is the first cut: every block is a hand-written SPICE subcircuit on the kit's devices, and
-the whole channel works in ngspice on transistors at typical and at the corners. Nothing is
-drawn yet; the model and the sequencing logic are later work (signoff/pending lists every open
-item).
+Every block is a hand-written SPICE subcircuit on the kit's devices, and the whole channel works
+in ngspice on transistors at typical and at the corners. Four cells are drawn with the kit's
+KLayout PCells, one script each in layout/: the input and feedback chopper, the capacitor array,
+the OTA's core and its common-mode sense. Each passes DRC and LVS in its own configuration and is
+judged there on its extracted netlist. In the closed-loop benches the chopper, the capacitor array
+and the CM sense are their extracted netlists; the OTA's core is still its schematic there, for
+run time (signoff/pending, extracted_ota_in_loop). The real-number model, the sequencing logic
+and the datasheet are not built yet; signoff/pending lists every open item with its reason.
 
 ## How it works
 

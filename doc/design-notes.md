@@ -252,3 +252,12 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    (signoff/ota_core.toml), and the closed-loop decks hold its schematic with the extracted
    chopper, cap_array and ota_cms (signoff/pending, extracted_ota_in_loop). Way out, not yet
    tried: the long chains as few bent rppd devices, then the loop timed again.
+40. **The stability bench's first guess failed at another crossing.** With the guess of note 27
+   (both outputs at vdd/2), the case p2 held, parked at -0.72 V differential found no operating
+   point at ss, 1.08 V, -40 C, best-case passives (x_ss_cold_bcs; 'Transient op failed, timestep
+   too small'); the bench stopped with an error and printed no figure, as it should. Cause: the
+   guess put the outputs 0.36 V from where the servo parks them, at 0.18 and 0.90 V on a 1.08 V
+   supply. Fix: the guess follows the case, outp at vdd/2 + vpark/2 and outn at vdd/2 - vpark/2
+   (`signoff sim build/crossings/chopthermo_stability_x_ss_cold_bcs.toml stability --corner
+   x_ss_cold_bcs`, schematic: all six cases, PM 90.05 deg, CMFB PM 77.02 deg; x_ff_cold_hi still
+   PM 90.76, CMFB PM 76.90).
