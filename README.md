@@ -98,23 +98,40 @@ specification, with 3-sigma offset, waits for the model.
 ## Use
 
     make sim     # the whole channel on transistors at typical; prints the transfer
-    make test    # what CI runs: source checks, `signoff run` on each configuration, the pending list, script tests
+    make test    # what CI runs: source checks, the drawn cells' GDS, the layout-rule measurements,
+                 # `signoff run` on each configuration, the pending list, the scripts' tests
 
-`make bench B=gain C=ss_hot` runs one bench at one corner. `.ci/run` installs what it uses and
-calls `make test`.
+`make bench B=gain C=ss_hot` runs one sign-off bench at one corner; `make dev B=dev_nog C=tt` one
+of the blocks' development decks. `make layout` builds build/gds/CELL.gds of each drawn cell from
+layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on them;
+`make pictures` writes doc/layout/CELL.png; `make crossings` runs each block's shortest bench at
+the six crossings of the specification's ranges (outside CI, about five minutes on 8 cores) and
+writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
+committed state. `.ci/run` installs what it uses and calls `make test`.
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
-`make test` runs `signoff run` whole on each configuration in signoff/. Only a last line
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is listed in
-signoff/pending with its reason. It also needs ngspice 45 and the IHP SG13G2 kit under PDK_ROOT.
+`make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each
+took. Only a last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is
+listed in signoff/pending with its reason. It also needs ngspice 45, Magic, Netgen, KLayout with
+its Python module ($PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Files
 
-- blocks/: one subcircuit per file (ptat_ref, bjt_core, nog, chopper, cap_array, ota, lpf), and
-  the two levels above, ccia.sp and chopthermo.sp, which decks include.
+- blocks/: one subcircuit per file (ptat_ref, bjt_core, nog, chopper, cap_array, ota_core,
+  ota_cms, lpf), and the levels above: ccia.sp (with the ota as ota_core and ota_cms) and
+  chopthermo.sp, which decks include.
 - benches/: the sign-off benches as plain ngspice decks (channel, channel_p2, offset, gain,
-  stability, startup, ripple_eq) and the blocks' own development decks (dev_*.sp).
-- signoff/: chopthermo.toml (cells, benches, options), the locked limits and the pending list.
-- scripts/: gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc).
-- docs/: design-notes.md (each design failure, cause and fix), review.md (the review findings and
-  the run that covers each), results.md.
+  stability, startup, ripple_eq; ripple_eq.py runs the last as a command); benches/cells/ the
+  drawn cells' own benches; benches/dev/ the blocks' development decks (`make dev`);
+  benches/include/ what the decks share.
+- layout/: one KLayout Python script per drawn cell (chopper, cap_array, ota_core, ota_cms) and
+  draw.py, the drawing calls they share.
+- signoff/: chopthermo.toml (cells, benches, the project's own rows), one configuration per drawn
+  cell, include/ (the drawn cells' corners, the crossings), the locked limits and the pending list.
+- scripts/: gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc),
+  layout_rules.py, layout_png.py, crossings.py, results.py.
+- tests/: the scripts' tests; tests/faults/ the planted faults that the sign-off applies to a copy;
+  tests/cases/ the inputs the tests use.
+- doc/: design-notes.md (each design failure, its cause and fix), blocks.md (the blocks'
+  derivations), design_review.rst (the review findings and the run that covers each),
+  crossings.md, results.md, layout/ (pictures of the drawn cells).
