@@ -68,32 +68,46 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 | rst_n | input | vdd | low: reset (choppers open, array at zero charge); release after the reference settles |
 | voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each |
 
-## Results (schematic)
+## Results
 
-Each figure is a schematic figure (hand-written SPICE with estimated wire loads, no layout), from
-`signoff run signoff/chopthermo.toml` as recorded in doc/results.md, which names the run of each.
+Figures from `signoff run` of 2026-12-24 14:59 on commit 8c6187e (doc/results.md lists every run
+and figure of signoff/chopthermo.toml). In the closed-loop rows the chopper, the capacitor array
+and the CM sense are their extracted layouts (capacitance only); the reference, the core, the
+phase generator, the OTA's core and the filter are schematic. The status column of
+doc/results.md says "met on the schematic" for these rows, as not every cell in them is extracted.
 
-| row | limit | worst (schematic) | where |
-|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.458 % | tt, -40 C (+0.245 % at 27 C, +0.055 % at 125 C) |
-| transfer at every corner | within +-2 % | +0.467 % | ss_cold (-0.025 % ss_hot, +0.115 % ff_hot) |
-| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.246 % | tt |
-| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) |
-| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.2 uV | tt, 30 fixed-seed samples |
-| closed-loop gain against the drawn ratio 9.857 | within +-1.5 % | -0.61 % | ss_hot |
-| OTA phase margin, choppers held in either phase | at least 55 deg | 90.5 deg | ss_cold |
-| CMFB phase margin | at least 55 deg | 79.4 deg | ff_hot |
-| PTAT reference settling after a 10 us ramp | at most 50 us | 1.19 us | tt |
-| ripple at the filter output at the pseudo-resistor equilibrium, 0.63 mV OTA offset (project row, review S1) | at most 90 uVpp | 44.7 uVpp | ff_hot, 8 ms from release |
-| ripple at the filter output (model), nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) |
-| logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) |
+| row | limit | worst | where | simulated |
+|---|---|---|---|---|
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.428 % | tt, -40 C (+0.211 % at 27 C, +0.009 % at 125 C) | mixed: 3 cells extracted |
+| transfer at every corner | within +-2 % | +0.408 % | ss_cold (-0.094 % ss_hot, +0.081 % ff_hot) | mixed |
+| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.211 % | tt | mixed |
+| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) | mixed |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 26.3 uV | tt, 30 fixed-seed samples | mixed |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.684 % | ss_hot | mixed |
+| the same, 30 fixed-seed mismatch samples (project row) | within +-1.5 % | -0.534 % | tt | mixed |
+| OTA phase margin, choppers held in either phase | at least 55 deg | 90.5 deg | ss_cold (90.6 over 5 mismatch samples) | mixed |
+| CMFB phase margin | at least 55 deg | 78.2 deg | ff_hot (78.7 over 5 mismatch samples) | mixed |
+| PTAT reference settling after a 10 us ramp | at most 50 us | 1.17 us | tt | schematic |
+| ripple at the filter output at the pseudo-resistor equilibrium, 0.63 mV OTA offset (project row, review S1) | at most 90 uVpp | 44.0 uVpp | ff_hot, 8 ms from release (offset applied 0.632 mV) | mixed |
+| ripple at the filter output (model), nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) | |
+| logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) | |
 
-All figures above: schematic, from `signoff run signoff/chopthermo.toml` of 2026-12-24 07:04
-(doc/results.md lists every run and figure). The channel bench also prints, without a limit of
-its own, the OTA-output ripple (305 to 646 mVpp, mostly the chop-edge glitch) and the output
-ripple (4.9 to 56 uVpp, ss_hot largest; at ss_hot and ss_cold mostly the output still
-settling, by 28 to 44 uV a period at 2 ms, dev_channel_tail) on the schematic with zero offset; the ripple row of the
-specification, with 3-sigma offset, waits for the model.
+The drawn cells in their own configurations, extracted, worst of four corners (same run):
+
+| cell | row | limit | worst | where | size |
+|---|---|---|---|---|---|
+| chopper | on-resistance of one gate, 0.15 to 1.0 V | at most 37 kOhm | 29.06 kOhm | ss_cold | 12.5 x 22.9 um |
+| cap_array | Cin/Cfb against 69/7 as each virtual ground sees it | within +-0.3 % | +0.050 % | ff_hot | 95.4 x 186.9 um |
+| ota_core | open-loop DC gain | at least 86 dB | 92.8 dB | ff_hot (103.6 dB best) | 481.9 x 286.7 um |
+| ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
+
+Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. At the six
+crossings of the specification's ranges (doc/crossings.md, run of 2026-12-24 14:43 on commit
+5733d74, outside CI) every block's shortest bench gave its figures and met its rows. The channel
+bench also prints, without a limit of its own, the OTA-output ripple (420 to 921 mVpp, mostly
+the chop-edge glitch) and the output ripple (4.5 to 56 uVpp, ss_hot largest, mostly the output
+still settling at 2 ms) with zero offset; the ripple row of the specification, with 3-sigma
+offset, waits for the model.
 
 ## Use
 
