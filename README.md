@@ -103,7 +103,7 @@ The drawn cells in their own configurations, extracted, worst of four corners (s
 
 Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. At the six
 crossings of the specification's ranges (doc/crossings.md, run of 2026-12-24 14:43 on commit
-5733d74, outside CI) every block's shortest bench gave its figures and met its rows. The channel
+5733d74, outside CI) every block's shortest bench gave its figures and met the rows it carries. The channel
 bench also prints, without a limit of its own, the OTA-output ripple (420 to 921 mVpp, mostly
 the chop-edge glitch) and the output ripple (4.5 to 56 uVpp, ss_hot largest, mostly the output
 still settling at 2 ms) with zero offset; the ripple row of the specification, with 3-sigma
