@@ -9,7 +9,7 @@ XMB2 vcn vcn nst vss sg13_lv_nmos w=40u l=8u ng=8  ; vcn stack top: NMOS cascode
 XMB6 nst nst vss vss sg13_lv_nmos w=4u l=16u ng=1  ; vcn stack bottom at the mirror density: the sinks sit at VDS = VGS (0.28-0.33 V), VDSsat + 0.08 V at ss_hot
 XMB4 vcp ibias vss vss sg13_lv_nmos w=4u l=16u ng=1  ; 0.5 uA out of the vcp replica
 XPB3 vcp vcp nrcp vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode replica (same size and current as XP3/XP4), bulk at vdd like them
-XRCP vdd nrcp vss rppd w=0.5u l=420u  ; 218 kohm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot): the top sources' VSD; the PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): 0.18 V (360 kohm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives ff_hot A1 61.5 dB, tt 71.5 dB, ss_hot ends A0 86.6 dB unchanged (dev_ota_ol); drawn in 10 serial segments (LVS merges them)
+XRCP vdd nrcp vss rppd w=0.5u l=40.7u b=9 ps=0.9u  ; 218 kohm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot): the top sources' VSD; the PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): 0.18 V (360 kohm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives ff_hot A1 61.5 dB, tt 71.5 dB, ss_hot ends A0 86.6 dB unchanged (dev_ota_ol); 10 stripes of 40.7 um, 9 bends: 420 um effective
 XPB2 vcmi vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the input common-mode diode
 XMB3 vcmi vcmi vss vss sg13_lv_nmos w=2u l=16u ng=1  ; vcmi = VGS at 4 uA/sq: ~0.34 V, keeps the tail >= 0.2 V VSD at ss_cold 1.08 V
 XCM vcmi vss cap_cmim w=25.8u l=25.8u  ; 1 pF: holds vcmi against the reset switches' kick
@@ -69,8 +69,8 @@ XP7 outp o1a vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; 2 uA at 0.25 uA/sq: weak in
 XP8 outn o1b vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; as XP7
 XN5 outp vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; load 2 uA (4 x XMB5): weak inversion for the 0.15 V end, L = 16 um for A2; drawn as 8 units of 4 fingers alternated with XN6 over three rows (LVS merges them)
 XN6 outn vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; as XN5; drawn as 8 units of 4 fingers, alternated with XN5
-XRZA o1a mza vss rppd w=1u l=115u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane; drawn in 4 serial segments (LVS merges them), mirrored by XRZB about the cell's axis
-XRZB o1b mzb vss rppd w=1u l=115u  ; as XRZA; drawn in 4 serial segments, XRZA mirrored
+XRZA o1a mza vss rppd w=1u l=27.26u b=3 ps=0.9u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane; 4 stripes, 3 bends: 115 um effective; mirrored by XRZB about the cell's axis
+XRZB o1b mzb vss rppd w=1u l=27.26u b=3 ps=0.9u  ; as XRZA, drawn mirrored
 XCCA mza outp cap_cmim w=73u l=73u  ; Cc 24 pF in three 8 pF units: GBW = gm1/(2 pi Cc) ~ 0.25 MHz at tt. The offset ripple at the pseudo-resistor equilibrium is Vos x GBW x 25 us (second review S1): with Cc 8 pF (0.75 MHz) the filter output at ff_hot with 0.63 mV offset reached 140 uVpp at 6 ms and was still rising, about 200 uVpp by extrapolation (dev_ripple_eq); the ripple row allows 90 uVpp
 XCCA2 mza outp cap_cmim w=73u l=73u  ; Cc unit 2 of 3
 XCCA3 mza outp cap_cmim w=73u l=73u  ; Cc unit 3 of 3
@@ -79,8 +79,8 @@ XCCB2 mzb outn cap_cmim w=73u l=73u  ; as XCCA2
 XCCB3 mzb outn cap_cmim w=73u l=73u  ; as XCCA3
 
 * ---- CMFB amplifier: NMOS pair, vcms against vref = vdd/2 ----
-XRV1 vdd vref vss rppd w=0.5u l=3846u  ; 2 Mohm: vref = vdd/2 exactly, 0.3 uA at 1.2 V; drawn in 96 serial segments (LVS merges series resistors)
-XRV2 vref vss vss rppd w=0.5u l=3846u  ; 2 Mohm, matched to XRV1; drawn in 96 serial segments
+XRV1 vdd vref vss rppd w=0.5u l=38.615u b=95 ps=0.9u  ; 2 Mohm: vref = vdd/2 exactly, 0.3 uA at 1.2 V; 96 stripes, 95 bends: 3844.5 um effective
+XRV2 vref vss vss rppd w=0.5u l=38.615u b=95 ps=0.9u  ; 2 Mohm, matched to XRV1
 XCV vref vss cap_cmim w=18u l=18u  ; 0.5 pF: filters supply noise on vref
 XMC0 cmt ibias vss vss sg13_lv_nmos w=8u l=16u ng=2  ; CMFB tail 1 uA
 XMC1 cmd1 vcms cmt vss sg13_lv_nmos w=4u l=2u ng=1  ; sense side, 0.5 uA weak inversion: gm ~ 12 uS

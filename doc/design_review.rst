@@ -97,9 +97,8 @@ Second review (S1 to S5)
      - the drawn cells carry their ``layout`` key in signoff/chopthermo.toml, so every deck that
        holds them (offset, gain, stability, channel, ripple_eq) simulates their extracted
        netlists together in the closed loop
-     - run for chopper, cap_array and ota_cms; ota_core is extracted in its own configuration
-       only and still schematic in the loop (signoff/pending, extracted_ota_in_loop; design
-       note 39)
+     - run: chopper, cap_array, ota_core and ota_cms extracted in the loop (design notes 39,
+       41: ota_core's long resistors redrawn as bent rppd devices for run time)
    * - S4
      - the nonlinearity row leaves out the amplifier's change with temperature
      - rule for the model: the ccia with the real core at several temperatures per corner, slope
@@ -179,8 +178,7 @@ Cases of the drawn-core round (D1 to D8)
      - chopper, cap_array, ota_core and ota_cms drawn by layout/CELL.py with the kit's PCells,
        each with its own configuration (zero DRC errors, LVS match, one row), and their layout
        keys in signoff/chopthermo.toml
-     - run; ota_core's layout key left out of signoff/chopthermo.toml for run time (design
-       note 39, signoff/pending extracted_ota_in_loop)
+     - run
    * - D4
      - mismatch where matching matters beside the offset row
      - rows gain_error_mismatch (30 samples at tt), phase_margin_mismatch and

@@ -25,7 +25,8 @@ DROP = 0.6         # Metal2 drop pitch in a channel
 TRACK = 0.9        # Metal3 track pitch
 RISER = 1.0        # Metal4 riser pitch
 MARGIN = 1.2       # channel edge to first track
-SEG = 0.9          # rppd segment gap (salicide block and EXTBlock spaced 0.5 um)
+SEG = 0.9          # rppd stripe gap, the PCell's ps (salicide block and EXTBlock spaced 0.5 um;
+                   # below 0.8 um the PCell leaves pSD and EXTBlock notches)
 
 
 def mos(t, wf, l, nf, d, g, s, name=""):
@@ -33,6 +34,7 @@ def mos(t, wf, l, nf, d, g, s, name=""):
 
 
 def res(w, lseg, nseg, a, b, name=""):
+    """One bent rppd: NSEG stripes of LSEG um joined by NSEG - 1 bends (nseg even: both ends below)."""
     return dict(k="r", w=w, l=lseg, nf=nseg, a=a, b=b, name=name)
 
 
@@ -124,13 +126,13 @@ ROW_P2 = [("vdd", [
     mos(P, 5, 8, 8, "vcp", "vcp", "nrcp", "XPB3")])]
 # resistors (even segment counts: both ends at the bottom) and the small caps
 ROW_R = [(None, [
-    res(0.5, 40.06, 96, "vdd", "vref", "XRV1"),       # 3846 um in 96 segments
-    res(0.5, 42.0, 10, "vdd", "nrcp", "XRCP"),        # 420 um in 10 segments
+    res(0.5, 38.615, 96, "vdd", "vref", "XRV1"),      # 96 stripes, 95 bends: leff 3844.5 um
+    res(0.5, 40.7, 10, "vdd", "nrcp", "XRCP"),        # 10 stripes, 9 bends: leff 420.0 um
     cap(25.8, "vcmi", "vss", "XCM"),
-    res(1.0, 28.75, 4, "o1a", "mza", "XRZA"),         # 115 um in 4 segments; on the axis
-    res(1.0, 28.75, 4, "mzb", "o1b", "XRZB"),         # XRZA mirrored
+    res(1.0, 27.26, 4, "o1a", "mza", "XRZA"),         # 4 stripes, 3 bends: leff 115.0 um; on the axis
+    res(1.0, 27.26, 4, "mzb", "o1b", "XRZB"),         # XRZA mirrored
     cap(18.0, "vref", "vss", "XCV"),
-    res(0.5, 40.06, 96, "vref", "vss", "XRV2")])]
+    res(0.5, 38.615, 96, "vref", "vss", "XRV2")])]
 ROW_R_AXIS = 3     # the axis falls between items 3 and 4 (XRZA | XRZB)
 # Miller caps, three 73 um units a side, mirror-symmetric about the axis
 ROW_C = [(None, [cap(73, "mza", "outp", "XCCA3"), cap(73, "mza", "outp", "XCCA2"),
@@ -164,7 +166,7 @@ def vext(d):
     if d["k"] in (N, P):
         return -1.25, d["wf"] + 0.65
     if d["k"] == "r":
-        return -0.65, d["l"] + 0.65
+        return -0.65, d["l"] + d["w"] + 0.65
     return -4.1, d["w"] + 0.65
 
 
@@ -398,9 +400,8 @@ def draw_mos(c, d, x0, y0, xd):
 
 
 def draw_res(c, d, x0, y0):
-    c.place(c.pcell("rppd", w="%gu" % d["w"], l="%gu" % d["l"], NumberOfSegments=d["nf"],
-                    SegmentConnection="Serial", SegmentSpacing="%gu" % round(d["w"] + SEG, 3)),
-            x0, y0)
+    c.place(c.pcell("rppd", w="%gu" % d["w"], l="%gu" % d["l"], b=str(d["nf"] - 1),
+                    ps="%gu" % SEG), x0, y0)
 
 
 def draw_cap(c, d, x0, y0):

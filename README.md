@@ -11,9 +11,8 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, and the who
 in ngspice on transistors at typical and at the corners. Four cells are drawn with the kit's
 KLayout PCells, one script each in layout/: the input and feedback chopper, the capacitor array,
 the OTA's core and its common-mode sense. Each passes DRC and LVS in its own configuration and is
-judged there on its extracted netlist. In the closed-loop benches the chopper, the capacitor array
-and the CM sense are their extracted netlists; the OTA's core is still its schematic there, for
-run time (signoff/pending, extracted_ota_in_loop). The real-number model, the sequencing logic
+judged there on its extracted netlist, and every closed-loop bench simulates the four extracted
+netlists together. The real-number model, the sequencing logic
 and the datasheet are not built yet; signoff/pending lists every open item with its reason.
 
 ## How it works

@@ -261,3 +261,17 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    (`signoff sim build/crossings/chopthermo_stability_x_ss_cold_bcs.toml stability --corner
    x_ss_cold_bcs`, schematic: all six cases, PM 90.05 deg, CMFB PM 77.02 deg; x_ff_cold_hi still
    PM 90.76, CMFB PM 76.90).
+41. **ota_core in the loop, attempt 1: the long resistors as bent rppd devices.** The vref divider
+   (2 x 96 stripes), XRCP (10) and the nulling resistors (2 x 4) are now each one rppd PCell with
+   b bends (ps 0.9 um, the former segment gap; the schematic gives l per stripe, b and ps, and the
+   kit's model adds the bends to leff: 3844.5, 420.0 and 115.0 um). Magic extracts each as one
+   device, and the extracted ota_core fell from 447 devices and 2,086 coupling capacitors to 242
+   and 460 (zero DRC errors, LVS match, A0 92.85 dB at ff_hot, 103.56 dB best). Two slips of the
+   kit's PCell on the way: an even b (odd stripe count) and a ps under 0.8 um end in Python errors
+   or pSD/EXTBlock notches (pSD.b, EXTB.b), so b is odd and ps 0.9 um. With ota_core extracted in
+   the loop (`signoff sim signoff/chopthermo.toml BENCH --corner tt`, every drawn cell extracted):
+   channel error +0.011 % at 27 C, +0.252 % at -40 C, -0.144 % at 125 C, 21.16 uA, about 230 CPU s
+   a run against about 80 s with the schematic ota_core; stability PM 90.37 deg, CMFB PM 77.84 deg,
+   crossover 15.8 kHz (found in every case now), 5 mismatch samples 90.33 and 77.72 deg at worst.
+   ota_core's layout key is back in signoff/chopthermo.toml; the sign-off time per configuration
+   is printed by `make test`.
