@@ -69,42 +69,43 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 
 ## Results
 
-Figures from `signoff run` of 2026-12-24 14:59 on commit 8c6187e (doc/results.md lists every run
-and figure of signoff/chopthermo.toml). In the closed-loop rows the chopper, the capacitor array
-and the CM sense are their extracted layouts (capacitance only); the reference, the core, the
-phase generator, the OTA's core and the filter are schematic. The status column of
-doc/results.md says "met on the schematic" for these rows, as not every cell in them is extracted.
+Figures from `signoff run signoff/chopthermo.toml` of 2026-12-24 15:42 on commit a40eef8
+(doc/results.md lists every run and figure). In every closed-loop row the four drawn cells
+(chopper, cap_array, ota_core, ota_cms) are their extracted layouts (capacitance only); the
+reference, the bipolar core, the phase generator and the filter are schematic. The status column
+of doc/results.md says "met on the schematic" for these rows, as not every cell in them is drawn.
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.428 % | tt, -40 C (+0.211 % at 27 C, +0.009 % at 125 C) | mixed: 3 cells extracted |
-| transfer at every corner | within +-2 % | +0.408 % | ss_cold (-0.094 % ss_hot, +0.081 % ff_hot) | mixed |
-| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.211 % | tt | mixed |
-| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) | mixed |
-| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 26.3 uV | tt, 30 fixed-seed samples | mixed |
-| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.684 % | ss_hot | mixed |
-| the same, 30 fixed-seed mismatch samples (project row) | within +-1.5 % | -0.534 % | tt | mixed |
-| OTA phase margin, choppers held in either phase | at least 55 deg | 90.5 deg | ss_cold (90.6 over 5 mismatch samples) | mixed |
-| CMFB phase margin | at least 55 deg | 78.2 deg | ff_hot (78.7 over 5 mismatch samples) | mixed |
-| PTAT reference settling after a 10 us ramp | at most 50 us | 1.17 us | tt | schematic |
-| ripple at the filter output at the pseudo-resistor equilibrium, 0.63 mV OTA offset (project row, review S1) | at most 90 uVpp | 44.0 uVpp | ff_hot, 8 ms from release (offset applied 0.632 mV) | mixed |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.252 % | tt, -40 C (+0.011 % at 27 C, -0.144 % at 125 C) | drawn cells extracted |
+| transfer at every corner | within +-2 % | -0.307 % | ss_hot (+0.150 % ss_cold, -0.016 % ff_hot) | drawn cells extracted |
+| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.011 % | tt | drawn cells extracted |
+| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) | drawn cells extracted |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.5 uV | tt, 30 fixed-seed samples | drawn cells extracted |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.767 % | ss_hot | drawn cells extracted |
+| the same, 30 fixed-seed mismatch samples (project row) | within +-1.5 % | -0.661 % | tt | drawn cells extracted |
+| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.3 over 5 mismatch samples) | drawn cells extracted |
+| CMFB phase margin | at least 55 deg | 77.4 deg | ff_hot (77.7 over 5 mismatch samples) | drawn cells extracted |
+| PTAT reference settling after a 10 us ramp | at most 50 us | 1.17 us | tt | schematic (ota_core extracted as the load) |
+| ripple at the filter output at the pseudo-resistor equilibrium, 0.63 mV OTA offset (project row, review S1) | at most 90 uVpp | 43.9 uVpp | ff_hot, 8 ms from release (offset applied on the 10 extracted gp-side pair devices: 0.632 mV) | drawn cells extracted |
 | ripple at the filter output (model), nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) | |
 | logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) | |
 
-The drawn cells in their own configurations, extracted, worst of four corners (same run):
+The drawn cells in their own configurations, extracted, worst of four corners (`make test` on
+commit a40eef8, 2026-12-24 15:20 to 15:44):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|
 | chopper | on-resistance of one gate, 0.15 to 1.0 V | at most 37 kOhm | 29.06 kOhm | ss_cold | 12.5 x 22.9 um |
 | cap_array | Cin/Cfb against 69/7 as each virtual ground sees it | within +-0.3 % | +0.050 % | ff_hot | 95.4 x 186.9 um |
-| ota_core | open-loop DC gain | at least 86 dB | 92.8 dB | ff_hot (103.6 dB best) | 481.9 x 286.7 um |
+| ota_core | open-loop DC gain | at least 86 dB | 92.85 dB | ff_hot (103.56 dB best) | 481.9 x 285.9 um |
 | ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
 
 Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. At the six
 crossings of the specification's ranges (doc/crossings.md, run of 2026-12-24 14:43 on commit
 5733d74, outside CI) every block's shortest bench gave its figures and met the rows it carries. The channel
-bench also prints, without a limit of its own, the OTA-output ripple (420 to 921 mVpp, mostly
-the chop-edge glitch) and the output ripple (4.5 to 56 uVpp, ss_hot largest, mostly the output
+bench also prints, without a limit of its own, the OTA-output ripple (295 to 641 mVpp, mostly
+the chop-edge glitch) and the output ripple (4.7 to 57 uVpp, ss_hot largest, mostly the output
 still settling at 2 ms) with zero offset; the ripple row of the specification, with 3-sigma
 offset, waits for the model.
 

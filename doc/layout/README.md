@@ -8,5 +8,5 @@ colours (sg13g2.lyp), 640 px wide. The GDS itself is built, never committed.
 |---|---|---|
 | chopper | 12.5 x 22.9 | layout/chopper.py |
 | cap_array | 95.4 x 186.9 | layout/cap_array.py |
-| ota_core | 481.9 x 286.7 | layout/ota_core.py |
+| ota_core | 481.9 x 285.9 | layout/ota_core.py |
 | ota_cms | 119.4 x 120.5 | layout/ota_cms.py |
