@@ -102,8 +102,8 @@ commit a40eef8, 2026-12-24 15:20 to 15:44):
 | ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
 
 Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. At the six
-crossings of the specification's ranges (doc/crossings.md, run of 2026-12-24 14:43 on commit
-5733d74, outside CI) every block's shortest bench gave its figures and met the rows it carries. The channel
+crossings of the specification's ranges (doc/crossings.md, run of 2026-12-24 15:45 on commit
+1fafdc0, outside CI; all four drawn cells extracted) every block's shortest bench gave its figures and met the rows it carries. The channel
 bench also prints, without a limit of its own, the OTA-output ripple (295 to 641 mVpp, mostly
 the chop-edge glitch) and the output ripple (4.7 to 57 uVpp, ss_hot largest, mostly the output
 still settling at 2 ms) with zero offset; the ripple row of the specification, with 3-sigma

@@ -273,5 +273,10 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    channel error +0.011 % at 27 C, +0.252 % at -40 C, -0.144 % at 125 C, 21.16 uA, about 230 CPU s
    a run against about 80 s with the schematic ota_core; stability PM 90.37 deg, CMFB PM 77.84 deg,
    crossover 15.8 kHz (found in every case now), 5 mismatch samples 90.33 and 77.72 deg at worst.
-   ota_core's layout key is back in signoff/chopthermo.toml; the sign-off time per configuration
-   is printed by `make test`.
+   ota_core's layout key is back in signoff/chopthermo.toml. The whole `signoff run
+   signoff/chopthermo.toml` then took 1380 s on 8 cores (691 s with the schematic ota_core), its
+   longest run the 8 ms ripple_eq transient at ff_hot (about 15 minutes of its 25); `make test`
+   about 25 minutes in all (commit a40eef8). KLU instead of the default sparse solver saved only
+   7 % on the four channel runs at tt (847 against 915 CPU s) and moved the printed output ripple
+   by about 1.7 uVpp, so the default solver stays. The crossings with ota_core extracted
+   (doc/crossings.md, commit 1fafdc0): 60 of 60 runs, PM 89.75 deg and CMFB PM 75.77 deg at worst.
