@@ -122,6 +122,8 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the six crossings of the specification's ranges (outside CI, about five minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
+A clean clone's `.ci/run` on 8 cores (commit 36e0eb3, empty HOME, bare PATH) took 1376 s in
+`make test`: cap_array 8 s, chopper 8 s, chopthermo 1310 s, ota_cms 15 s, ota_core 11 s.
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each
