@@ -124,7 +124,7 @@ ROW_P2 = [("vdd", [
     mos(P, 0.6, 0.13, 1, "o1a", "rstb", "o1b", "XRO1P"),
     mos(P, 0.6, 0.13, 1, "outp", "rstb", "outn", "XRO2P"),
     mos(P, 5, 8, 8, "vcp", "vcp", "nrcp", "XPB3")])]
-# resistors (even segment counts: both ends at the bottom) and the small caps
+# resistors (even stripe counts: both ends at the bottom) and the small caps
 ROW_R = [(None, [
     res(0.5, 38.615, 96, "vdd", "vref", "XRV1"),      # 96 stripes, 95 bends: leff 3844.5 um
     res(0.5, 40.7, 10, "vdd", "nrcp", "XRCP"),        # 10 stripes, 9 bends: leff 420.0 um

@@ -1,6 +1,6 @@
 dev_core_ideal: npn13G2 1:8 pairs on ideal PTAT currents (2 uA each side at 27 C): what shapes cancel the tnf bend
 * A: forward diodes (c=b), baseline
-* B: forward, CTAT bleed vbe8 -> vss, ideal 5.7 MOhm (the brief's candidate)
+* B: forward, CTAT bleed vbe8 -> vss, ideal 5.7 MOhm (the first candidate)
 * C: forward, ideal super-PTAT injection into vbe8: 0.105 x 2 uA x (T/T0)^2
 * D: reverse-mode diodes (c=vss, b=e): the base-collector junction, nr = 1.01 (no tnr in the kit's VBIC card)
 BTC tc 0 V=temper
