@@ -17,6 +17,10 @@ and the datasheet are not built yet; signoff/pending lists every open item with 
 
 ## How it works
 
+The figures in this section are schematic design figures from the blocks' development decks
+(benches/dev/, `make dev`), at tt unless a corner is named; doc/blocks.md names the deck behind
+most of them.
+
 ```
              vbp
   ptat_ref ───────> bjt_core ── vbe1, vbe8 ──> CHin ── xp, xn ──> Cin ──┐

@@ -268,7 +268,9 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    device, and the extracted ota_core fell from 447 devices and 2,086 coupling capacitors to 242
    and 460 (zero DRC errors, LVS match, A0 92.85 dB at ff_hot, 103.56 dB best). Two slips of the
    kit's PCell on the way: an even b (odd stripe count) and a ps under 0.8 um end in Python errors
-   or pSD/EXTBlock notches (pSD.b, EXTB.b), so b is odd and ps 0.9 um. With ota_core extracted in
+   or pSD/EXTBlock notches (pSD.b, EXTB.b), so b is odd and ps 0.9 um. A slip of the script's own: XRZB
+   kept its old 28.75 um stripes, and LVS caught it (L 117.74 in the schematic, 123.7 drawn);
+   fixed to 27.26 um like XRZA. With ota_core extracted in
    the loop (`signoff sim signoff/chopthermo.toml BENCH --corner tt`, every drawn cell extracted):
    channel error +0.011 % at 27 C, +0.252 % at -40 C, -0.144 % at 125 C, 21.16 uA, about 230 CPU s
    a run against about 80 s with the schematic ota_core; stability PM 90.37 deg, CMFB PM 77.84 deg,
