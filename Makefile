@@ -9,6 +9,7 @@
 #   make layout  build/gds/CELL.gds of each drawn cell from its script layout/CELL.py (KLayout's
 #                Python with the kit's PCells); GDS is built, never committed
 #   make pictures  doc/layout/CELL.png of each drawn cell from its GDS (scripts/layout_png.py)
+#   make core-mismatch  the core's nonlinearity over 30 mismatch samples (outside CI)
 #   make crossings  each block's shortest bench once at each crossing of the specification's ranges
 #                (signoff/include/crossings.toml), outside CI; writes doc/crossings.md
 #   make results write doc/results.md from the last `signoff run` (scripts/results.py)
@@ -24,7 +25,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures rules
+.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures rules core-mismatch
 
 layout: $(GDS)
 
@@ -55,9 +56,10 @@ dev: check-tools build/dev.toml
 
 # the tools the project needs; a missing one fails here, never later as a skipped check
 check-tools:
-	@for t in signoff ngspice python3; do \
+	@for t in signoff ngspice python3 iverilog vvp yosys openroad; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
+	@test -n "$$FLOW_HOME" -a -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "missing flow: FLOW_HOME/platforms/ihp-sg13g2"; exit 1; }
 
 
 signoff: check-tools
@@ -69,6 +71,12 @@ signoff: check-tools
 results:
 	python3 scripts/results.py
 
+# the core's nonlinearity after each sample's own two-point trim over 30 fixed-seed mismatch
+# samples at tt (benches/dev/dev_core_inl.sp, about 25 CPU minutes: outside CI; the datasheet
+# records |mean| + 3 sigma from it)
+core-mismatch: check-tools build/dev.toml
+	signoff sim build/dev.toml dev_core_inl --corner tt --samples 30
+
 crossings: check-tools layout
 	python3 scripts/crossings.py --jobs 3
 
@@ -79,6 +87,27 @@ pending:
 # generated with the array from one count: tests/test_gen_cap_array.py)
 pytest:
 	/usr/bin/python3 -m pytest -q tests
+
+# chop_seq (rtl/chop_seq.sv): `make flow` runs the kit's stock OpenROAD flow into build/flow/
+# (benches/flow.py prints its slacks and violations) and writes build/flow/chop_seq.sp, the
+# routed netlist as the kit's standard cells (scripts/flow_netlist.py); `make logic` runs the
+# Icarus benches (the self-checking bench around the model, the reset test) in build/logic/
+.PHONY: flow logic
+flow:
+	python3 benches/flow.py build/flow
+	python3 scripts/flow_netlist.py build/flow/results/ihp-sg13g2/chop_seq/base/6_final.v \
+	  build/flow/chop_seq.sp --ports clk,rst_n,hold,hold_ph,chop,rst_ana,rst_bias,ready
+
+logic:
+	python3 benches/logic.py build/logic
+
+# the datasheet's curves (doc/plots/*.png) from the CSV files of the model bench; outside CI.
+# make plots SWEEP=.../model_sweep.csv RIPPLE=.../model_ripple.csv (needs matplotlib for python3)
+SWEEP ?= build/model/model_sweep.csv
+RIPPLE ?= build/model/model_ripple.csv
+.PHONY: plots
+plots:
+	python3 scripts/datasheet_plots.py --sweep $(SWEEP) --ripple $(RIPPLE) --out doc/plots
 
 # the project's own measurement of two of the kit's rules on every drawn GDS (LU.b latch-up
 # distance and wide-metal spacing): scripts/layout_rules.py, tested in tests/test_layout_rules.py

@@ -1,34 +1,48 @@
-* Body of the channel bench (benches/channel.sp and benches/channel_p2.sp set clkdel).
-* ---- include: the IP, bench sources, options and loads
-.include benches/include/dut.inc
+* Body of the channel benches (benches/channel.sp and benches/channel_hold.sp set clkdel, the
+* release and hold times and tstop before including it).
+* ---- include: the analog channel, its bench-driven sequence, sources, options and loads
+.include benches/include/dut_ana.inc
 * ---- parameters
-* trel: rst_n release at 80 us; tstop: 2.12 ms after release (design review R2 asks for at
-* least 2 ms at ff_hot), whole chopping periods averaged at the end
-.param trel=80u tstop=2.2m
+* trel: rst_n's release at 80 us (drives nothing here: the sequence comes from the bench, as
+* chop_seq gives it); ready rises 40 periods after the last analog release (rtl/chop_seq.sv), and
+* the figures are averages over the four whole chopping periods after it
+.param trel=80u
+.csparam tstop={tstop}
+.csparam tper={tper}
+.csparam t_ready={tra2 < tstop ? tra2 + 40*tper : tra + 40*tper}
+.csparam t_rel={tra2 < tstop ? tra2 : tra}
 * ---- probe
-.save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk)
+.save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk) v(chop)
 * ---- control
 .control
 * tstep 100 ns: with 20 ns, ngspice stopped at a clock edge at ss_cold ('timestep too small' on
 * an npn13G2 at the breakpoint; doc/design-notes.md); the step is still capped at 1 us
-tran 100n 2.2m 0 1u
+tran 100n $&tstop 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
-if time[length(time)-1] < 2.2m*0.999
-  echo "error: the transient stopped before 2.2m; no figures"
+if time[length(time)-1] < tstop*0.999
+  echo "error: the transient stopped before tstop; no figures"
   quit 1
 end
 let vout = v(voutp) - v(voutn)
 let vota = v(xdut.outp) - v(xdut.outn)
 let idd = -i(vdd)
-* averages over the last four whole chopping periods (2.0 to 2.2 ms)
-meas tran vout_avg avg vout from=2.0m to=2.2m
-meas tran idd_avg avg idd from=2.0m to=2.2m
-meas tran tk_avg avg v(tk) from=2.0m to=2.2m
-* ripple over the last two whole periods, at the filter output and at the OTA output
-meas tran out_pp pp vout from=2.1m to=2.2m
-meas tran ota_pp pp vota from=2.1m to=2.2m
-* OTA-output ripple at the start (third and fourth periods after release) and at the end
-meas tran ota_pp0 pp vota from=180u to=280u
+let t_end = t_ready + 4*tper
+if t_end > tstop
+  echo "error: ready rose too late for four whole periods before tstop; no figures"
+  quit 1
+end
+let t_a = t_ready + 2*tper
+* averages over the four whole chopping periods after ready
+meas tran vout_avg avg vout from=$&t_ready to=$&t_end
+meas tran idd_avg avg idd from=$&t_ready to=$&t_end
+meas tran tk_avg avg v(tk) from=$&t_ready to=$&t_end
+* ripple over the last two of them, at the filter output and at the OTA output
+meas tran out_pp pp vout from=$&t_a to=$&t_end
+meas tran ota_pp pp vota from=$&t_a to=$&t_end
+* OTA-output ripple at the start (third and fourth periods after the release) and at the end
+let t_s0 = t_rel + 2*tper
+let t_s1 = t_rel + 4*tper
+meas tran ota_pp0 pp vota from=$&t_s0 to=$&t_s1
 let vout_mv = vout_avg*1000
 let ideal_mv = 10*1.380649e-23*(tk_avg+273.15)/1.602176634e-19*ln(8)*1000
 let error_pct = 100*(vout_mv/ideal_mv - 1)

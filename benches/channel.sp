@@ -1,6 +1,7 @@
-channel: the whole chopthermo from a 10 us supply ramp, rst_n released at 80 us in phase p1
-* clk rises at 15 us: high 65..90 us, so the release at 80 us falls in p1 (straight).
-* benches/channel_p2.sp is the same run released in p2 (design review R1).
-.param clkdel=15u
+channel: the analog channel from a 10 us supply ramp, released as chop_seq releases it
+* clk rises at 15 us and falls at 40 us + k x 50 us; rst_n rises at 80 us, and chop_seq's
+* sequence follows (rtl/chop_seq.sv): rst_bias falls at 240 us, rst_ana at 290 us (falling clk
+* edges: the release starts a p2), ready at 2.29 ms; no hold.
+.param clkdel=15u tra=290u trb=240u th0=1 th1=1.1 tra2=1.2 trb2=1.2 hph=0 tstop=2.5m
 .include benches/channel.inc
 .end

@@ -7,8 +7,10 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 * Ctot = Cin + Cfb + the pair's Cgg, about 7 pF), 0.4 s and more at the other corners. So the
 * row runs at ff_hot, for 8 ms (6 Rps Ctot): the figure changed by 0.7 % from 5 to 6 ms in the
 * first runs (dev_ripple_eq), and ripple_growth_pct prints its change over the last 1 ms.
-* The whole chopthermo as in the channel bench (supply ramp, clock and reset through their source
-* impedances, 2 pF loads), released in p1 at 80 us. The offset is a threshold shift of 0.63 mV on
+* The analog channel as in the channel bench (supply ramp, clock and resets through their source
+* impedances, 2 pF loads), without the logic's standard cells (design review R12): the bench
+* gives rst_bias and rst_ana in chop_seq's order (benches/include/dut_ana.inc), rst_ana falling
+* 0.2 us after the clock's falling edge at 90 us, as chop_seq releases it (at the start of p2). The offset is a threshold shift of 0.63 mV on
 * every device of the input pair's gp side (gate on gp, source on cs), above the OTA's simulated
 * 3-sigma chopped offset of 0.59 mV (doc/design-notes.md, note 26). The drawn pair is several
 * extracted devices, and a shift on one of k of them is an offset of 0.63/k mV, so this deck is
@@ -29,10 +31,10 @@ ripple_eq: filter-output ripple at the pseudo-resistor equilibrium, with a 3-sig
 *                      points at the 0.65 Vpp edge glitch entering it by its sampled area (not
 *                      confirmed)
 *   gp_gn_avg_uv       the average of gp - gn over the last two periods
-* ---- include: the IP, bench sources, options and loads, as the channel bench
-.include benches/include/dut.inc
-* clk rises at 15 us: the release at 80 us falls in p1
-.param clkdel=15u trel=80u
+* ---- include: the analog channel, bench sources, options and loads
+.include benches/include/dut_ana.inc
+* clk rises at 15 us and falls at 40 us + k x 50 us: the release at 90.2 us starts a p2
+.param clkdel=15u trel=80u tra=90.2u trb=40.2u th0=1 th1=1.1 tra2=1.2 trb2=1.2 hph=0
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control

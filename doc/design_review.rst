@@ -24,9 +24,10 @@ First review (R1 to R9)
    * - R1
      - reset left the input's charge on the array: at release Cin held Cin (vbe1 - vbe8)
      - while rst is high the nog holds every phase low, CHin and CHfb tie their outputs to their
-       input, the ota ties gp, gn to its bias; bench ``channel`` (release in p1) and
-       ``channel_p2`` (release in p2, row transfer_release_p2) print the OTA-output and
-       filter-output ripple after release
+       input, the ota ties gp, gn to its bias; bench ``channel`` prints the OTA-output and
+       filter-output ripple after release. chop_seq now fixes the release phase (at a falling clk
+       edge: the first phase is a whole p2), so the former p2-release bench (channel_p2, row
+       transfer_release_p2) gave way to the hold case ``channel_hold`` (S2)
      - run
    * - R2
      - chopped-domain DC said to drift to A0 Vos
@@ -47,8 +48,11 @@ First review (R1 to R9)
      - run
    * - R5
      - the ripple filter was budgeted on a sine at typical
-     - the model bench prints the lpf's response and the ripple at every corner
-     - open: no model yet (chopthermo:spec:ripple in signoff/pending)
+     - the model bench fits three poles to the lpf's response with its corner passives and the
+       next stage's 2 pF at every corner (p1_hz, p2_hz, p3_hz) and takes the ripple through them
+       (``model CORNER``: lowest pole 0.87 kHz tt, 0.72 kHz ss_hot, 1.04 kHz ff_hot; ripple
+       73.6 uVpp at ff_hot, model on extracted OTA runs)
+     - run
    * - R6
      - 3 mV of output-swing margin at ss_hot
      - bench ``gain`` steps between 41.8 and 71.3 mV at every corner; bench ``stability`` parks
@@ -61,12 +65,19 @@ First review (R1 to R9)
      - run
    * - R8
      - the agreement limit was below what the model left out
-     - the agreement bench; the model prints the parameters it took
-     - open: no model yet (chopthermo:spec:agreement)
+     - the agreement bench: the channel deck and the model from its own block runs at tt (gain
+       and intercept with the core loading the input); the model prints the parameters it took
+       (``agreement tt``: 0.140 mV, model 538.05 mV against 537.91 mV, drawn cells extracted)
+     - run
    * - R9
      - hold or a stopped clock leaves ready high on a wrong output
-     - a logic-bench case for hold; a channel run with clk stopped for 5 periods
-     - open: chop_seq not built yet (chop_seq in signoff/pending)
+     - chop_seq drops ready at once while hold is high and counts it again after the rerun
+       reset sequence; the logic bench checks ready low in hold, hold in either phase and a clock
+       stopped for 5 periods (logic.failures); bench ``channel_hold`` prints the OTA output's
+       shift while the choppers stand still (``channel_hold tt``: 3.77 mV, about 2.1 C at the
+       output once filtered; the datasheet says so)
+     - run (the logic in Icarus; the channel with chop_seq's sequence from the bench, design
+       note 45)
 
 Second review (S1 to S5)
 ------------------------
@@ -89,9 +100,11 @@ Second review (S1 to S5)
        row)
    * - S2
      - after a hold, ready rises while the array still carries a false charge
-     - rule for chop_seq: when hold falls, the whole reset sequence again before the settling
-       count; the channel bench gets a hold case
-     - open: chop_seq not built yet
+     - chop_seq runs the whole reset sequence again when hold falls, then the settling count
+       (logic bench); bench ``channel_hold`` holds the choppers for six periods, reruns the
+       sequence and judges the transfer after ready (row transfer_after_hold: ``channel_hold
+       tt`` +0.012 %)
+     - run (the channel with chop_seq's sequence from the bench, design note 45)
    * - S3
      - offset, gain and phase margin judged on schematics, though bound to extracted transistors
      - the drawn cells carry their ``layout`` key in signoff/chopthermo.toml, so every deck that
@@ -101,14 +114,17 @@ Second review (S1 to S5)
        41: ota_core's long resistors redrawn as bent rppd devices for run time)
    * - S4
      - the nonlinearity row leaves out the amplifier's change with temperature
-     - rule for the model: the ccia with the real core at several temperatures per corner, slope
-       and intercept as tables against temperature
-     - open: no model yet
+     - the model bench runs the ccia with the real core at -40, 27, 70 and 125 C at each corner,
+       inputs straight and swapped, and the model takes gain and intercept as tables against
+       temperature (``model tt``: nonlinearity 0.106 C; ss_hot 0.224 C, where the gain dips by
+       0.07 % between -40 and 70 C)
+     - run
    * - S5
      - one rst signal cannot release the bias switches before the plates
      - dev_release (tt, ss_cold, ff_hot): the nog's delay chain gives 14.2 to 16.8 ns between rst
-       falling and the first phase (schematic); the pin rst_bias now exists (R10)
-     - run (schematic) until chop_seq drives rst_bias
+       falling and the first phase (schematic); chop_seq drops rst_bias one clock period before
+       rst_ana (logic bench), and every channel-type deck gives them in that order
+     - run
 
 Third review (R10 to R14)
 -------------------------
@@ -124,18 +140,23 @@ Third review (R10 to R14)
    * - R10
      - one rst pin cannot take the logic's early bias release
      - ota_core has a pin rst_bias that drives only the gp, gn ties (XSRA, XSRB); ota, ccia carry
-       it; chopthermo ties it to rst until chop_seq drives it. The order is checked by the logic
-       bench and the channel with the logic
-     - pin built; the runs come with chop_seq (open)
+       it; chop_seq drives it in blocks/chopthermo.sp. The order is checked by the logic bench
+       (the planted fault rst_bias_with_rst_ana must fail it) and given by the channel decks
+     - run
    * - R11
      - the equilibrium ripple cannot be reached at three of the four corners
-     - the model bench at each corner prints the ripple and how it was reached
-     - open: no model yet
+     - the model bench takes the equilibrium's square wave by the second review's equation,
+       Vos x GBW x T/2 with GBW = fc / beta from its own closed-loop run, plus the spike shape of
+       one period from its ccia run, at every corner; the ripple_eq bench's 8 ms transistor run at
+       ff_hot checks it (square wave 18.9 mVpp there against the equation's 27.4 mVpp: the
+       equation bounds it)
+     - run
    * - R12
      - standard cells in every channel-type run break CI's 30 minutes
-     - CI's time per configuration, reported by .ci/run; the cells only in the decks where the
-       logic acts
-     - open: chop_seq not built yet
+     - timed first, as asked: with the cells the channel stopped at clock edges and ran about ten
+       times slower (design note 45, three attempts); the channel decks drive the analog part
+       with chop_seq's sequence from the bench, and CI's time per configuration is in the README
+     - open (signoff/pending: chop_seq_cells_in_channel)
    * - R13
      - the offset of the drawn input pair would be set on one piece of it
      - bench ``ripple_eq`` (benches/ripple_eq.py) finds every MOS of ota_core with its gate on gp
@@ -145,8 +166,10 @@ Third review (R10 to R14)
      - run
    * - R14
      - a circuit fault planted in a drawn cell reaches no bench
-     - the circuit fault is planted in blocks/ccia.sp (CHfb's phase lines swapped), which is
-       simulated as written; the layout fault is planted in a layout script
+     - the circuit faults are planted in parts simulated as written: blocks/ccia.sp (CHfb's phase
+       lines swapped, caught by the gain row) and blocks/bjt_core.sp (the curvature sink's tap
+       from the wrong end of its divider, caught by the model's nonlinearity row); the layout
+       fault is planted in a layout script, the logic fault in rtl/chop_seq.sv
      - run (signoff/chopthermo.toml and signoff/cap_array.toml, [[fault]])
 
 Cases of the drawn-core round (D1 to D8)

@@ -26,7 +26,11 @@ LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 SHOWN = {
     "channel": ["vout_mv", "ideal_mv", "error_pct", "idd_ua", "ota_ripple_mvpp",
                 "out_ripple_uvpp", "ripple_growth_pct"],
-    "channel_p2": ["vout_mv", "ideal_mv", "error_pct", "ota_ripple_mvpp", "out_ripple_uvpp"],
+    "channel_hold": ["vout_mv", "ideal_mv", "error_pct", "out_ripple_uvpp", "hold_shift_mv"],
+    "model": ["inl_c", "ripple_uvpp", "vout_mv", "error_pct", "dvbe_mv", "gain", "voff_mv", "gbw_khz",
+              "beta", "a_sq_mvpp", "spike_mvpp", "p1_hz", "p2_hz", "p3_hz", "rout_kohm",
+              "retried_runs"],
+    "agreement": ["model_mv", "transistor_mv", "diff_mv", "gain", "voff_mv", "dvbe_mv"],
     "gain": ["gain", "ratio", "error_pct"],
     "stability": ["pm_deg", "cmfb_pm_deg", "beta", "a0_db", "fc_hz"],
     "ripple_eq": ["pair_devices", "applied_vos_mv", "out_ripple_uvpp", "out_ripple_uvpp_7ms", "ripple_growth_pct", "ota_sq_mvpp",

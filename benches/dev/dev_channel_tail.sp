@@ -7,8 +7,9 @@ dev_channel_tail: is the channel's filter-output ripple at the ss corners ripple
 *   avg_uv_pN   the filter output's average over period N (1 to 4), less the last period's
 *   pp_uv_pN    its peak to peak within period N
 * A steady drift of the averages means a settling tail; equal averages and a large pp, ripple.
-.include benches/include/dut.inc
-.param clkdel=15u trel=80u
+.include benches/include/dut_ana.inc
+* released as the IP was before the sequencing logic: rst_ana and rst_bias together at 80 us (in p1)
+.param clkdel=15u trel=80u tra=80u trb=80u th0=1 th1=1.1 tra2=1.2 trb2=1.2 hph=0
 .save v(voutp) v(voutn)
 .control
 tran 100n 2.2m 0 1u

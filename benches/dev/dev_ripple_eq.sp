@@ -16,8 +16,9 @@ dev_ripple_eq: chopping ripple at the pseudo-resistor equilibrium, with an OTA i
 *   out_pp_uv_usT    the filter output's peak to peak (the ripple row's figure, 90 uV at most)
 *   gp_gn_avg_uv_usT the average of gp - gn: the pseudo-resistors pull it to zero, the loop to -Vos
 * ---- include: the IP, bench sources, options and loads, as the channel bench
-.include benches/include/dut.inc
-.param clkdel=15u trel=80u
+.include benches/include/dut_ana.inc
+* released as the IP was before the sequencing logic: rst_ana and rst_bias together at 80 us (in p1)
+.param clkdel=15u trel=80u tra=80u trb=80u th0=1 th1=1.1 tra2=1.2 trb2=1.2 hph=0
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(clk) v(vdd) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control

@@ -1,0 +1,21 @@
+model block run: ptat_ref and bjt_core, dVBE over -40 to 125 C
+* The core as the channel biases it: ptat_ref's vbp into bjt_core, ibias into the ota's bias
+* input (the ota held in reset, every phase low), the CHin gates on vbe1 and vbe8 drawing no DC.
+* A DC sweep of the temperature, 5 C steps: benches/model.py reads dvbe.txt (temperature,
+* vbe1 - vbe8) and vbe1.txt and hands the table to the model as dvbe_t, dvbe_v.
+.include blocks/ccia.sp  ; the ota (ota_core + ota_cms)
+VDD vdd 0 {vdd}
+XREF vdd 0 vbp ibias ptat_ref
+XCORE vdd 0 vbp vbe1 vbe8 bjt_core
+XOTA vdd 0 gp gn outp outn 0 vdd 0 vdd ibias vdd vdd ota  ; the ota's real bias input, in reset
+Cw_vbe1 vbe1 0 20f  ; the top level's wire-load estimates (DC: no effect)
+Cw_vbe8 vbe8 0 20f
+.options reltol=1e-5 gmin=1e-10
+.nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
+.control
+dc temp -40 125 5
+let dvbe = v(vbe1) - v(vbe8)
+wrdata dvbe.txt dvbe
+wrdata vbe1.txt v(vbe1)
+.endc
+.end

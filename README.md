@@ -12,8 +12,14 @@ in ngspice on transistors at typical and at the corners. Four cells are drawn wi
 KLayout PCells, one script each in layout/: the input and feedback chopper, the capacitor array,
 the OTA's core and its common-mode sense. Each passes DRC and LVS in its own configuration and is
 judged there on its extracted netlist, and every closed-loop bench simulates the four extracted
-netlists together. The real-number model, the sequencing logic
-and the datasheet are not built yet; signoff/pending lists every open item with its reason.
+netlists together. The sequencing logic chop_seq (rtl/chop_seq.sv) is synthesisable
+SystemVerilog, judged in Icarus by a self-checking bench around the real-number model
+(model/chopthermo.sv) and taken through the kit's stock OpenROAD flow. The model takes its
+parameters from block runs at each corner and is held against the extracted channel at typical.
+doc/datasheet.md is the reference manual. signoff/pending lists every open item with its reason:
+among them, the logic's standard cells are not yet in the transistor channel (the channel decks
+drive the analog part with chop_seq's sequence from the bench; design note 45), and the core's
+nonlinearity over mismatch is over the limit (design note 49).
 
 ## How it works
 
@@ -68,8 +74,11 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 |---|---|---|---|
 | vdd, vss | supply | | 1.08 to 1.32 V |
 | clk | input | vdd | 20 kHz chopping clock, high: p1 (straight) |
-| rst_n | input | vdd | low: reset (choppers open, array at zero charge); release after the reference settles |
-| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each |
+| rst_n | input | vdd | low: reset (choppers open, array at zero charge); chop_seq releases the analog part 4 periods after it rises, rst_bias one period before rst_ana, at a falling clk edge |
+| hold | input | vdd | high: the choppers stand still in phase hold_ph and ready falls; when it falls the whole reset sequence runs again |
+| hold_ph | input | vdd | the phase held (1: p1, 0: p2) |
+| ready | output | vdd | high 40 periods (2.0 ms) after the analog release; low in reset and while hold is high |
+| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 22 MOhm differential output impedance |
 
 ## Results
 
@@ -119,7 +128,11 @@ offset, waits for the model.
     make test    # what CI runs: source checks, the drawn cells' GDS, the layout-rule measurements,
                  # `signoff run` on each configuration, the pending list, the scripts' tests
 
-`make bench B=gain C=ss_hot` runs one sign-off bench at one corner; `make dev B=dev_nog C=tt` one
+`make bench B=gain C=ss_hot` runs one sign-off bench at one corner; `make flow` runs chop_seq
+through the stock flow into build/flow/ (and writes its routed netlist as kit cells);
+`make logic` runs the Icarus benches; `make core-mismatch` the core's nonlinearity over 30
+mismatch samples (outside CI); `make plots SWEEP=... RIPPLE=...` the datasheet's curves from the
+model bench's CSV files; `make dev B=dev_nog C=tt` one
 of the blocks' development decks. `make layout` builds build/gds/CELL.gds of each drawn cell from
 layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on them;
 `make pictures` writes doc/layout/CELL.png; `make crossings` runs each block's shortest bench at
@@ -133,25 +146,35 @@ The project needs **signoff**, the sign-off tool installed on this machine (`sig
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each
 took. Only a last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is
 listed in signoff/pending with its reason. It also needs ngspice 45, Magic, Netgen, KLayout with
-its Python module ($PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT.
+its Python module ($PYTHON_EXE), Icarus Verilog, Yosys, OpenROAD with the flow in FLOW_HOME and
+the IHP SG13G2 kit under PDK_ROOT.
 
 ## Files
 
 - blocks/: one subcircuit per file (ptat_ref, bjt_core, nog, chopper, cap_array, ota_core,
-  ota_cms, lpf), and the levels above: ccia.sp (with the ota as ota_core and ota_cms) and
-  chopthermo.sp, which decks include.
-- benches/: the sign-off benches as plain ngspice decks (channel, channel_p2, offset, gain,
-  stability, startup, ripple_eq; ripple_eq.py runs the last as a command); benches/cells/ the
-  drawn cells' own benches; benches/dev/ the blocks' development decks (`make dev`);
-  benches/include/ what the decks share.
+  ota_cms, lpf), and the levels above: ccia.sp (with the ota as ota_core and ota_cms),
+  chopthermo_ana.sp (the analog channel) and chopthermo.sp (the IP: chop_seq and the analog
+  channel), which decks include.
+- rtl/chop_seq.sv: the sequencing logic; tb/ its self-checking bench around the model and its
+  reset test; flow/ the stock OpenROAD flow's configuration, constraints and scripts.
+- model/: chopthermo.sv, the real-number model; tb_model.sv, its run over temperature;
+  blockruns.py and runs/*.sp, the block runs that give its parameters.
+- benches/: the sign-off benches as plain ngspice decks (channel, channel_hold, offset, gain,
+  stability, startup, ripple_eq) and command benches (ripple_eq.py, model.py, agreement.py,
+  logic.py, flow.py); benches/cells/ the drawn cells' own benches; benches/dev/ the development
+  and datasheet decks (`make dev`); benches/include/ what the decks share.
 - layout/: one KLayout Python script per drawn cell (chopper, cap_array, ota_core, ota_cms) and
   draw.py, the drawing calls they share.
 - signoff/: chopthermo.toml (cells, benches, the project's own rows), one configuration per drawn
   cell, include/ (the drawn cells' corners, the crossings), the locked limits and the pending list.
-- scripts/: gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc),
-  layout_rules.py, layout_png.py, crossings.py, results.py.
+- scripts/: measure.py (chop average over whole periods, peak to peak, settling time, two-point
+  trim and its nonlinearity, worst case, |mean| + 3 sigma: used by the model bench and the
+  plots), gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc),
+  flow_netlist.py (the flow's routed netlist as kit cells), datasheet_plots.py, layout_rules.py,
+  layout_png.py, crossings.py, results.py.
 - tests/: the scripts' tests; tests/faults/ the planted faults that the sign-off applies to a copy;
   tests/cases/ the inputs the tests use.
-- doc/: design-notes.md (each design failure, its cause and fix), blocks.md (the blocks'
+- doc/: datasheet.md (the reference manual), plots/ (its curves, `make plots`),
+  design-notes.md (each design failure, its cause and fix), blocks.md (the blocks'
   derivations), design_review.rst (the review findings and the run that covers each),
   crossings.md, results.md, layout/ (pictures of the drawn cells).

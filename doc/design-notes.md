@@ -282,3 +282,87 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    7 % on the four channel runs at tt (847 against 915 CPU s) and moved the printed output ripple
    by about 1.7 uVpp, so the default solver stays. The crossings with ota_core extracted
    (doc/crossings.md, commit 1fafdc0): 60 of 60 runs, PM 89.75 deg and CMFB PM 75.77 deg at worst.
+
+## The model, the logic and the datasheet's runs
+42. **A ccia block run of the model stopped on the core's npn13G2 at 0 C.** The model bench's ccia
+   run at tt, 0 C, inputs straight, stopped at 3.35 us, in the supply ramp ('Timestep too small',
+   trouble with xcore.xq1), and again when run by hand; the same deck ran with a largest step of
+   0.5 us, with the trapezoidal method, or at 0.01 C. Cause: the npn13G2 convergence trap of the
+   earlier channel runs (notes on the clock's PWL form and the options), met here at another
+   temperature. Fix: model/blockruns.py runs such a deck once more with the largest step at
+   0.5 us, keeps the first log (run_try1.log), and the model bench prints retried_runs. The
+   ccia table then went from five to four temperatures (-40, 27, 70, 125 C): with the five-point
+   tables of tt and ss_hot, the four-point subset changed the nonlinearity by 0.002 C and the
+   three-point one by 0.006 C, and each run costs about a CPU minute with the drawn cells
+   extracted. The runs are 480 us long: the chop average of the ccia output still falls by
+   about 0.01 mV a period at the end (418.92 mV at -40 C against 418.84 mV in the channel bench
+   at 2.3 ms), which puts the model about 0.1 mV above the channel, within the agreement
+   row's 0.36 mV.
+43. **The core's temperature sweep settled erratically without its wire loads.** A deck of
+   ptat_ref and bjt_core swept from -40 to 125 C by `dc temp` gave dVBE 0.18 to 0.50 mV below the
+   model bench's core run from -25 C up, in an irregular pattern (nonlinearity 3.24 C), until the
+   two 20 fF wire-load estimates on vbe1 and vbe8 were added; with them the two agree to the last
+   digit (0.0168 C). Capacitors have no DC effect, so the cause is the sweep's convergence (the
+   node order changes the Newton path), not the circuit; not traced further. Fix: benches/
+   core_inl.sp carries the same two capacitors as model/runs/core.sp. The planted fault's case
+   was run on the same core deck: with XQX's base on rb13 (the divider's bottom end) the core's
+   dVBE alone bows by 1.09 C after the two-point trim, against 0.017 C as drawn.
+44. **ready rose before the output had settled at the slow corners.** With chop_seq's first count,
+   34 periods (1.7 ms) after the analog release, the filter's step was still 0.63 mV (0.35 C)
+   from its final value at ss_hot and 0.16 C at ss_cold (the datasheet's filter run,
+   benches/dev/dev_ds_zout.sp): its slowest time constant is about 220 us there (the model
+   bench's lpf fit: lowest pole 0.72 kHz at ss_hot, 0.87 kHz at tt), not the 88 us of the plan.
+   Fix: SETTLE = 40 periods (2.0 ms, 9 time constants, 0.045 C); the channel benches average over
+   the four periods after ready, at 2.29 to 2.49 ms.
+45. **The logic's standard cells in the transistor channel: three attempts, left open.** The
+   flow's routed chop_seq is 74 cells and 848 MOS beside the analog channel's devices (design
+   review R12). Attempt 1 (the logic alone, the 1 kOhm clock source): every option set tried
+   (gear and trap, reltol, rshunt, cshunt, itl4) stopped with 'timestep too small' at a clock
+   edge between 0.2 and 1.6 ms; with a largest step of 1 us the runs that went on gave wrong
+   sequences. Attempt 2 (the whole channel with the cells, blocks/chopthermo.sp, at tt): all four
+   runs stopped, at 90.0 us (the first falling clock edge after rst_n, on the core's npn13G2) at
+   -40 and 27 C and at 1.065 ms at 125 C, after 8 minutes; a largest step of 0.5 us, maxord=2 and
+   the trapezoidal method each stopped at the same 90 us. Attempt 3 (the logic alone, ideal
+   clock, largest step 20 ns): correct through 0.6 ms but 6.5 minutes for it (about 33 minutes
+   for a channel's 3 ms, extrapolated); with 200 ns, 3 ms in 9 minutes, but ready came 36
+   periods after the release where Icarus gives 34 on the same routed netlist. So the channel
+   decks drive the analog channel (blocks/chopthermo_ana.sp) with chop_seq's sequence from bench
+   sources (benches/include/dut_ana.inc), the logic itself is judged in Icarus (logic bench, on
+   the RTL and the synthesised netlist) and by the flow; the cells in the channel stay in
+   signoff/pending.
+46. **The model read none of its parameters and still ran.** The first model run printed 5.0 mV at
+   27 C: Icarus compared the parameter names, held in a string inside an automatic function, as
+   zero-width vectors ('VVP ERROR: %cmp/u operand width mismatch'), matched none, and ran on the
+   design values; vvp exits 0 after such errors. Fix: the names are compared at module scope,
+   a table without its pair stops the run, and the bench fails on any ERROR, FATAL or 'sorry' in
+   Icarus's output. Three more slips of the model's first cut: a typed string parameter could not
+   be set with iverilog -P ('Unable to bind variable'); the spike table's 200 slots of 250 ns
+   gave two or three 100 ns model steps a slot, and with the floor of a rounded product the table
+   lost its zero average (0.04 mV at 27 C); and the corner's own temperature was recorded after
+   the 125 C point with 1.5 ms of settling, 8 of the filter's slowest time constants, which left
+   0.05 mV of the step. Fixed with 250 slots of two steps and half a step of margin, steps half a
+   step away from the clock's edges, and 2.5 ms of settling at every point (model at 27 C then
+   538.049 mV, the ccia runs' 538.05).
+47. **The logic's first cuts (chop_seq, run in Icarus).** The bench's flops never reset, as
+   `rst_n = 0` in a declaration makes no falling edge at time 0 (set in an initial block); chop
+   was held up to four periods late when the hold switch used only the last hold stage (now the
+   last two); the bench overrode RST_PERIODS and SETTLE and so hid a wrong default (it now
+   instantiates the defaults and checks them against its constants); the reset test on the
+   synthesised netlist was all X, as Icarus refuses the kit's cell Verilog ('sorry: ifnone with an
+   edge-sensitive path') and the timing blocks' delayed_* wires were left undriven once removed (a
+   generated copy ties each to its pin); openroad 26Q2 crashed (signal 11) in
+   sta::max_fanout_violation_count, replaced by report_check_types -max_fanout -violators.
+48. **Datasheet runs: two bench slips.** benches/dev/dev_ds_zout.sp first printed half the
+   differential output impedance (it injected +/-0.5 A for a 1 A test), and signoff refused it at
+   the corners because it never used {vdd} (the input common mode is now vdd/2).
+49. **The core's nonlinearity over mismatch is over the nonlinearity limit.** `make core-mismatch`
+   (benches/dev/dev_core_inl.sp: ptat_ref and bjt_core alone, an operating point at 12
+   temperatures, each sample trimmed at -40 and 125 C; 30 fixed-seed samples at tt, schematic)
+   gave a mean of 0.136 C, sigma 0.136 C, |mean| + 3 sigma 0.54 C, worst sample 0.71 C, against
+   0.3 C (nominal 0.017 C). Sample 3 gave no figure: its operating point failed at one
+   temperature ('Transient op failed, timestep too small'). Cause, by the plan's analysis: the
+   curvature sink XQX is one npn13G2 unit working against one Q8 unit, each with the kit's
+   area sigma, so the sink's current, and with it the correction, moves by tens of percent from
+   sample to sample. The fix the plan names, a sink of several units against as many Q8 units,
+   also moves the divider's tap and so the whole transfer; it was not tried in this round. The
+   figure stands in signoff/pending (core_inl_mismatch) and in the datasheet.

@@ -1,0 +1,361 @@
+# chopthermo: chopper-stabilised PTAT temperature front end (IHP SG13G2)
+
+Hard IP: a 1:8 npn13G2 pair, a capacitively-coupled chopper instrumentation amplifier (CCIA) and
+a passive three-pole low-pass give a differential output of 10 (kT/q) ln 8 = 1.792 mV/C, from
+0.418 V at -40 C to 0.713 V at 125 C, on one 1.08 to 1.32 V supply. The 20 kHz chopping clock
+comes from outside; a later phase puts a second-order delta-sigma converter behind it.
+
+## How the figures here are tagged
+
+Every figure says what it was simulated on and which run gave it:
+
+- **model**: the real-number SystemVerilog model of the channel (not built yet: its rows read
+  'to be filled from the sign-off run').
+- **schematic**: the hand-written SPICE subcircuits of blocks/ on the kit's devices, with
+  junction areas and estimated wire loads.
+- **extracted**: the drawn cells (chopper, cap_array, ota_core, ota_cms) as their extracted
+  layouts (capacitance only); in a closed-loop run the other blocks (ptat_ref, bjt_core, nog, lpf)
+  are still schematic, and the run says so.
+
+The specification table is filled from the whole sign-off run (`signoff run
+signoff/chopthermo.toml`). The characterisation figures below come from development decks
+(benches/dev/dev_ds_channel.sp, dev_ds_zout.sp, dev_noise.sp) run outside CI through
+`signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes), on commit f3fd143
+with those decks added to it. Under `signoff sim` the four drawn cells are extracted wherever a
+deck holds them.
+
+## Block diagram
+
+```
+             vbp
+  ptat_ref ───────> bjt_core ── vbe1, vbe8 ──> CHin ── xp, xn ──> Cin ──┐
+     │ ibias                                                          gp, gn
+     │                                          CHfb ── fp, fn ──> Cfb ──┤
+     │                                           ^                       v
+     └──────────────────────────────────────────────────────────────>  ota
+                                                 │                       │ outp, outn
+                                                 └───────────────────────┤
+                                                                         └──> lpf ──> voutp, voutn
+  clk, rst_n, hold, hold_ph ──> chop_seq ── chop, rst_ana, rst_bias ──> nog ──> p1 p1b p2 p2b
+                                   │                                    (CHin, CHfb, the ota's
+                                   └──> ready                            output chopper)
+```
+
+- **ptat_ref**: weak-inversion MOS beta-multiplier, 1 uA at 27 C (R = 80 kOhm rppd), with a
+  start-up that acts only while the loop sits at zero.
+- **bjt_core**: PTAT PMOS mirrors (2 uA a side, L = 8 um) into diode-connected npn13G2, one unit
+  on vbe1 and eight on vbe8: dVBE = vbe1 - vbe8. A sink npn13G2 on vbe1, driven from a tap of a
+  divider across vbe8, cancels the bend that the kit's temperature coefficient of nf gives dVBE.
+- **CHin, CHfb**: transmission-gate choppers (W = 3u/6u), each with a reset tie of its outputs to
+  its input; the ota carries a third chopper at its cascode sources. p1 high: straight; p2 high:
+  crossed.
+- **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, common centroid with dummies.
+- **ota**: folded cascode with a PMOS input pair (400 um2 a device), two Miller-compensated
+  common-source stages (Cc 24 pF a side), resistive-sense CMFB to vdd/2, gp and gn biased by PMOS
+  pseudo-resistors.
+- **lpf**: rppd and cap_cmim ladder, three poles, 11.2 MOhm a leg, |H(20 kHz)| = 1.3e-3 at tt.
+- **chop_seq**: the sequencing logic (synthesisable SystemVerilog, kit standard cells): the
+  phases' clock, the reset order and ready. It is not built yet; until it lands clk drives the
+  nog directly, rst_n reaches the blocks through an inverter, and hold, hold_ph and ready are
+  absent.
+
+In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb) (vbe1 - vbe8).
+
+Layouts of the drawn cells (`make pictures`): [chopper](layout/chopper.png) 12.5 x 22.9 um,
+[cap_array](layout/cap_array.png) 95.4 x 186.9 um, [ota_core](layout/ota_core.png)
+481.9 x 285.9 um, [ota_cms](layout/ota_cms.png) 119.4 x 120.5 um. ptat_ref, bjt_core, nog and the
+lpf (about 0.07 mm2 of rppd and cap_cmim, estimate) are not drawn yet.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdd | supply | | 1.08 to 1.32 V |
+| vss | ground | | |
+| clk | input | vdd | chopping clock, 20 kHz nominal (sensitivity below); high: phase p1 (straight) |
+| rst_n | input | vdd | active-low reset: while low every phase is off, CHin and CHfb tie their outputs to their inputs (zero differential charge on the array), gp and gn sit at their bias. Release it after the supply and the reference have settled (the reference settles within 50 us of the end of a 10 us supply ramp: specification table) |
+| hold | input | vdd | high: the choppers stop in phase hold_ph; ready drops. When hold falls the whole reset sequence runs again |
+| hold_ph | input | vdd | the phase held while hold is high (1: p1, straight; 0: p2, crossed) |
+| ready | output | vdd | high once the output has settled: 34 clk periods after the analog release, which comes 4 periods after rst_n rises; low while hold is high (see Start-up and ready) |
+| voutp, voutn | output | analog | differential output, 10 (kT/q) ln 8 = 1.792 mV/C; common mode vdd/2; output impedance 22 MOhm differential (see Output impedance and loading); specified with 2 pF per output to vss |
+
+While held (hold high), the output moves by the OTA's offset over the feedback factor, up to
+about 1.5 C by the estimate of design review R9 (a channel run with the clock stopped is still to
+be made); ready is low for that reason.
+
+## Operating conditions
+
+| quantity | range | note |
+|---|---|---|
+| supply vdd | 1.08 to 1.32 V | one supply |
+| temperature | -40 to 125 C | |
+| clk | 20 kHz, 50 % duty | the transfer moves with the frequency (below); edges from a 1 kOhm source with 5 ns edges in every bench |
+| load on each output | 2 pF to vss, high-impedance (MOS gate) | see Output impedance and loading for what more a next stage may add |
+| corners simulated | tt (1.2 V, 27 C); ss, 1.08 V, -40 C, wcs passives; ss, 1.08 V, 125 C, wcs; ff, 1.32 V, 125 C, bcs | the sign-off's corners; the crossings of these ranges are in doc/crossings.md |
+
+## Transfer
+
+    v(voutp) - v(voutn) = 10 (k T / q) ln 8 = 1.7919 mV/K x T
+
+| temperature | ideal output |
+|---|---|
+| -40 C | 417.79 mV |
+| 27 C | 537.85 mV |
+| 125 C | 713.45 mV |
+
+The chop-averaged output is the filter output averaged over whole chopping periods. The 1:8 pair
+gives dVBE = 1.0245 (kT/q) ln 8 at 27 C (tt, schematic, dev_ref_temp in doc/blocks.md): the kit's npn13G2 has
+nf = 1.018, and the curvature correction in bjt_core adds its own share. The drawn ratio
+Cin/Cfb = 69/7 = 9.857 sets the product back to 10 (kT/q) ln 8 at tt and 27 C (see What changed
+from the 65 nm CCIA). The transfer's error against the ideal line, at typical and at every
+corner, is in the specification table.
+
+**Two-point trim.** Read the output at two known temperatures T1 and T2 (the design assumes the
+ends, -40 C and 125 C), then
+
+    T = T1 + (V - V1) (T2 - T1) / (V2 - V1)
+
+The residual after this trim is the nonlinearity row of the specification table (model, -40 to
+125 C; limit 0.3 C, stretch 0.15 C). The schematic bipolar core alone leaves 0.014 C after such a
+trim at tt (0.044 C ss, 0.039 C ff), and its mismatch adds a sigma of 0.077 C (30 fixed-seed
+samples): schematic figures of benches/dev/dev_ref_temp.sp given in doc/blocks.md.
+
+Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
+from the CSV files of the model bench; they are not there until the model is built:
+
+- ![transfer](plots/transfer.png) output against temperature, with the ideal line;
+- ![nonlinearity](plots/nonlinearity.png) error after the two-point trim, in C;
+- ![ripple](plots/ripple.png) filter-output ripple over two chopping periods.
+
+## Specification
+
+Limits from signoff/chopthermo.limits.toml (the specification's rows, locked) and the project's
+own rows from signoff/chopthermo.toml. Each figure comes from the whole sign-off run, which also
+names the corner or sample where the worst case fell. Rows marked stretch are printed and gate
+nothing.
+
+| row | limit | figure | tag (what the row is simulated on) |
+|---|---|---|---|
+| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel) |
+| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel) |
+| Supply current, averaged over whole chopping periods (tt) | at most 40 uA | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel) |
+| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench offset) |
+| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench gain) |
+| OTA phase margin in the closed loop, choppers held in either phase | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
+| Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
+| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | to be filled from the sign-off run | transistors: schematic reference, extracted ota as its load (bench startup) |
+| Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | to be filled from the sign-off run | model, on the extracted OTA's output ripple |
+| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | to be filled from the sign-off run | model |
+| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | to be filled from the sign-off run | model and transistors (bench agreement) |
+| Residual input-referred offset, stretch | -30 to +30 uV | to be filled from the sign-off run | as the offset row |
+| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | to be filled from the sign-off run | model |
+| Self-checking bench of the logic around the channel model: failed checks | 0 | to be filled from the sign-off run | chop_seq RTL with the model (Icarus) |
+| Reset test in Icarus: outputs unknown after reset | 0 | to be filled from the sign-off run | chop_seq RTL (Icarus) |
+| Worst setup slack at the slow corner, 5 % derate | at least 0 ns | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
+| Worst hold slack at the fast corner, 5 % derate | at least 0 ns | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
+| Routing and DRC violations after the stock flow | 0 | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
+| Temperature transfer with rst_n released in p2 (design review R1), tt (project row) | -1 to +1 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel_p2) |
+| Filter-output ripple at the pseudo-resistor equilibrium, 0.63 mV OTA offset, 8 ms from release, ff_hot (project row, second review S1) | at most 90 uV | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench ripple_eq) |
+| Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | to be filled from the sign-off run | transistors: extracted ota (bench ripple_eq) |
+| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench gain) |
+| OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
+| CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
+
+Each drawn cell also has its own configuration (signoff/chopper.toml, cap_array.toml,
+ota_core.toml, ota_cms.toml) with zero DRC errors, an LVS match and one row on the cell alone;
+doc/results.md lists their figures.
+
+## Sensitivity to the supply
+
+Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at vdd=1.08,1.2,1.32` (commit
+f3fd143 with the datasheet's decks; tag: drawn cells extracted, ptat_ref, bjt_core, nog and lpf
+schematic). The channel at tt, 27 C, from a 10 us supply ramp, rst_n released at 80 us, the
+output averaged over 2.0 to 2.2 ms (four whole periods).
+
+| vdd | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
+|---|---|---|---|
+| 1.08 V | 537.830 mV | -0.003 % | 20.23 uA |
+| 1.20 V | 537.903 mV | +0.011 % | 21.16 uA |
+| 1.32 V | 537.979 mV | +0.025 % | 22.04 uA |
+
+Supply sensitivity of the transfer: +0.62 mV/V, or +0.35 C/V at 1.792 mV/C (end points; the two
+halves give 0.61 and 0.63 mV/V). Over the whole supply range the output moves by 0.15 mV
+(0.08 C). The run does not separate the paths; the bipolar core's mirrors, whose VSD is
+vdd - VBE, are the one the design budgets (VT / VA, L = 8 um).
+
+## Sensitivity to the chopping frequency
+
+Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at fch=16k,25k` and the 20 kHz
+run above (commit f3fd143 with the datasheet's decks; tag: drawn cells extracted, ptat_ref,
+bjt_core, nog and lpf schematic). The same deck with the clock period 1/fch, rst_n released in
+the middle of a p1 half period, the output averaged over the whole periods in the last 200 us
+(three at 16 kHz, four at 20 kHz, five at 25 kHz).
+
+| fch | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
+|---|---|---|---|
+| 16 kHz | 539.048 mV | +0.224 % | 21.15 uA |
+| 20 kHz | 537.903 mV | +0.011 % | 21.16 uA |
+| 25 kHz | 536.472 mV | -0.255 % | 21.16 uA |
+
+Chopping-frequency sensitivity of the transfer at tt, 27 C: -0.286 mV/kHz, or -0.160 C/kHz
+(-0.053 % of the output per kHz), the same on both intervals (-1.145 mV from 16 to 20 kHz,
+-1.431 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
+capacitors: each half period Cin is recharged through the core's source resistance, an average
+loss of 4 f Cin (re1 + re8), with re = VT / 2 uA = 12.9 kOhm on each side: 4 x 5.05 pF x 25.9 kOhm
+= 0.052 % per kHz. Extrapolated to zero frequency the output would be 1.06 % higher; the drawn
+ratio takes that loss in at 20 kHz. A clock held within 1 % of 20 kHz keeps the transfer within
+0.06 mV (0.03 C). The duty cycle was not varied.
+
+## Output impedance and loading
+
+Run: `signoff sim build/dev.toml dev_ds_zout --corner tt,ss_cold,ss_hot,ff_hot` (commit f3fd143
+with the datasheet's decks; tag: schematic, as the lpf is not drawn). The lpf driven as the
+channel drives it, from each OTA output through 3 kOhm (the OTA's open-loop output impedance; the
+closed loop's is lower, and either is under 0.03 % of the filter's).
+
+| corner | \|Zout\| differential, 1 Hz | \|Zout\| differential, 1 kHz (phase) | one output to vss, 1 Hz | \|H(20 kHz)\| with 2 pF loads |
+|---|---|---|---|---|
+| tt | 22.1 MOhm | 16.8 MOhm (-34 deg) | 11.1 MOhm | 1.30e-3 |
+| ss_cold | 24.1 MOhm | 17.1 MOhm (-38 deg) | 12.1 MOhm | 0.79e-3 |
+| ss_hot | 24.9 MOhm | 17.4 MOhm (-38 deg) | 12.4 MOhm | 0.72e-3 |
+| ff_hot | 20.3 MOhm | 16.4 MOhm (-30 deg) | 10.2 MOhm | 2.18e-3 |
+
+The output is the filter's last resistor: 11.2 MOhm a leg at tt, so the next stage must be a
+high-impedance input.
+
+**Resistive load.** A resistance RL from each output to vss divides the output by
+Zse / (Zse + RL), Zse the one-output impedance above (12.4 MOhm at ss_hot, the largest):
+
+| gain error | RL from each output to vss, at least | R across the outputs, at least |
+|---|---|---|
+| 0.1 % | 12.4 GOhm | 24.8 GOhm |
+| 0.01 % | 124 GOhm | 249 GOhm |
+
+Untrimmed, a gain error e moves the reading by e x T, T in kelvin (0.1 % is 0.4 K at 125 C); the
+two-point trim removes it as long as the load holds still. A switched-capacitor input that
+samples with Cs at fs draws like a resistor of 1 / (fs Cs): for 0.1 % at ss_hot, fs Cs must stay
+under 8e-11 S (1 pF sampled at 80 Hz). A delta-sigma converter behind this front end needs a
+buffer or an input of that order.
+
+**Capacitive load.** Extra capacitance on each output (beside the 2 pF of the specified load)
+only lowers the ripple (the last pole moves down) but slows the settling after release. The
+filter's response to the largest output step (0 to 713.5 mV, the output at 125 C) with cx more
+on each output:
+
+| corner | cx | \|H(20 kHz)\| | time to stay within 179 uV (0.1 C) | within 89.5 uV (0.05 C) | error 1.7 ms after the step |
+|---|---|---|---|---|---|
+| tt | 0 | 1.30e-3 | 1624 us | 1750 us | 118 uV (0.07 C) |
+| tt | 1 pF | 1.18e-3 | 1695 us | 1827 us | 174 uV (0.10 C) |
+| tt | 2 pF | 1.09e-3 | 1768 us | 1906 us | 252 uV (0.14 C) |
+| tt | 5 pF | 0.87e-3 | 2000 us | 2157 us | 676 uV (0.38 C) |
+| ss_cold | 0 | 0.79e-3 | 1922 us | 2071 us | 501 uV (0.28 C) |
+| ss_hot | 0 | 0.72e-3 | 1981 us | 2135 us | 634 uV (0.35 C) |
+| ss_hot | 2 pF | 0.61e-3 | 2142 us | 2309 us | 1122 uV (0.63 C) |
+| ff_hot | 0 | 2.18e-3 | 1363 us | 1469 us | 20 uV (0.01 C) |
+| ff_hot | 2 pF | 1.80e-3 | 1497 us | 1614 us | 54 uV (0.03 C) |
+| ff_hot | 5 pF | 1.43e-3 | 1713 us | 1848 us | 192 uV (0.11 C) |
+
+(ss_cold is at -40 C, where the step is 418 mV: the error there scales by 0.59, 0.16 C at
+1.7 ms.) Against ready's count of 1.7 ms after the analog release, to 0.1 C: at tt up to 1 pF
+more per output, at ff_hot up to about 4.5 pF, and at the ss corners none: with the specified
+2 pF alone the output is still 0.16 C (ss_cold, -40 C) to 0.35 C (ss_hot, 125 C) from its final
+value when ready rises (see Start-up and ready). For the ripple, any extra capacitance helps; a
+next stage with less than the 2 pF a side raises |H(20 kHz)| by up to the last section's share
+(about 27 % with no load at all, from 9.4 to 7.4 pF in the half circuit: an estimate, not run).
+
+## Start-up and ready
+
+After the supply ramp the PTAT reference settles within 50 us (specification table, bench
+startup). rst_n low holds the array at zero differential charge; 4 clk periods after rst_n rises
+chop_seq releases the analog blocks (the ota's gp, gn ties one period before the choppers, second
+review S5), and 34 periods (1.7 ms at 20 kHz) after that release it raises ready. The loop's
+crossover is near 16 kHz, so after the release the output follows the filter's step response
+(table above), which is about a hundred times slower. A channel run agrees: at ss_hot the filter
+output's average still moved by 44, 35 and 28 uV from one period to the next from 2.0 ms on
+(benches/dev/dev_channel_tail.sp at ss_hot, schematic, doc/design-notes.md note 24), where the
+filter run's error at 1.98 ms after the step (179 uV) and its 222 us time constant give about
+45 uV for the first of those periods (an estimate from the two runs, not a third run).
+
+Open point: ready's 34 periods cover 0.1 C at tt and ff_hot, but not at the ss corners, where
+the filter's slowest time constant is about 220 us (dev_lpf, schematic); 0.1 C at ss_hot needs
+about 40 periods and 0.05 C about 43.
+
+## Noise (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the chopped
+channel's noise is an estimate from .noise with the choppers held in p1 (rst low, every phase
+static), not a simulation of the chopped circuit. Run: dev_noise at each corner (commit
+f3fd143 with the datasheet's decks; tag: chopper, cap_array, ota_core and ota_cms extracted,
+ptat_ref, bjt_core and lpf schematic). The real reference and bipolar core drive CHin; the loop
+closes through CHfb; the lpf and the 2 pF loads follow. A held chopper leaves its switches fully
+on at VDS = 0; CHin's devices alone (sg13_lv_nmos 3u and sg13_lv_pmos 6u, L = 0.13u) gave a
+positive channel noise there, 6.9 nV/rtHz each, of the order of 4kT R_on (a scratch run at tt,
+not kept).
+
+| quantity | tt | ss_cold | ss_hot | ff_hot | note |
+|---|---|---|---|---|---|
+| closed-loop gain, held, at 200 Hz / 20 kHz | 9.85 / 6.09 | 9.86 / 5.92 | 9.85 / 5.32 | 9.77 / 6.47 | the loop's crossover is near 16 kHz |
+| input-referred density at 1 kHz | 196 nV/rtHz | 131 | 219 | 815 | unchopped: the OTA's 1/f and the held loop's low-frequency noise are in it |
+| input-referred density at 20 kHz | 69.8 nV/rtHz | 59.3 | 84.8 | 90.4 | chopping moves the amplifier's noise around the chopping frequency to baseband: this stands for the amplifier's baseband density in the chopped channel |
+| the bipolar core's own dVBE density at 10 Hz / 1 kHz / 20 kHz | 279 / 35.7 / 23.3 nV/rtHz | 258 / 33.3 / 21.9 | 360 / 46.4 / 30.4 | 312 / 39.7 / 25.7 | chopped with the signal, so it stays at baseband, its 1/f included |
+| the filter's noise bandwidth | 968 Hz | 817 | 792 | 1154 | integral of \|H(f)/H(0)\|^2 |
+| amplifier's part at the filter output | 20.2 uV rms | 15.5 | 22.0 | 28.8 | the 20 kHz density less the core's there (in power), x the gain at 200 Hz, over the noise bandwidth |
+| core's part at the filter output | 23.3 uV rms | 21.2 | 29.5 | 26.4 | its density x the gain through the filter, 1 Hz to 1 MHz |
+| the filter's own noise at its output | 28.6 uV rms | 24.3 | 31.8 | 34.2 | its resistors, 1 Hz to 1 MHz (about kT/C of the last section) |
+| **output noise, chopped estimate** | **42.0 uV rms (23 mC)** | **35.8 (20 mC)** | **48.6 (27 mC)** | **51.9 (29 mC)** | the three in power, 1 Hz to 1 MHz |
+| output noise of the held (unchopped) loop | 1.62 mV rms | 0.88 | 1.74 | 8.64 | for contrast only: the OTA's 1/f and the pseudo-resistors' noise at low frequency, which chopping moves away |
+
+Runs: `signoff sim build/dev.toml dev_noise --corner tt` and `--corner ss_cold,ss_hot,ff_hot`.
+
+The chopper moves the amplifier's offset and 1/f noise to the odd harmonics of the chopping
+frequency and leaves the signal at baseband ("Chopper stabilization", course notes, title
+translated, sections 2 and 3); the residual offset comes from the charge the switches release at
+each edge ("Differential chopper, transmission gates", Key relations). The estimate leaves out
+the wideband noise that the chopper's edges fold and the switches' sampled noise.
+
+## What changed from the 65 nm CCIA, and why
+
+The signal path is the capacitively-coupled chopper instrumentation amplifier carried from a
+65 nm design (the specification, Statement of work). Four things changed:
+
+1. **No DC servo loop.** In a CCIA for electrodes, the DC servo loop keeps the electrode's DC
+   offset from saturating the amplifier. A dVBE source has no electrode offset: its DC difference is the signal itself, which a servo
+   would remove. The array's charge is set instead by the reset (CHin and CHfb tie their outputs
+   to their inputs, gp and gn sit at their bias: zero differential charge at release, design
+   review R1), and the pseudo-resistors bleed it afterwards.
+2. **A passive low-pass in place of the ripple-reduction loop.** Temperature moves slowly, so the
+   band can be a few hundred hertz: a three-pole rppd and cap_cmim ladder, |H(20 kHz)| = 1.3e-3 at
+   tt, 2.2e-3 at ff_hot, takes out the chopping ripple with no loop to keep stable. Its cost is
+   the output impedance (22 MOhm) and a settling of about 2 ms (Output impedance and loading).
+   The ripple that is left at the pseudo-resistor equilibrium, the OTA offset times its GBW times
+   T/2 (second review S1), is held down by the OTA's Miller capacitors (24 pF a side, GBW 185 to
+   277 kHz).
+3. **A transmission-gate input chopper.** The specification expected the inputs at 0.7 to 0.95 V,
+   where the PMOS half conducts. The kit's npn13G2 at 2 uA sits lower (about 0.77 V at -40 C,
+   0.67 V at 27 C, 0.56 V at 125 C), so CHin works at 0.45 to 0.8 V, around mid-supply, where
+   both halves of each gate conduct weakly (design review R7). The transmission gate is still the
+   right switch; it is sized for mid-supply at ss, cold: W = 3u/6u, 29 kOhm small-signal
+   on-resistance at ss_cold (its row allows 37 kOhm) and about 210 ns of settling (budget 250 ns).
+4. **The drawn ratio 69/7 = 9.857, not 10.** The kit's npn13G2 has nf = 1.018, and its
+   temperature coefficient of nf bends dVBE by 2.8 % over the range; the curvature correction in
+   bjt_core straightens it, and the unloaded pair then gives 1.0245 (kT/q) ln 8 at 27 C (tt,
+   schematic, doc/blocks.md). 10 / 1.0245 = 9.761; the drawn ratio is 1.0 % above that, which
+   makes up the gain lost between the core and the output, mostly the core's loading by the
+   chopped Cin, 4 f Cin (re1 + re8): about 1.06 % at 20 kHz by the chopping-frequency run above.
+   The product 1.0245 x 9.857 x (1 - 0.0106) = 9.99 against the 10.00 the channel gives at tt,
+   27 C leaves about +0.1 % to the other terms (the loop's finite gain, the array's parasitics),
+   an inference from runs of different tags, not a run of its own. In whole units of 73 fF, 69:7 is the count that puts the
+   transfer at tt and 27 C on 10 (kT/q) ln 8 (design review R4). The gain row of the
+   specification is judged against 69/7.
+
+The input loading term 4 f Cin (re1 + re8) grows with the chopping frequency: that is the main path of
+the transfer's sensitivity to the clock (above).
+
+## Files
+
+blocks/ (one subcircuit each; ccia.sp and chopthermo.sp the levels above), benches/ (the
+sign-off decks), benches/dev/ (development decks, among them this datasheet's dev_ds_channel,
+dev_ds_zout and dev_noise), layout/ (the drawn cells' KLayout scripts), scripts/datasheet_plots.py
+(the curves above, `make plots`), doc/results.md (every figure of the last whole sign-off run),
+doc/blocks.md (the blocks' derivations), doc/design-notes.md (each design failure, its cause and
+fix).
