@@ -28,11 +28,7 @@ def fail(msg):
 
 
 def main():
-    vals = [os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                        "SIGNOFF_TEMP")]
-    if not all(vals):
-        fail("run by signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP must be set")
-    header, netlist, folder, temp = vals[0], vals[1], vals[2], float(vals[3])
+    header, netlist, folder, temp = br.signoff_env("agreement")
     try:
         jobs = {"channel": lambda: br.run_deck("benches/channel.sp", folder, "channel", header,
                                                 netlist),

@@ -26,7 +26,6 @@ no figure.
 """
 import math
 import os
-import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -44,22 +43,14 @@ def fail(msg):
     sys.exit(1)
 
 
-def env():
-    vals = [os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                        "SIGNOFF_TEMP")]
-    if not all(vals):
-        fail("run by signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP must be set")
-    return vals[0], vals[1], vals[2], float(vals[3])
-
-
 def ideal(T):
     return 10 * KB_Q * (T + 273.15) * math.log(8)
 
 
 def main():
-    header, netlist, folder, corner_temp = env()
+    header, netlist, folder, corner_temp = br.signoff_env("model")
     try:
-        p, figs = br.block_parameters(folder, header, netlist, TEMPS, corner_temp)
+        p, figs = br.block_parameters(folder, header, netlist, TEMPS, corner_temp, workers=4)
         params = os.path.join(folder, "params.txt")
         br.write_params(params, p)
         runs = br.run_model(folder, params, os.path.join(folder, "model_sweep.txt"), corner_temp)

@@ -40,9 +40,25 @@ class BlockRunError(RuntimeError):
     pass
 
 
-def run_deck(template, folder, name, header, netlist, temp=None, inputs=None):
-    """Write and run one deck in folder/name/; return (its printed figures, its folder)."""
+def signoff_env(bench):
+    """The header, netlist, run folder and temperature that signoff gives a command bench; a
+    bench run without them prints why and exits non-zero."""
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    vals = [os.environ.get(k) for k in keys]
+    if not all(vals):
+        print("%s: run by signoff: %s must be set" % (bench, ", ".join(keys)))
+        sys.exit(1)
+    return vals[0], vals[1], vals[2], float(vals[3])
+
+
+def run_deck(template, folder, name, header, netlist, temp=None, inputs=None, subst=None):
+    """Write and run one deck in folder/name/; return (its printed figures, its folder). subst
+    maps lines of the deck to the lines that replace them (each must be there once)."""
     text = open(template).read()
+    for old, new in (subst or {}).items():
+        if text.count(old) != 1:
+            raise BlockRunError("%s needs the line '%s' once" % (template, old))
+        text = text.replace(old, new)
     title, body = text.split("\n", 1)
     if temp is not None:
         if body.count("* @temp") != 1:
@@ -116,15 +132,15 @@ def core_run(folder, header, netlist):
 
 
 def ccia_run(folder, header, netlist, temp, swapped):
-    """The chop-averaged OTA output (V) over the four whole periods 280 to 480 us, and the
-    OTA output of the last whole period that starts at a rising clk edge (415 to 465 us)."""
+    """The chop-averaged OTA output (V) over the three whole periods 250 to 400 us, and the
+    OTA output of the last whole period that starts at a rising clk edge (315 to 365 us)."""
     name = "ccia_%s_%s" % (("m%g" % -temp) if temp < 0 else ("%g" % temp),
                            "swapped" if swapped else "straight")
     figs, run_dir = run_deck("model/runs/ccia.sp", folder, name, header, netlist, temp=temp,
                              inputs=("vbe8", "vbe1") if swapped else ("vbe1", "vbe8"))
     t, vota = wrdata_pairs(os.path.join(run_dir, "vota.txt"), 1)
-    avg = measure.chop_average(t, vota, TPER, t_end=480e-6, periods=4)
-    t0 = CLKDEL + 8 * TPER
+    avg = measure.chop_average(t, vota, TPER, t_end=400e-6, periods=3)
+    t0 = CLKDEL + 6 * TPER
     period = (t, vota, t0)
     if "vin_avg" not in figs:
         raise BlockRunError("%s printed no vin_avg" % name)
@@ -217,9 +233,9 @@ def cubic_roots(a, b, c, d):
 def gbw_run(folder, header, netlist):
     """The OTA's gain-bandwidth, GBW = fc / beta from the closed loop's crossover and feedback
     factor, with the choppers held in p1 and in p2 at mid swing (benches/stability.sp, run
-    here as a block run of the model): the larger of the two, Hz."""
-    figs_text, run_dir = None, None
-    _, run_dir = run_deck("benches/stability.sp", folder, "stability", header, netlist)
+    here as a block run of the model with only its two mid-swing cases): the larger, Hz."""
+    _, run_dir = run_deck("benches/stability.sp", folder, "stability", header, netlist,
+                          subst={"  foreach park 0 0.72 -0.72\n": "  foreach park 0\n"})
     log = open(os.path.join(run_dir, "run.log")).read()
     cases = re.split(r"(?m)^case: ", log)[1:]
     gbw = []

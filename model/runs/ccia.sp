@@ -4,9 +4,9 @@ model block run: the ccia with its real core, chop-averaged output at one temper
 * force.inc), released at 80 us in p1. benches/model.py sets the temperature and the inputs at
 * the marker lines: straight (CHin's inp on vbe1) or swapped (inp on vbe8), so that the chop-
 * averaged OTA output gives gain and intercept with the core loading the input (second review
-* S4, design review R8). It writes vota.txt (outp - outn against time, 280 to 480 us: four
-* whole periods after the loop has settled, as the offset bench) for the chop average and the
-* spike shape.
+* S4, design review R8). It writes vota.txt (outp - outn against time) for the chop average
+* over 250 to 400 us (three whole periods; the average still falls by about 0.01 % a period
+* there, design note 42) and the spike shape (315 to 365 us).
 .include blocks/ccia.sp
 .include benches/include/force.inc
 .include benches/include/options.inc
@@ -30,14 +30,14 @@ Cw_op outp vss 10f
 Cw_on outn vss 10f
 .save v(outp) v(outn) v(vbe1) v(vbe8)
 .control
-tran 100n 480u 0 1u
-if time[length(time)-1] < 480u*0.999
-  echo "error: the transient stopped before 480u"
+tran 100n 400u 0 1u
+if time[length(time)-1] < 400u*0.999
+  echo "error: the transient stopped before 400u"
   quit 1
 end
 let vota = v(outp) - v(outn)
 let vin = v(vbe1) - v(vbe8)
-meas tran vin_avg avg vin from=280u to=480u
+meas tran vin_avg avg vin from=250u to=400u
 wrdata vota.txt vota
 .endc
 .end

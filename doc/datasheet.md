@@ -9,8 +9,11 @@ comes from outside; a later phase puts a second-order delta-sigma converter behi
 
 Every figure says what it was simulated on and which run gave it:
 
-- **model**: the real-number SystemVerilog model of the channel (not built yet: its rows read
-  'to be filled from the sign-off run').
+- **model**: the real-number SystemVerilog model of the channel (model/chopthermo.sv), run in
+  Icarus with parameters from block runs at the same corner (the model bench: ptat_ref and
+  bjt_core over -40 to 125 C; the ccia with its real core at -40, 27, 70 and 125 C, inputs
+  straight and swapped; the lpf's poles; the closed loop's crossover and feedback factor); the
+  block runs hold the drawn cells extracted.
 - **schematic**: the hand-written SPICE subcircuits of blocks/ on the kit's devices, with
   junction areas and estimated wire loads.
 - **extracted**: the drawn cells (chopper, cap_array, ota_core, ota_cms) as their extracted
@@ -76,12 +79,24 @@ lpf (about 0.07 mm2 of rppd and cap_cmim, estimate) are not drawn yet.
 | rst_n | input | vdd | active-low reset: while low every phase is off, CHin and CHfb tie their outputs to their inputs (zero differential charge on the array), gp and gn sit at their bias. Release it after the supply and the reference have settled (the reference settles within 50 us of the end of a 10 us supply ramp: specification table) |
 | hold | input | vdd | high: the choppers stop in phase hold_ph; ready drops. When hold falls the whole reset sequence runs again |
 | hold_ph | input | vdd | the phase held while hold is high (1: p1, straight; 0: p2, crossed) |
-| ready | output | vdd | high once the output has settled: 34 clk periods after the analog release, which comes 4 periods after rst_n rises; low while hold is high (see Start-up and ready) |
+| ready | output | vdd | high once the output has settled: 40 clk periods (2.0 ms) after the analog release, which comes 4 periods after rst_n rises; low in reset and while hold is high (see Start-up and ready) |
 | voutp, voutn | output | analog | differential output, 10 (kT/q) ln 8 = 1.792 mV/C; common mode vdd/2; output impedance 22 MOhm differential (see Output impedance and loading); specified with 2 pF per output to vss |
 
-While held (hold high), the output moves by the OTA's offset over the feedback factor, up to
-about 1.5 C by the estimate of design review R9 (a channel run with the clock stopped is still to
-be made); ready is low for that reason.
+While held (hold high), the output moves by the OTA's offset over the feedback factor (design
+review R9): the hold case of the channel bench (`channel_hold tt`, choppers held in p2 for six
+periods, drawn cells extracted) saw the OTA output move by 3.77 mV, about 2.1 C once it reaches
+the filter output; ready is low for that reason, and when hold falls chop_seq runs the whole
+reset sequence again before counting ready anew (second review S2; the transfer afterwards is a
+row of the table below).
+
+The logic, chop_seq (rtl/chop_seq.sv), passes clk to the phase generator as chop, held at
+hold_ph while hold is high (hold is synchronised by two flops: it takes effect within three
+periods, and a hold shorter than two periods may be missed, though ready still drops at once);
+it releases rst_bias (the OTA's input bias ties) one clock period before rst_ana (the plates
+and the phases), both on a falling clk edge, so the first phase after a release is a whole p2.
+In the sign-off's transistor runs its outputs come from bench sources with that timing; the
+logic itself runs in Icarus and through the stock flow (its standard cells in the transistor
+channel are an open item: signoff/pending, design note 45).
 
 ## Operating conditions
 
@@ -154,7 +169,7 @@ nothing.
 | Worst setup slack at the slow corner, 5 % derate | at least 0 ns | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
 | Worst hold slack at the fast corner, 5 % derate | at least 0 ns | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
 | Routing and DRC violations after the stock flow | 0 | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
-| Temperature transfer with rst_n released in p2 (design review R1), tt (project row) | -1 to +1 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel_p2) |
+| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel_hold) |
 | Filter-output ripple at the pseudo-resistor equilibrium, 0.63 mV OTA offset, 8 ms from release, ff_hot (project row, second review S1) | at most 90 uV | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench ripple_eq) |
 | Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | to be filled from the sign-off run | transistors: extracted ota (bench ripple_eq) |
 | Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench gain) |
@@ -256,10 +271,10 @@ on each output:
 | ff_hot | 5 pF | 1.43e-3 | 1713 us | 1848 us | 192 uV (0.11 C) |
 
 (ss_cold is at -40 C, where the step is 418 mV: the error there scales by 0.59, 0.16 C at
-1.7 ms.) Against ready's count of 1.7 ms after the analog release, to 0.1 C: at tt up to 1 pF
-more per output, at ff_hot up to about 4.5 pF, and at the ss corners none: with the specified
-2 pF alone the output is still 0.16 C (ss_cold, -40 C) to 0.35 C (ss_hot, 125 C) from its final
-value when ready rises (see Start-up and ready). For the ripple, any extra capacitance helps; a
+1.7 ms.) Against ready's count of 2.0 ms after the analog release (40 periods), to 0.1 C: at tt about
+5 pF more per output, at ff_hot more than 5 pF, and at the ss corners none beyond the specified
+2 pF (ss_hot reaches 0.1 C at 1981 us); the first count, 1.7 ms, left 0.16 C (ss_cold, -40 C) to
+0.35 C (ss_hot, 125 C) (see Start-up and ready). For the ripple, any extra capacitance helps; a
 next stage with less than the 2 pF a side raises |H(20 kHz)| by up to the last section's share
 (about 27 % with no load at all, from 9.4 to 7.4 pF in the half circuit: an estimate, not run).
 
@@ -268,7 +283,7 @@ next stage with less than the 2 pF a side raises |H(20 kHz)| by up to the last s
 After the supply ramp the PTAT reference settles within 50 us (specification table, bench
 startup). rst_n low holds the array at zero differential charge; 4 clk periods after rst_n rises
 chop_seq releases the analog blocks (the ota's gp, gn ties one period before the choppers, second
-review S5), and 34 periods (1.7 ms at 20 kHz) after that release it raises ready. The loop's
+review S5), and 40 periods (2.0 ms at 20 kHz) after that release it raises ready. The loop's
 crossover is near 16 kHz, so after the release the output follows the filter's step response
 (table above), which is about a hundred times slower. A channel run agrees: at ss_hot the filter
 output's average still moved by 44, 35 and 28 uV from one period to the next from 2.0 ms on
@@ -276,9 +291,11 @@ output's average still moved by 44, 35 and 28 uV from one period to the next fro
 filter run's error at 1.98 ms after the step (179 uV) and its 222 us time constant give about
 45 uV for the first of those periods (an estimate from the two runs, not a third run).
 
-Open point: ready's 34 periods cover 0.1 C at tt and ff_hot, but not at the ss corners, where
-the filter's slowest time constant is about 220 us (dev_lpf, schematic); 0.1 C at ss_hot needs
-about 40 periods and 0.05 C about 43.
+ready's count was 34 periods in chop_seq's first cut: that covered 0.1 C at tt and ff_hot but
+not the ss corners, where the filter's slowest time constant is about 220 us (dev_lpf,
+schematic; the model bench's fit gives the lowest pole at 0.72 kHz at ss_hot). It is 40 periods
+now (design note 44): 0.1 C at ss_hot by the table above (1981 us), with about 0.045 C left by
+the time constant.
 
 ## Noise (estimate)
 
