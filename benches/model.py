@@ -5,9 +5,9 @@ block runs made here at the same corner.
 signoff runs it once per corner (signoff/chopthermo.toml, bench model) with $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST (the cells, extracted where drawn) and $SIGNOFF_DIR. It
 1. runs the blocks (model/blockruns.py, decks in model/runs/): ptat_ref and bjt_core over -40
-   to 125 C (dVBE table); the ccia with its real core and the lpf as its load at four
-   temperatures (-40, 27, 70, 125 C), inputs straight and swapped (gain and intercept tables,
-   second review S4);
+   to 125 C (dVBE table); the ccia with its real core and the lpf as its load at three
+   temperatures (-40, 27, 125 C), inputs straight and swapped (gain and intercept tables,
+   interpolated quadratically by the model; second review S4);
    the lpf's response with its corner passives (three poles, design review R5); the closed
    loop's crossover and feedback factor with the choppers held (GBW);
 2. takes the OTA-output ripple at the pseudo-resistor equilibrium by the second review's
@@ -34,7 +34,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import blockruns as br  # noqa: E402
 import measure  # noqa: E402
 
-TEMPS = [-40.0, 27.0, 70.0, 125.0]  # the ccia's table: both ends, the corners' 27 C, one between (design note 42)
+TEMPS = [-40.0, 27.0, 125.0]  # the ccia's table: both ends and the corners' 27 C (design note 42)
 KB_Q = 1.380649e-23 / 1.602176634e-19
 
 

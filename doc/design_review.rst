@@ -114,7 +114,7 @@ Second review (S1 to S5)
        41: ota_core's long resistors redrawn as bent rppd devices for run time)
    * - S4
      - the nonlinearity row leaves out the amplifier's change with temperature
-     - the model bench runs the ccia with the real core at -40, 27, 70 and 125 C at each corner,
+     - the model bench runs the ccia with the real core at -40, 27 and 125 C at each corner,
        inputs straight and swapped, and the model takes gain and intercept as tables against
        temperature (``model tt``: nonlinearity 0.106 C; ss_hot 0.224 C, where the gain dips by
        0.07 % between -40 and 70 C)

@@ -132,15 +132,15 @@ def core_run(folder, header, netlist):
 
 
 def ccia_run(folder, header, netlist, temp, swapped):
-    """The chop-averaged OTA output (V) over the three whole periods 250 to 400 us, and the
-    OTA output of the last whole period that starts at a rising clk edge (315 to 365 us)."""
+    """The chop-averaged OTA output (V) over the three whole periods 200 to 350 us, and the
+    OTA output of the last whole period that starts at a rising clk edge (265 to 315 us)."""
     name = "ccia_%s_%s" % (("m%g" % -temp) if temp < 0 else ("%g" % temp),
                            "swapped" if swapped else "straight")
     figs, run_dir = run_deck("model/runs/ccia.sp", folder, name, header, netlist, temp=temp,
                              inputs=("vbe8", "vbe1") if swapped else ("vbe1", "vbe8"))
     t, vota = wrdata_pairs(os.path.join(run_dir, "vota.txt"), 1)
-    avg = measure.chop_average(t, vota, TPER, t_end=400e-6, periods=3)
-    t0 = CLKDEL + 6 * TPER
+    avg = measure.chop_average(t, vota, TPER, t_end=350e-6, periods=3)
+    t0 = CLKDEL + 5 * TPER
     period = (t, vota, t0)
     if "vin_avg" not in figs:
         raise BlockRunError("%s printed no vin_avg" % name)

@@ -14,7 +14,7 @@ dev_ds_zout: output impedance of the filter as the channel drives it, and the lo
 *   h20k_cxN     |H(20 kHz)| / |H(0)|, for the ripple (extra capacitance only lowers it)
 *   ts100_us_cxN time to stay within 179 uV (0.1 C) of the final value
 *   ts50_us_cxN  time to stay within 89.5 uV (0.05 C)
-*   err1p7_uv_cxN error left 1.7 ms after the step (ready's count after the analog release)
+*   err1p7_uv_cxN error left 1.7 ms after the step (ready's first count; it is 2.0 ms now)
 * ---- options
 .options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
 * ---- parameters

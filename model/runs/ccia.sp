@@ -1,16 +1,17 @@
 model block run: the ccia with its real core, chop-averaged output at one temperature
 * ptat_ref, bjt_core, nog and ccia as the channel wires them, the lpf and the next stage's 2 pF
 * as the OTA's load; supply ramp, clock and reset as the channel bench (benches/include/
-* force.inc), released at 80 us in p1. benches/model.py sets the temperature and the inputs at
+* force.inc), released at 30 us in p1 (the reference settles within 1.2 us of the ramp's end at
+* 11 us at every corner, bench startup). benches/model.py sets the temperature and the inputs at
 * the marker lines: straight (CHin's inp on vbe1) or swapped (inp on vbe8), so that the chop-
 * averaged OTA output gives gain and intercept with the core loading the input (second review
 * S4, design review R8). It writes vota.txt (outp - outn against time) for the chop average
-* over 250 to 400 us (three whole periods; the average still falls by about 0.01 % a period
-* there, design note 42) and the spike shape (315 to 365 us).
+* over 200 to 350 us (three whole periods, 170 to 320 us after the release; the average still
+* falls by about 0.01 % a period there, design note 42) and the spike shape (265 to 315 us).
 .include blocks/ccia.sp
 .include benches/include/force.inc
 .include benches/include/options.inc
-.param clkdel=15u trel=80u
+.param clkdel=15u trel=30u
 * @temp
 XMRP rst  rst_n vdd vdd sg13_lv_pmos w=1u   l=0.13u  ; the top level's reset inverters
 XMRN rst  rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -30,14 +31,14 @@ Cw_op outp vss 10f
 Cw_on outn vss 10f
 .save v(outp) v(outn) v(vbe1) v(vbe8)
 .control
-tran 100n 400u 0 1u
-if time[length(time)-1] < 400u*0.999
-  echo "error: the transient stopped before 400u"
+tran 100n 350u 0 1u
+if time[length(time)-1] < 350u*0.999
+  echo "error: the transient stopped before 350u"
   quit 1
 end
 let vota = v(outp) - v(outn)
 let vin = v(vbe1) - v(vbe8)
-meas tran vin_avg avg vin from=250u to=400u
+meas tran vin_avg avg vin from=200u to=350u
 wrdata vota.txt vota
 .endc
 .end

@@ -52,7 +52,9 @@ most of them.
   choppers on the same phases: CHin (the core's pair onto Cin), CHfb (the OTA's outputs onto Cfb)
   and the ota's own output chopper at the cascode sources. p1 high is straight, p2 crossed.
 - **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim: the drawn ratio 9.857 is 10 / 1.0245
-  plus the input loading of the core's impedance (4 f Cin re, about 0.5 %).
+  plus the input loading of the core's impedance (4 f Cin (re1 + re8), with both sides'
+  12.9 kOhm: about 1.06 % at 20 kHz by the datasheet's chopping-frequency run; the plan's
+  0.5 % counted one side).
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
   two Miller-compensated common-source stages (Cc 24 pF a side: GBW 185 to 277 kHz, low enough
   that the offset's ripple at the pseudo-resistor equilibrium stays small, second review S1),

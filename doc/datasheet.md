@@ -11,7 +11,7 @@ Every figure says what it was simulated on and which run gave it:
 
 - **model**: the real-number SystemVerilog model of the channel (model/chopthermo.sv), run in
   Icarus with parameters from block runs at the same corner (the model bench: ptat_ref and
-  bjt_core over -40 to 125 C; the ccia with its real core at -40, 27, 70 and 125 C, inputs
+  bjt_core over -40 to 125 C; the ccia with its real core at -40, 27 and 125 C, inputs
   straight and swapped; the lpf's poles; the closed loop's crossover and feedback factor); the
   block runs hold the drawn cells extracted.
 - **schematic**: the hand-written SPICE subcircuits of blocks/ on the kit's devices, with

@@ -291,13 +291,14 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    earlier channel runs (notes on the clock's PWL form and the options), met here at another
    temperature. Fix: model/blockruns.py runs such a deck once more with the largest step at
    0.5 us, keeps the first log (run_try1.log), and the model bench prints retried_runs. The
-   ccia table then went from five to four temperatures (-40, 27, 70, 125 C): with the five-point
-   tables of tt and ss_hot, the four-point subset changed the nonlinearity by 0.002 C and the
-   three-point one by 0.006 C, and each run costs about a CPU minute with the drawn cells
-   extracted. The runs are 480 us long: the chop average of the ccia output still falls by
-   about 0.01 mV a period at the end (418.92 mV at -40 C against 418.84 mV in the channel bench
-   at 2.3 ms), which puts the model about 0.1 mV above the channel, within the agreement
-   row's 0.36 mV.
+   ccia table went from five temperatures to three (-40, 27, 125 C, interpolated quadratically):
+   with the five-point tables of tt and ss_hot, a four-point subset (-40, 27, 70, 125 C) moved
+   the nonlinearity by 0.002 C and the three-point one by 0.006 C (tt 0.1125 against 0.1064 C,
+   ss_hot 0.217 against 0.223 C), and each run costs about a CPU minute with the drawn cells
+   extracted (note 50). The runs release at 30 us and end at 350 us: the chop average of the
+   ccia output over 170 to 320 us after the release still falls by about 0.01 % a period
+   (538.09 mV at 27 C against 537.91 mV in the channel bench at 2.3 ms), which puts the model
+   about 0.2 mV above the channel, within the agreement row's 0.36 mV.
 43. **The core's temperature sweep settled erratically without its wire loads.** A deck of
    ptat_ref and bjt_core swept from -40 to 125 C by `dc temp` gave dVBE 0.18 to 0.50 mV below the
    model bench's core run from -25 C up, in an irregular pattern (nonlinearity 3.24 C), until the
@@ -366,3 +367,14 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    sample to sample. The fix the plan names, a sink of several units against as many Q8 units,
    also moves the divider's tap and so the whole transfer; it was not tried in this round. The
    figure stands in signoff/pending (core_inl_mismatch) and in the datasheet.
+50. **The first whole sign-off with the model and the logic took 2253 s, past CI's 30 minutes.**
+   `signoff run signoff/chopthermo.toml` on commit 94a5994: spec 1665 s, faults 587 s. The spec
+   phase was CPU-bound (about 13,000 CPU seconds on 8 cores: gain 2,335, channel 1,940, the
+   model's block runs about 2,900 with two threads a corner, stability 1,528, offset 1,284,
+   ripple_eq 1,029), and ripple_eq, the longest single run, started only 10.5 minutes in (the
+   sign-off starts the benches in the configuration's order). In the faults phase the planted
+   curvature fault ran the model bench at every corner, two corners at a time. Fixes: the
+   longest benches first in signoff/chopthermo.toml; the model's closed-loop run with its two
+   mid-swing cases only (of six); four threads a corner; the ccia runs 480 us to 400 us (commit
+   e1dbeec: clean-clone `make test` 1785 s, chopthermo 1723 s: spec 1465 s, faults 257 s), then
+   three table temperatures and runs of 350 us released at 30 us (note 42).
