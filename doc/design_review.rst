@@ -50,8 +50,8 @@ First review (R1 to R9)
      - the ripple filter was budgeted on a sine at typical
      - the model bench fits three poles to the lpf's response with its corner passives and the
        next stage's 2 pF at every corner (p1_hz, p2_hz, p3_hz) and takes the ripple through them
-       (``model CORNER``: lowest pole 0.87 kHz tt, 0.72 kHz ss_hot, 1.04 kHz ff_hot; ripple
-       73.6 uVpp at ff_hot, model on extracted OTA runs)
+       (sign-off run of commit 4f8f340: lowest pole 0.87 kHz tt, 0.74 kHz ss_cold, 0.72 kHz
+       ss_hot, 1.04 kHz ff_hot; ripple 73.6 uVpp at ff_hot, model on extracted OTA runs)
      - run
    * - R6
      - 3 mV of output-swing margin at ss_hot
@@ -67,7 +67,8 @@ First review (R1 to R9)
      - the agreement limit was below what the model left out
      - the agreement bench: the channel deck and the model from its own block runs at tt (gain
        and intercept with the core loading the input); the model prints the parameters it took
-       (``agreement tt``: 0.140 mV, model 538.05 mV against 537.91 mV, drawn cells extracted)
+       (sign-off run of commit 4f8f340: +0.190 mV, model 538.10 mV against 537.91 mV, drawn
+       cells extracted)
      - run
    * - R9
      - hold or a stopped clock leaves ready high on a wrong output
@@ -116,8 +117,8 @@ Second review (S1 to S5)
      - the nonlinearity row leaves out the amplifier's change with temperature
      - the model bench runs the ccia with the real core at -40, 27 and 125 C at each corner,
        inputs straight and swapped, and the model takes gain and intercept as tables against
-       temperature (``model tt``: nonlinearity 0.106 C; ss_hot 0.224 C, where the gain dips by
-       0.07 % between -40 and 70 C)
+       temperature (sign-off run of commit 4f8f340: nonlinearity 0.109 C at tt, 0.217 C at
+       ss_cold and ss_hot, where the gain dips by about 0.06 % in the middle of the range)
      - run
    * - S5
      - one rst signal cannot release the bias switches before the plates

@@ -84,30 +84,35 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 
 ## Results
 
-Figures from `signoff run signoff/chopthermo.toml` of 2026-12-24 15:42 on commit a40eef8
-(doc/results.md lists every run and figure). In every closed-loop row the four drawn cells
-(chopper, cap_array, ota_core, ota_cms) are their extracted layouts (capacitance only); the
-reference, the bipolar core, the phase generator and the filter are schematic. The status column
-of doc/results.md says "met on the schematic" for these rows, as not every cell in them is drawn.
+Figures from the clean clone's `.ci/run` on commit 4f8f340 (`signoff run
+signoff/chopthermo.toml`, 2026-12-24 21:10; doc/results.md lists every run and figure; the
+datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row the four
+drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts (capacitance
+only); the reference, the bipolar core, the phase generator and the filter are schematic, so the
+status column of doc/results.md says "met on the schematic". The model rows are the real-number
+model's, with parameters from block runs on the same netlists.
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.252 % | tt, -40 C (+0.011 % at 27 C, -0.144 % at 125 C) | drawn cells extracted |
-| transfer at every corner | within +-2 % | -0.307 % | ss_hot (+0.150 % ss_cold, -0.016 % ff_hot) | drawn cells extracted |
-| transfer with rst_n released in p2 (review R1) | within +-1 % | +0.011 % | tt | drawn cells extracted |
-| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (34.1 uA at ff_hot, printed only) | drawn cells extracted |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.253 % | tt, -40 C (+0.012 % at 27 C, -0.143 % at 125 C) | drawn cells extracted |
+| transfer at every corner | within +-2 % | -0.299 % | ss_hot | drawn cells extracted |
+| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | +0.012 % | tt | drawn cells extracted |
+| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the logic's own current not in it) | drawn cells extracted |
 | input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.5 uV | tt, 30 fixed-seed samples | drawn cells extracted |
-| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.767 % | ss_hot | drawn cells extracted |
-| the same, 30 fixed-seed mismatch samples (project row) | within +-1.5 % | -0.661 % | tt | drawn cells extracted |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.767 % | ss_hot (-0.661 % over 30 mismatch samples) | drawn cells extracted |
 | OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.3 over 5 mismatch samples) | drawn cells extracted |
 | CMFB phase margin | at least 55 deg | 77.4 deg | ff_hot (77.7 over 5 mismatch samples) | drawn cells extracted |
 | PTAT reference settling after a 10 us ramp | at most 50 us | 1.17 us | tt | schematic (ota_core extracted as the load) |
-| ripple at the filter output at the pseudo-resistor equilibrium, 0.63 mV OTA offset (project row, review S1) | at most 90 uVpp | 43.9 uVpp | ff_hot, 8 ms from release (offset applied on the 10 extracted gp-side pair devices: 0.632 mV) | drawn cells extracted |
-| ripple at the filter output (model), nonlinearity, agreement | see specification | not measured | need the model (signoff/pending) | |
-| logic and flow rows | see specification | not measured | need chop_seq (signoff/pending) | |
+| ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 73.6 uVpp | ff_hot | model (transistor run at the equilibrium: 44.0 uVpp, project row) |
+| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.217 C | ss_cold (0.109 C tt; stretch missed at ss_cold and ss_hot) | model |
+| model against the extracted channel | within +-0.36 mV | +0.190 mV | tt, 27 C | model and drawn cells extracted |
+| logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
+| flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.118 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
-The drawn cells in their own configurations, extracted, worst of four corners (`make test` on
-commit a40eef8, 2026-12-24 15:20 to 15:44):
+The core alone over 30 mismatch samples (`make core-mismatch`, outside CI) leaves 0.54 C
+(|mean| + 3 sigma) after each sample's trim: over the limit, listed in signoff/pending (design
+note 49). The drawn cells in their own configurations, extracted, worst of four corners
+(the same CI run):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|
@@ -116,13 +121,12 @@ commit a40eef8, 2026-12-24 15:20 to 15:44):
 | ota_core | open-loop DC gain | at least 86 dB | 92.85 dB | ff_hot (103.56 dB best) | 481.9 x 285.9 um |
 | ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
 
-Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. At the six
-crossings of the specification's ranges (doc/crossings.md, run of 2026-12-24 15:45 on commit
-1fafdc0, outside CI; all four drawn cells extracted) every block's shortest bench gave its figures and met the rows it carries. The channel
-bench also prints, without a limit of its own, the OTA-output ripple (295 to 641 mVpp, mostly
-the chop-edge glitch) and the output ripple (4.7 to 57 uVpp, ss_hot largest, mostly the output
-still settling at 2 ms) with zero offset; the ripple row of the specification, with 3-sigma
-offset, waits for the model.
+Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. The crossings of
+the specification's ranges (doc/crossings.md, run of 2026-12-24 15:45 on commit 1fafdc0,
+outside CI, before the model and the logic) gave every block's shortest bench its figures.
+The four planted faults are caught: CHfb's phases swapped (gain row), the curvature sink's tap
+from the wrong end of its divider (the model's nonlinearity row, 1.29 C), rst_bias released
+with rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS).
 
 ## Use
 
@@ -141,8 +145,9 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the six crossings of the specification's ranges (outside CI, about five minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
-A clean clone's `.ci/run` on 8 cores (commit 36e0eb3, empty HOME, bare PATH) took 1376 s in
-`make test`: cap_array 8 s, chopper 8 s, chopthermo 1310 s, ota_cms 15 s, ota_core 11 s.
+A clean clone's `.ci/run` on 8 cores (commit 4f8f340, empty HOME, bare PATH) took 1706 s in
+`make test`: cap_array 11 s, chopper 8 s, chopthermo 1638 s (spec 1423 s, faults 214 s),
+ota_cms 13 s, ota_core 10 s; within CI's 30 minutes with little to spare (design note 50).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each

@@ -20,8 +20,9 @@ Every figure says what it was simulated on and which run gave it:
   layouts (capacitance only); in a closed-loop run the other blocks (ptat_ref, bjt_core, nog, lpf)
   are still schematic, and the run says so.
 
-The specification table is filled from the whole sign-off run (`signoff run
-signoff/chopthermo.toml`). The characterisation figures below come from development decks
+The specification table is filled from the whole sign-off run of a clean clone's CI (`signoff run
+signoff/chopthermo.toml` in `make test`, commit 4f8f340, 2026-12-24 21:10; doc/results.md lists
+every run). The characterisation figures below come from development decks
 (benches/dev/dev_ds_channel.sp, dev_ds_zout.sp, dev_noise.sp) run outside CI through
 `signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes), on commit f3fd143
 with those decks added to it. Under `signoff sim` the four drawn cells are extracted wherever a
@@ -135,8 +136,19 @@ The residual after this trim is the nonlinearity row of the specification table 
 trim at tt (0.044 C ss, 0.039 C ff), and its mismatch adds a sigma of 0.077 C (30 fixed-seed
 samples): schematic figures of benches/dev/dev_ref_temp.sp given in doc/blocks.md.
 
+Over mismatch the core alone does worse: `make core-mismatch` (benches/dev/dev_core_inl.sp, an
+operating point at 12 temperatures for each of 30 fixed-seed samples at tt, schematic, commit
+94a5994) gave |mean| + 3 sigma 0.54 C after each sample's own trim (mean 0.136 C, sigma
+0.136 C, worst 0.71 C; 29 samples, one gave no operating point at one temperature), over the
+0.3 C of the nonlinearity row: the curvature sink is one npn13G2 unit against one Q8 unit
+(design note 49; signoff/pending, core_inl_mismatch). The 0.077 C sigma above came from another
+deck (benches/dev/dev_ref_temp.sp, doc/blocks.md), not run again in this round; why the two
+differ was not traced.
+
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
-from the CSV files of the model bench; they are not there until the model is built:
+from the CSV files of the model bench in the clean clone's sign-off run (commit 4f8f340): the
+transfer and the nonlinearity at ss_cold (the worst corner for it), the ripple at ff_hot (the
+worst corner for it):
 
 - ![transfer](plots/transfer.png) output against temperature, with the ideal line;
 - ![nonlinearity](plots/nonlinearity.png) error after the two-point trim, in C;
@@ -151,30 +163,54 @@ nothing.
 
 | row | limit | figure | tag (what the row is simulated on) |
 |---|---|---|---|
-| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel) |
-| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel) |
-| Supply current, averaged over whole chopping periods (tt) | at most 40 uA | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel) |
-| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench offset) |
-| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench gain) |
-| OTA phase margin in the closed loop, choppers held in either phase | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
-| Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
-| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | to be filled from the sign-off run | transistors: schematic reference, extracted ota as its load (bench startup) |
-| Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | to be filled from the sign-off run | model, on the extracted OTA's output ripple |
-| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | to be filled from the sign-off run | model |
-| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | to be filled from the sign-off run | model and transistors (bench agreement) |
-| Residual input-referred offset, stretch | -30 to +30 uV | to be filled from the sign-off run | as the offset row |
-| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | to be filled from the sign-off run | model |
-| Self-checking bench of the logic around the channel model: failed checks | 0 | to be filled from the sign-off run | chop_seq RTL with the model (Icarus) |
-| Reset test in Icarus: outputs unknown after reset | 0 | to be filled from the sign-off run | chop_seq RTL (Icarus) |
-| Worst setup slack at the slow corner, 5 % derate | at least 0 ns | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
-| Worst hold slack at the fast corner, 5 % derate | at least 0 ns | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
-| Routing and DRC violations after the stock flow | 0 | to be filled from the sign-off run | chop_seq through the kit's stock OpenROAD flow |
-| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench channel_hold) |
-| Filter-output ripple at the pseudo-resistor equilibrium, 0.63 mV OTA offset, 8 ms from release, ff_hot (project row, second review S1) | at most 90 uV | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench ripple_eq) |
-| Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | to be filled from the sign-off run | transistors: extracted ota (bench ripple_eq) |
-| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench gain) |
-| OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
-| CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | to be filled from the sign-off run | transistors: drawn cells extracted, others schematic (bench stability) |
+| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | +0.253 % worst (tt, -40 C; +0.012 % at 27 C, -0.143 % at 125 C) | transistors: drawn cells extracted, others schematic (bench channel) |
+| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | -0.299 % worst (ss_hot; +0.156 % ss_cold, -0.016 % ff_hot) | transistors: drawn cells extracted, others schematic (bench channel) |
+| Supply current, averaged over whole chopping periods (tt) | at most 40 uA | 21.16 uA (analog channel; the logic's own current not included, design note 45) | transistors: drawn cells extracted, others schematic (bench channel) |
+| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | -24.5 uV (\|mean\| + 3 sigma; samples from -24.5 to +22.9 uV) | transistors: drawn cells extracted, others schematic (bench offset) |
+| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | -0.767 % worst (ss_hot) | transistors: drawn cells extracted, others schematic (bench gain) |
+| OTA phase margin in the closed loop, choppers held in either phase | at least 55 deg | 90.2 deg worst (ss_cold) | transistors: drawn cells extracted, others schematic (bench stability) |
+| Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | 77.4 deg worst (ff_hot) | transistors: drawn cells extracted, others schematic (bench stability) |
+| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | 1.17 us worst (tt) | transistors: schematic reference, extracted ota as its load (bench startup) |
+| Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | 73.6 uVpp worst (ff_hot; 40.8 tt, 23.7 ss_cold, 18.1 ss_hot) | model, on the extracted OTA's output ripple |
+| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.217 C worst (ss_cold; 0.109 tt, 0.217 ss_hot, 0.023 ff_hot) | model |
+| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.190 mV (model 538.10 mV, transistors 537.91 mV, 27 C) | model and transistors (bench agreement) |
+| Residual input-referred offset, stretch | -30 to +30 uV | -24.5 uV (met) | as the offset row |
+| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.217 C: missed at ss_cold and ss_hot (0.217 C), met at tt (0.109) and ff_hot (0.023) | model |
+| Self-checking bench of the logic around the channel model: failed checks | 0 | 0 | chop_seq RTL with the model (Icarus) |
+| Reset test in Icarus: outputs unknown after reset | 0 | 0 (RTL and synthesised netlist) | chop_seq RTL (Icarus) |
+| Worst setup slack at the slow corner, 5 % derate | at least 0 ns | 24999 ns (50 us clock) | chop_seq through the kit's stock OpenROAD flow |
+| Worst hold slack at the fast corner, 5 % derate | at least 0 ns | 0.118 ns | chop_seq through the kit's stock OpenROAD flow |
+| Routing and DRC violations after the stock flow | 0 | 0 | chop_seq through the kit's stock OpenROAD flow |
+| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | +0.012 % | transistors: drawn cells extracted, others schematic (bench channel_hold) |
+| Filter-output ripple at the pseudo-resistor equilibrium, 0.63 mV OTA offset, 8 ms from release, ff_hot (project row, second review S1) | at most 90 uV | 44.0 uVpp (OTA square wave 18.9 mVpp, against the model equation's 27.4) | transistors: drawn cells extracted, others schematic (bench ripple_eq) |
+| Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | 0.632 mV | transistors: extracted ota (bench ripple_eq) |
+| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | -0.661 % worst (sample 3) | transistors: drawn cells extracted, others schematic (bench gain) |
+| OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 90.3 deg worst (sample 4) | transistors: drawn cells extracted, others schematic (bench stability) |
+| CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 77.7 deg worst (sample 5) | transistors: drawn cells extracted, others schematic (bench stability) |
+
+## The model
+
+model/chopthermo.sv reads like its equations: v_ota = G(T) dVBE(T) + Voff(T), reached with the
+closed loop's time constant after the release, plus the OTA output's ripple (the spike shape of
+one period from a ccia run and the equilibrium square wave of the 3-sigma offset, A = Vos x GBW
+x T/2, second review S1), then three real poles and the output loading. The logic in it is
+rtl/chop_seq.sv as written. Parameters per corner, from the model bench's own block runs in the
+sign-off run of commit 4f8f340 (drawn cells extracted):
+
+| corner | G at the corner's temperature | Voff | GBW (fc / beta) | equilibrium square wave | lowest filter pole | nonlinearity | ripple |
+|---|---|---|---|---|---|---|---|
+| tt (27 C) | 9.7590 | -0.001 mV | 238.0 kHz | 23.6 mVpp | 875 Hz | 0.109 C | 40.8 uVpp |
+| ss_cold (-40 C) | 9.7407 | -0.014 mV | 221.9 kHz | 22.0 mVpp | 739 Hz | 0.217 C | 23.7 uVpp |
+| ss_hot (125 C) | 9.7371 | +0.214 mV | 188.5 kHz | 18.7 mVpp | 717 Hz | 0.217 C | 18.1 uVpp |
+| ff_hot (125 C) | 9.7801 | +0.199 mV | 277.2 kHz | 27.4 mVpp | 1042 Hz | 0.023 C | 73.6 uVpp |
+
+The equilibrium cannot be reached in a run at three corners (Rps x Ctot is 0.4 s and more), so
+the model takes the square wave from the equation at every corner; the transistor run that
+reaches it at ff_hot (bench ripple_eq, 8 ms) gave 18.9 mVpp against the equation's 27.4 mVpp
+and 44.0 uVpp at the filter output against the model's 73.6 uVpp: the equation bounds it. The
+nonlinearity comes mostly from the amplifier's gain changing with temperature (the core's dVBE
+alone leaves 0.017 C at tt): G dips by about 0.06 % between the ends and the middle of the
+range at the slow corners.
 
 Each drawn cell also has its own configuration (signoff/chopper.toml, cap_array.toml,
 ota_core.toml, ota_cms.toml) with zero DRC errors, an LVS match and one row on the cell alone;
@@ -370,9 +406,11 @@ the transfer's sensitivity to the clock (above).
 
 ## Files
 
-blocks/ (one subcircuit each; ccia.sp and chopthermo.sp the levels above), benches/ (the
-sign-off decks), benches/dev/ (development decks, among them this datasheet's dev_ds_channel,
-dev_ds_zout and dev_noise), layout/ (the drawn cells' KLayout scripts), scripts/datasheet_plots.py
-(the curves above, `make plots`), doc/results.md (every figure of the last whole sign-off run),
-doc/blocks.md (the blocks' derivations), doc/design-notes.md (each design failure, its cause and
-fix).
+blocks/ (one subcircuit each; ccia.sp, chopthermo_ana.sp and chopthermo.sp the levels above),
+rtl/chop_seq.sv (the logic), model/ (the real-number model, its run over temperature and its
+block runs), benches/ (the sign-off decks and command benches), benches/dev/ (development decks,
+among them this datasheet's dev_ds_channel, dev_ds_zout, dev_noise and dev_core_inl), flow/ (the
+stock OpenROAD flow's settings for chop_seq), layout/ (the drawn cells' KLayout scripts),
+scripts/measure.py (the measurements), scripts/datasheet_plots.py (the curves, `make plots`),
+doc/results.md (every figure of the last whole sign-off run), doc/blocks.md (the blocks'
+derivations), doc/design-notes.md (each design failure, its cause and fix).
