@@ -3,10 +3,10 @@
 chop-averaged output at typical (design review R8).
 
 signoff runs it at tt (the agreement row's corner) with $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the
-cells, extracted where drawn; chop_seq as the flow's standard cells) and $SIGNOFF_DIR. Side by
-side, on a few threads:
-- the transistors: the channel bench's deck (benches/channel.sp: the whole chopthermo with its
-  logic, from a 10 us supply ramp, averaged over four whole chopping periods after ready rises);
+cells, extracted where drawn) and $SIGNOFF_DIR. Side by side, on a few threads:
+- the transistors: the channel bench's deck (benches/channel.sp: the analog channel with
+  chop_seq's sequence from bench sources, not its standard cells (design note 45), from a 10 us
+  supply ramp, averaged over the four whole chopping periods after ready's time);
 - the model from its own block runs at this corner and temperature (model/blockruns.py: the core's
   dVBE, the ccia with its real core straight and swapped, the lpf's poles), then
   model/chopthermo.sv in Icarus, averaged over whole periods after it has settled.

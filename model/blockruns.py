@@ -200,7 +200,8 @@ def lstsq3(rows, rhs):
 
 
 def cubic_roots(a, b, c, d):
-    """Roots of a s^3 + b s^2 + c s + d by Newton's method from Cauchy's bound, then deflation."""
+    """Roots of a s^3 + b s^2 + c s + d by Newton's method, each started near -|d/c| of the
+    polynomial left (the smallest root's size for well-separated real roots), then deflation."""
     coeffs = [a, b, c, d]
     roots = []
     for _ in range(3):
