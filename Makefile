@@ -9,7 +9,7 @@
 #   make layout  build/gds/CELL.gds of each drawn cell from its script layout/CELL.py (KLayout's
 #                Python with the kit's PCells); GDS is built, never committed
 #   make pictures  doc/layout/CELL.png of each drawn cell from its GDS (scripts/layout_png.py)
-#   make core-mismatch  the core's nonlinearity over 30 mismatch samples (outside CI)
+#   make core-mismatch  the core's nonlinearity over 60 mismatch draws (outside CI)
 #   make crossings  each block's shortest bench once at each crossing of the specification's ranges
 #                (signoff/include/crossings.toml), outside CI; writes doc/crossings.md
 #   make results write doc/results.md from the last `signoff run` (scripts/results.py)
@@ -71,11 +71,14 @@ signoff: check-tools
 results:
 	python3 scripts/results.py
 
-# the core's nonlinearity after each sample's own two-point trim over 30 fixed-seed mismatch
-# samples at tt (benches/dev/dev_core_inl.sp, about 25 CPU minutes: outside CI; the datasheet
-# records |mean| + 3 sigma from it)
+# the core's nonlinearity after each draw's own two-point trim: 30 copies of ptat_ref and
+# bjt_core in one deck (benches/dev/dev_core_mc.sp), two fixed-seed runs, so 60 mismatch draws
+# at tt, about 2 CPU minutes (outside CI; the datasheet records |mean| + 3 sigma from it). The
+# summary puts each draw through the ccia's tables of the model bench's last run at tt (make
+# bench B=model C=tt first) and fails unless every one of the 60 draws printed its figure.
 core-mismatch: check-tools build/dev.toml
-	signoff sim build/dev.toml dev_core_inl --corner tt --samples 30
+	signoff sim build/dev.toml dev_core_mc --corner tt --samples 2
+	python3 benches/dev/core_mc_summary.py
 
 crossings: check-tools layout
 	python3 scripts/crossings.py --jobs 3

@@ -8,7 +8,7 @@ gain: closed-loop gain against the drawn ratio, input stepped between the range 
 * ---- options
 .include benches/include/options.inc
 * ---- parameters
-.param clkdel=15u trel=80u tstep=380u
+.param clkdel=15u trel=80u tstep=280u
 .param vd1=41.8m vd2=71.3m rsrc=13k
 * ---- force: the input pair, common mode near the core's (0.64 V at 27 C, -1.6 mV/K)
 Bvcm vcm 0 V=0.645-1.6m*(temper-27)
@@ -33,17 +33,19 @@ Cl_n voutn vss 2p
 .save v(outp) v(outn) v(gdr)
 * ---- control
 .control
-tran 100n 680u 0 1u
+tran 100n 480u 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
-if time[length(time)-1] < 680u*0.999
-  echo "error: the transient stopped before 680u; no figures"
+if time[length(time)-1] < 480u*0.999
+  echo "error: the transient stopped before 480u; no figures"
   quit 1
 end
 let vota = v(outp) - v(outn)
-* chop-averaged over four whole periods before each step's end
-meas tran vo1 avg vota from=180u to=380u
-meas tran vo2 avg vota from=480u to=680u
-meas tran g_drawn avg v(gdr) from=0 to=680u
+* chop-averaged over two whole periods (50 us each) before each step's end, 100 us after the
+* release and after the step (four periods in a run of 680 us gave error_pct within 0.007
+* points of these at tt and over the 30 samples: design note 52)
+meas tran vo1 avg vota from=180u to=280u
+meas tran vo2 avg vota from=380u to=480u
+meas tran g_drawn avg v(gdr) from=0 to=480u
 * against the source step, so the loading of the core's impedance is part of the error
 let gain = (vo2 - vo1)/(71.3m - 41.8m)
 let error_pct = 100*(gain/g_drawn - 1)

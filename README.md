@@ -43,11 +43,13 @@ most of them.
 
 - **ptat_ref**: a weak-inversion MOS beta-multiplier, I = n VT ln 8 / R (R an 80 kOhm rppd),
   1 uA at 27 C, with a start-up that acts only while the loop sits at zero.
-- **bjt_core**: PTAT PMOS mirrors (2 uA a side, L = 8 um) into diode-connected npn13G2, one unit
-  on vbe1 and eight on vbe8. The kit's npn13G2 has nf = 1.018 and a temperature coefficient of nf
-  (tnf = 1.5e-4/K) that bends dVBE by 1.5 % per 100 K; a sink transistor on vbe1, driven from a
-  tap at (1 - 1/15) of vbe8, takes a share of the current that grows as exp(-VBE8/(15 nf VT))
-  and cancels the bend (dVBE / ((kT/q) ln 8) = 1.0265, 1.0245, 1.0227 at -40, 27, 125 C, tt).
+- **bjt_core**: PTAT PMOS mirrors (2 uA a side, L = 8 um) into diode-connected npn13G2, four
+  units on vbe1 and 32 on vbe8, each its own instance. The kit's npn13G2 has nf = 1.018 and a
+  temperature coefficient of nf (tnf = 1.5e-4/K) that bends dVBE by 1.5 % per 100 K; a sink of
+  four units on vbe1, driven from a tap at (1 - 1/10) of vbe8, takes a share of the current
+  that grows as exp(-VBE8/(10 nf VT)) and cancels the bend, set a little past the core's own
+  flattest point so that it also takes out the ccia gain's bow (design note 51;
+  dVBE / ((kT/q) ln 8) = 1.0255 at 27 C, tt).
 - **nog, chopper**: a NOR-latch non-overlapping generator (14 ns dead time at tt) drives three
   choppers on the same phases: CHin (the core's pair onto Cin), CHfb (the OTA's outputs onto Cfb)
   and the ota's own output chopper at the cascode sources. p1 high is straight, p2 crossed.
@@ -109,9 +111,9 @@ model's, with parameters from block runs on the same netlists.
 | logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.118 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
-The core alone over 30 mismatch samples (`make core-mismatch`, outside CI) leaves 0.54 C
-(|mean| + 3 sigma) after each sample's trim: over the limit, listed in signoff/pending (design
-note 49). The drawn cells in their own configurations, extracted, worst of four corners
+Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI) the channel's
+nonlinearity stays within the row: |mean| + 3 sigma @MC_CHAN@ (design note 51, the datasheet).
+The drawn cells in their own configurations, extracted, worst of four corners
 (the same CI run):
 
 | cell | row | limit | worst | where | size |
@@ -136,8 +138,8 @@ with rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS)
 
 `make bench B=gain C=ss_hot` runs one sign-off bench at one corner; `make flow` runs chop_seq
 through the stock flow into build/flow/ (and writes its routed netlist as kit cells);
-`make logic` runs the Icarus benches; `make core-mismatch` the core's nonlinearity over 30
-mismatch samples (outside CI); `make plots SWEEP=... RIPPLE=...` the datasheet's curves from the
+`make logic` runs the Icarus benches; `make core-mismatch` the nonlinearity over 60 mismatch
+draws of the core (outside CI; after `make bench B=model C=tt`, whose tables it uses); `make plots SWEEP=... RIPPLE=...` the datasheet's curves from the
 model bench's CSV files; `make dev B=dev_nog C=tt` one
 of the blocks' development decks. `make layout` builds build/gds/CELL.gds of each drawn cell from
 layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on them;

@@ -41,49 +41,64 @@ down to 0.6 V of VSD).
 
 ```
 Each side: two unit PMOS (ptat_ref's unit, sg13_lv_pmos w=16u l=8u, 1 uA at 27 C) in
-parallel = 2 uA, into diode-connected npn13G2 (c = b, e = bn = vss):
-  vbe1: one npn13G2 (Nx=1) at 2 uA;
-  vbe8: eight npn13G2 (Nx=1) as eight separate instances, 0.25 uA each.
-dVBE = vbe1 - vbe8 = nf (kT/q) ln 8, nf = 1.018: 53.7 mV at 27 C, 179 uV/C.
+parallel = 2 uA, into diode-connected npn13G2 (c = b, e = bn = vss), each unit its own
+instance (the kit draws each instance's area, sigma 10 %, whatever its Nx; m copies share one
+draw):
+  vbe1: four npn13G2 (Nx=1) at 0.5 uA each;
+  vbe8: thirty-two npn13G2 (Nx=1) at 62.5 nA each.
+dVBE = vbe1 - vbe8 = nf (kT/q) ln 8, nf = 1.018: 53.7 mV at 27 C, 179 uV/C. (Until design note
+51 the pair was one unit against eight, at four times these densities; the four-fold array is
+there for the curvature sink's matching, below.)
 
-Mirror: VSD = vdd - VBE, 0.31 V at 1.08 V and -40 C (VBE 0.77 V), against VSD,sat about
-0.1 V; L = 8 um gives VA >= 18 V there, so the VSD difference between the sides (dVBE)
-moves the current ratio by dVBE/VA <= 0.4 % and dVBE by VT/VA <= 0.15 % (budget 0.2 %).
+Mirror: VSD = vdd - VBE, 0.34 V at 1.08 V and -40 C (VBE1 0.74 V, ss; dev deck), against
+VSD,sat about 0.1 V; L = 8 um gives VA >= 18 V there, so the VSD difference between the sides
+(dVBE) moves the current ratio by dVBE/VA <= 0.4 % and dVBE by VT/VA <= 0.15 % (budget 0.2 %).
 
-Layout intent (common centroid):
+Layout intent (common centroid; the core is a schematic cell, not drawn yet):
   PMOS: A B B A (A = vbe1 side, B = vbe8 side), dummies at both ends, gates on vbp;
-  npn:  3 x 3 array, XQ1 at the centre, XQ8A..H around it, a ring of dummies, XQX in that ring;
-  divider: 15 identical folded rppd units side by side, XRT in the middle of the row.
+  npn:  40 units in a 5 x 8 array inside a ring of dummies: the four Q1 and the four sink
+        units (XQXA..D) on the centre rows, the 32 Q8 units around them (as eight Nx=4
+        devices, Q8's spread moved the sink's share enough to leave 0.34 C over mismatch in
+        place of 0.22 C: design note 51);
+  divider: 10 identical folded rppd units side by side, XRT in the middle of the row.
 
 Curvature correction: the kit's npn13G2 has tnf = 1.5e-4/K, so dVBE = nf(T) (kT/q) ln(8 I1/I8)
 bends by +2.8 % from -40 to 125 C (1.11 C INL after a two-point trim). That is a T^2 term in dVBE;
 it needs ln(I1/I8) to fall LINEARLY in T (about -3.6e-4/K). A plain CTAT bleed VBE8/Rb cannot do
 it: VT x VBE8/(Rb I) is linear in T, so it tilts and offsets dVBE but leaves the T^2 term (ideal
 check, benches/dev/dev_core_ideal.sp: ratio flat to +/-0.3 %, INL still 1.12 C).
-Here one extra npn13G2 unit XQX, collector on vbe1, base on a tap of a divider across vbe8, pulls
-  Ix = (I8/8) exp(-a VBE8 / (nf VT)),  a = RT/(RT+RB) = 1/15 (tap 41.9 mV under vbe8 at 27 C)
-out of vbe1. VBE8 = Vg0' - cT makes Ix/I8 Arrhenius-like, exp(-a Vg0'/(nf VT)), about T^3 near
-27 C: Ix = 1.1 % of I1 at -40 C, 2.5 % at 27 C, 4.9 % at 125 C (tt), and T ln(1 - Ix/I1) cancels
-the T^2 term; with a near 1/15 the cubic term of the exponential nearly vanishes too.
-Only ratios enter: Qx against one Q8 unit (same Is: hbt corners cancel), a from a resistor
-ratio of identical units (res corners cancel), VBE8 itself.
-The divider's own current VBE8/(RT+RB), 0.05 uA at 27 C (2.6 % of I8), is a CTAT bleed that
-takes out the remaining 1/T tilt of dVBE/VT: 15 units of 799 kOhm = 12.0 MOhm
-(benches/dev/dev_core_tune.sp: 10.7 MOhm leaves +/-0.26 %, 13.3 MOhm +/-0.12 %, at tt).
-Result (benches/dev/dev_ref_temp.sp, schematic): dVBE/((kT/q) ln 8) = 1.0265 / 1.0245 / 1.0227 at
--40 / 27 / 125 C, tt; INL after a two-point trim 0.014 C (tt), 0.044 C (ss), 0.039 C (ff).
-Mismatch: Qx's Is against the Q8 average (kit: 10 % sigma per instance) moves the correction
-by 10 %: INL sigma 0.077 C at tt (30 samples, worst 0.28 C).
-Costs: no extra supply current (Ix and the bleed come out of the two mirror outputs);
-area of the divider about 0.016 mm2 at the folded device's own pitch (0.68 um), 0.023 mm2 at
-a 1 um pitch; one npn in the array's ring.
+Here four npn13G2 units XQXA..D, collectors on vbe1, bases on a tap of a divider across vbe8,
+pull
+  Ix = 4 (I8/32) exp(-a VBE8 / (nf VT)),  a = RT/(RT+RB) = 1/10
+out of vbe1. VBE8 = Vg0' - cT makes Ix/I8 Arrhenius-like, exp(-a Vg0'/(nf VT)), and
+T ln(1 - Ix/I1) cancels the T^2 term. Only ratios enter: the sink's units against the Q8 units
+(same Is: hbt corners cancel), a from a resistor ratio of identical units (res corners cancel),
+VBE8 itself.
+a = 1/10 over-corrects the core on purpose: the ccia's closed-loop gain dips by about 0.08 %
+between the ends and the middle of the range (the model bench's tables), which alone bows the
+output by 0.1 C (tt) to 0.2 C (ss); the core is set to bow the other way. With a = 1/15 (the
+least bow of the core alone) the model's nonlinearity was 0.32 C at ss_cold and ss_hot; with
+1/10 it is about 0.19 C there and 0.05 C at tt (design note 51). The core alone therefore
+bows by 0.16 C at tt after its own trim; that figure is no longer the one to judge it by.
+The divider's own current VBE8/(RT+RB), about 0.04 uA at 27 C, is a CTAT bleed that takes out
+the remaining 1/T tilt of dVBE/VT: 10 units of 1.69 MOhm (72 legs of 45 um) = 16.9 MOhm.
+Tuning: benches/dev/dev_core_sink.sp (copies of the core with the sink's units, the tap and the
+divider's length as parameters, at each corner).
+Result (dev_core_sink, schematic): dVBE/((kT/q) ln 8) = 1.0255 at 27 C, tt.
+Mismatch (make core-mismatch: 60 fixed-seed draws at tt, each trimmed on its own; design note
+51): the channel's nonlinearity with the core's mismatch and the ccia's tt tables, |mean| +
+3 sigma 0.221 C (the single-unit sink of before: 0.483 C).
+Costs: no extra supply current (Ix and the bleed come out of the two mirror outputs); 30 more
+npn units than the 1:8 pair of one and eight; the divider about 0.023 mm2 at the folded
+device's own pitch.
 
 Self-heating: every npn13G2 here is simulated with selft=0 (the kit's default is 1). At these
-currents the rise is rth x P = 12 kK/W x 1.4 uW = 17 mK on XQ1 and about 2 mK on each Q8 unit:
--2 mV/K x 15 mK = 30 uV of dVBE, 0.05 % (0.02 C), below every figure here. With it on, ngspice
+currents the rise is rth x P = 12 kK/W x 0.35 uW = 4 mK on each Q1 unit and under 1 mK on each
+Q8 unit: -2 mV/K x 4 mK = 8 uV of dVBE, 0.015 % (0.01 C), below every figure here (with the
+one-unit Q1 of before design note 51: 17 mK, 30 uV). With it on, ngspice
 stops in the chopped channel ('timestep too small' on an npn13G2 thermal node, tt, about 18 us
 after release; doc/design-notes.md), as the kit's self-heating network is known to do at low
-current. The 30 uV term is kept in the budget, not in the simulation.
+current. The 8 uV term is kept in the budget, not in the simulation.
 ```
 
 ## nog: the non-overlapping phase generator

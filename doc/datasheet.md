@@ -132,18 +132,20 @@ ends, -40 C and 125 C), then
     T = T1 + (V - V1) (T2 - T1) / (V2 - V1)
 
 The residual after this trim is the nonlinearity row of the specification table (model, -40 to
-125 C; limit 0.3 C, stretch 0.15 C). The schematic bipolar core alone leaves 0.014 C after such a
-trim at tt (0.044 C ss, 0.039 C ff), and its mismatch adds a sigma of 0.077 C (30 fixed-seed
-samples): schematic figures of benches/dev/dev_ref_temp.sp given in doc/blocks.md.
+125 C; limit 0.3 C, stretch 0.15 C). The bipolar core is set to bow against the ccia: the
+ccia's closed-loop gain dips by about 0.08 % between the ends and the middle of the range (the
+model bench's gain tables), and the core's curvature sink is set past the core's own flattest
+point so that the two cancel in part (design note 51, doc/blocks.md). The schematic core alone
+therefore leaves 0.16 C after its own trim at tt (benches/dev/dev_core_sink.sp); the channel
+leaves the model's figures in the table above.
 
-Over mismatch the core alone does worse: `make core-mismatch` (benches/dev/dev_core_inl.sp, an
-operating point at 12 temperatures for each of 30 fixed-seed samples at tt, schematic, commit
-94a5994) gave |mean| + 3 sigma 0.54 C after each sample's own trim (mean 0.136 C, sigma
-0.136 C, worst 0.71 C; 29 samples, one gave no operating point at one temperature), over the
-0.3 C of the nonlinearity row: the curvature sink is one npn13G2 unit against one Q8 unit
-(design note 49; signoff/pending, core_inl_mismatch). The 0.077 C sigma above came from another
-deck (benches/dev/dev_ref_temp.sp, doc/blocks.md), not run again in this round; why the two
-differ was not traced.
+Over mismatch: `make core-mismatch` (benches/dev/dev_core_mc.sp, 30 copies of the reference
+and the core in one deck, two fixed-seed runs, so 60 draws at tt, schematic;
+benches/dev/core_mc_summary.py puts each draw's dVBE through the ccia's gain and offset
+tables of the model bench's run at tt) gave the channel's nonlinearity with the core's
+mismatch as |mean| + 3 sigma @MC_CHAN@, within the row's 0.3 C; the core alone @MC_CORE@
+(its nominal bow is deliberate, above). The ccia's own mismatch is not in these figures. With
+the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
 from the CSV files of the model bench in the clean clone's sign-off run (commit 4f8f340): the
@@ -208,9 +210,9 @@ The equilibrium cannot be reached in a run at three corners (Rps x Ctot is 0.4 s
 the model takes the square wave from the equation at every corner; the transistor run that
 reaches it at ff_hot (bench ripple_eq, 8 ms) gave 18.9 mVpp against the equation's 27.4 mVpp
 and 44.0 uVpp at the filter output against the model's 73.6 uVpp: the equation bounds it. The
-nonlinearity comes mostly from the amplifier's gain changing with temperature (the core's dVBE
-alone leaves 0.017 C at tt): G dips by about 0.06 % between the ends and the middle of the
-range at the slow corners.
+nonlinearity is what is left of two bows set against each other: G dips by about 0.08 %
+between the ends and the middle of the range (the slow corners most), and the core's dVBE,
+set past its own flattest point, bows the other way by 0.16 C at tt (design note 51).
 
 Each drawn cell also has its own configuration (signoff/chopper.toml, cap_array.toml,
 ota_core.toml, ota_cms.toml) with zero DRC errors, an LVS match and one row on the cell alone;
@@ -409,7 +411,7 @@ the transfer's sensitivity to the clock (above).
 blocks/ (one subcircuit each; ccia.sp, chopthermo_ana.sp and chopthermo.sp the levels above),
 rtl/chop_seq.sv (the logic), model/ (the real-number model, its run over temperature and its
 block runs), benches/ (the sign-off decks and command benches), benches/dev/ (development decks,
-among them this datasheet's dev_ds_channel, dev_ds_zout, dev_noise and dev_core_inl), flow/ (the
+among them this datasheet's dev_ds_channel, dev_ds_zout, dev_noise and dev_core_mc), flow/ (the
 stock OpenROAD flow's settings for chop_seq), layout/ (the drawn cells' KLayout scripts),
 scripts/measure.py (the measurements), scripts/datasheet_plots.py (the curves, `make plots`),
 doc/results.md (every figure of the last whole sign-off run), doc/blocks.md (the blocks'

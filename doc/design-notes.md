@@ -366,7 +366,8 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    area sigma, so the sink's current, and with it the correction, moves by tens of percent from
    sample to sample. The fix the plan names, a sink of several units against as many Q8 units,
    also moves the divider's tap and so the whole transfer; it was not tried in this round. The
-   figure stands in signoff/pending (core_inl_mismatch) and in the datasheet.
+   figure stood in signoff/pending (core_inl_mismatch) and in the datasheet until note 51,
+   whose deck replaced dev_core_inl.sp.
 50. **The first whole sign-off with the model and the logic took 2253 s, past CI's 30 minutes.**
    `signoff run signoff/chopthermo.toml` on commit 94a5994: spec 1665 s, faults 587 s. The spec
    phase was CPU-bound (about 13,000 CPU seconds on 8 cores: gain 2,335, channel 1,940, the
@@ -378,3 +379,67 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    mid-swing cases only (of six); four threads a corner; the ccia runs 480 us to 400 us (commit
    e1dbeec: clean-clone `make test` 1785 s, chopthermo 1723 s: spec 1465 s, faults 257 s), then
    three table temperatures and runs of 350 us released at 30 us (note 42).
+51. **The core's nonlinearity over mismatch: three tries at the curvature sink (note 49).**
+   Diagnosis first (benches/dev/dev_core_sink.sp, copies of the core at tt, schematic): the
+   single-unit sink with its area 10 % up moved the core's trimmed error from 0.018 C to
+   0.136 C, Q1 10 % up to 0.073 C, one Q8 unit 10 % up to 0.022 C; without the sink the core
+   bows by 1.08 C. The sink carries a 1 C correction on one kit instance whose area has a 10 %
+   sigma; the kit's sigma does not fall with Nx, only with the count of instances. A new deck,
+   benches/dev/dev_core_mc.sp, puts 30 copies of ptat_ref and the core (each with the ota's
+   bias diode as its load) in one run, so one fixed-seed run gives 30 independent draws in
+   about a minute (dev_core_inl.sp took 54 s a sample with dynamic gmin stepping at every
+   temperature and stopped at one; it is gone). `make core-mismatch` runs it twice (60 draws)
+   and benches/dev/core_mc_summary.py puts each draw through the ccia's gain and offset tables
+   of the model bench at tt, as the model does. On the shipped core it gave 0.467 C |mean| +
+   3 sigma for the core alone (0.54 C in note 49's 29 samples) and 0.483 C for the channel.
+   - Attempt 1: a sink of several units against as many Q8 units at the same current, the tap
+     lowered to hold the sink's share (ns = 4, 8 with the divider's tap at 0.26 to 0.35 of
+     VBE8 from the top; ns = 2 at 0.12): the exponent grows with a, the shape no longer
+     matches: the core alone, nominal, still bowed by 0.25 C (ns = 4) and 0.31 C (ns = 8) at
+     the last taps tried, with r27 1.2 % up (by estimate, transfer_typ would have moved from
+     +0.25 % to about +1.45 %, over its 1 %). Dropped before any mismatch run.
+   - Attempt 2: the whole pair at four times the count and the same currents (Q1 four units,
+     Q8 32, the sink four units, all separate instances), so every density falls by four and
+     the sink's share stays (it grows by 4^a, about 10 %); a = 1/15, divider 15 units of 54
+     legs (19.1 MOhm), the least bow of the core alone (0.060 C at tt, 0.097 C at ss and
+     ff). Over mismatch the core alone gave |mean| + 3 sigma 0.185 C (60 draws), but the model
+     bench at ss_cold missed its row: 0.324 C (0.217 C with the shipped core), as did ss_hot
+     (0.324 C). The ccia's gain dips about 0.08 % between the ends and the middle of the
+     range, which alone bows the output by about 0.2 C at ss; the core's own S-shaped residue
+     at the ss corners now added to it.
+   - Attempt 3 (kept): the same four-fold pair, the core set to bow against the ccia: a =
+     1/10, 10 units of 72 legs (1.69 MOhm each, 16.9 MOhm). Chosen by putting each candidate's
+     dVBE at 12 temperatures (dev_core_sink at each corner) through the model bench's gain and
+     offset tables of that corner: tt 0.045 C, ss 0.194 C, ff_hot 0.154 C, where the shipped
+     core gave 0.103, 0.324 (with these tables) and 0.017 C; r27 1.0255 (1.0249 before), so
+     the transfer holds. The model bench at tt gave 0.050 C (0.109 C for the shipped core in
+     the same session). `make core-mismatch`: the core alone 0.375 C |mean| + 3 sigma (mean
+     0.175 C: its nominal bow is now deliberate), the channel with the core's mismatch 0.221 C
+     |mean| + 3 sigma (mean 0.084 C, sigma 0.046 C, worst 0.204 C of 60 draws), within the
+     nonlinearity row's 0.3 C. The mismatch is sampled at tt only, as the kit and the
+     sign-off sample it; the ss corners' nominal 0.19 C plus the tt spread is not a figure
+     of any run.
+52. **CI time: the gain bench shortened.** The last clean-clone CI before the core of note 51
+   took 1771 s of the 1800 s that issue 7 allows, and the four-fold core adds devices to every
+   transistor-level channel run (its nodes also settle more slowly at start-up). The gain bench
+   (31 runs at tt: nominal and 30 mismatch samples) held each input step for 300 us and
+   averaged four chop periods; its error settles well inside that. Now each step lasts 200 us
+   and the average covers two whole periods (vo1 over 180-280 us, vo2 over 380-480 us, a run
+   of 480 us instead of 680 us, about 29 % less simulated time). Run of
+   `signoff sim signoff/chopthermo.toml gain --corner tt` (schematic, this session) against
+   doc/results.md's figures from the 680 us deck: nominal -0.5888 % (was -0.5879 %), worst
+   sample 3 at -0.6601 % (was -0.6607 %), over all 31 runs the error moved by at most 0.0064
+   points (sample 11), 0.0018 on average. The rows' limits are +-1.5 %.
+53. **The model's core run: a glitch at ff_hot from the solver's tolerance.** With the core of
+   note 51 the model bench at ff_hot gave 0.500 C, over the nonlinearity row's 0.3 C, where the
+   candidate's estimate was 0.154 C. The dVBE table (params.txt of that run) carried a step of
+   12 uV between -30 and -25 C on an otherwise smooth curve (0.6 C in the trimmed error; vbe1
+   alone was smooth). Cause: model/runs/core.sp solved at reltol 1e-5, 7 uV on each 0.7 V base
+   node, and dVBE is their difference; the DC sweep's first points converged to one side of
+   that band, the rest to the other. Fix: reltol 1e-6 in the core run (and in the dev decks
+   dev_core_sink and dev_core_mc). The same deck at ff_hot then bows smoothly (0.205 C for the
+   core alone); at tt it matches the 1e-5 run to 1 mC at every point. A tighter vntol (1e-8)
+   was tried and is worse: the sweep no longer converges at each point and the table is noise
+   of about 1 C. Model bench after the fix (schematic, signoff sim ... model, one corner each,
+   this session): tt 0.051 C, ss_cold 0.187 C, ss_hot 0.187 C, ff_hot 0.158 C (limit 0.3 C;
+   with the core before note 51: 0.109, 0.217, 0.217, 0.023 C).
