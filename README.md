@@ -112,7 +112,7 @@ model's, with parameters from block runs on the same netlists.
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.118 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
 Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI) the channel's
-nonlinearity stays within the row: |mean| + 3 sigma @MC_CHAN@ (design note 51, the datasheet).
+nonlinearity stays within the row: |mean| + 3 sigma 0.221 C, schematic, run of commit d70eabe (design note 51, the datasheet).
 The drawn cells in their own configurations, extracted, worst of four corners
 (the same CI run):
 

@@ -143,8 +143,9 @@ Over mismatch: `make core-mismatch` (benches/dev/dev_core_mc.sp, 30 copies of th
 and the core in one deck, two fixed-seed runs, so 60 draws at tt, schematic;
 benches/dev/core_mc_summary.py puts each draw's dVBE through the ccia's gain and offset
 tables of the model bench's run at tt) gave the channel's nonlinearity with the core's
-mismatch as |mean| + 3 sigma @MC_CHAN@, within the row's 0.3 C; the core alone @MC_CORE@
-(its nominal bow is deliberate, above). The ccia's own mismatch is not in these figures. With
+mismatch as |mean| + 3 sigma 0.221 C (mean 0.084 C, sigma 0.046 C, worst draw 0.204 C; the
+run of commit d70eabe), within the row's 0.3 C; the core alone 0.375 C (mean
+0.175 C: its nominal bow is deliberate, above). The ccia's own mismatch is not in these figures. With
 the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
