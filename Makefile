@@ -105,12 +105,14 @@ logic:
 	python3 benches/logic.py build/logic
 
 # the datasheet's curves (doc/plots/*.png) from the CSV files of the model bench; outside CI.
-# make plots SWEEP=.../model_sweep.csv RIPPLE=.../model_ripple.csv (needs matplotlib for python3)
+# make plots SWEEP=.../model_sweep.csv RIPPLE=.../model_ripple.csv; PLOT_PY is a Python with
+# matplotlib (Debian's python3-matplotlib is under /usr/bin/python3)
 SWEEP ?= build/model/model_sweep.csv
 RIPPLE ?= build/model/model_ripple.csv
+PLOT_PY ?= python3
 .PHONY: plots
 plots:
-	python3 scripts/datasheet_plots.py --sweep $(SWEEP) --ripple $(RIPPLE) --out doc/plots
+	$(PLOT_PY) scripts/datasheet_plots.py --sweep $(SWEEP) --ripple $(RIPPLE) --out doc/plots
 
 # the project's own measurement of two of the kit's rules on every drawn GDS (LU.b latch-up
 # distance and wide-metal spacing): scripts/layout_rules.py, tested in tests/test_layout_rules.py

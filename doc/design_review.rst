@@ -50,7 +50,7 @@ First review (R1 to R9)
      - the ripple filter was budgeted on a sine at typical
      - the model bench fits three poles to the lpf's response with its corner passives and the
        next stage's 2 pF at every corner (p1_hz, p2_hz, p3_hz) and takes the ripple through them
-       (sign-off run of commit 4f8f340: lowest pole 0.87 kHz tt, 0.74 kHz ss_cold, 0.72 kHz
+       (sign-off run of commit 44762df: lowest pole 0.87 kHz tt, 0.74 kHz ss_cold, 0.72 kHz
        ss_hot, 1.04 kHz ff_hot; ripple 73.6 uVpp at ff_hot, model on extracted OTA runs)
      - run
    * - R6
@@ -67,7 +67,7 @@ First review (R1 to R9)
      - the agreement limit was below what the model left out
      - the agreement bench: the channel deck and the model from its own block runs at tt (gain
        and intercept with the core loading the input); the model prints the parameters it took
-       (sign-off run of commit 4f8f340: +0.190 mV, model 538.10 mV against 537.91 mV, drawn
+       (sign-off run of commit 44762df: +0.187 mV, model 539.04 mV against 538.85 mV, drawn
        cells extracted)
      - run
    * - R9
@@ -104,7 +104,7 @@ Second review (S1 to S5)
      - chop_seq runs the whole reset sequence again when hold falls, then the settling count
        (logic bench); bench ``channel_hold`` holds the choppers for six periods, reruns the
        sequence and judges the transfer after ready (row transfer_after_hold: ``channel_hold
-       tt`` +0.012 %)
+       tt`` +0.188 %, sign-off run of commit 44762df)
      - run (the channel with chop_seq's sequence from the bench, design note 45)
    * - S3
      - offset, gain and phase margin judged on schematics, though bound to extracted transistors
@@ -117,8 +117,9 @@ Second review (S1 to S5)
      - the nonlinearity row leaves out the amplifier's change with temperature
      - the model bench runs the ccia with the real core at -40, 27 and 125 C at each corner,
        inputs straight and swapped, and the model takes gain and intercept as tables against
-       temperature (sign-off run of commit 4f8f340: nonlinearity 0.109 C at tt, 0.217 C at
-       ss_cold and ss_hot, where the gain dips by about 0.06 % in the middle of the range)
+       temperature (sign-off run of commit 44762df: nonlinearity 0.051 C at tt, 0.187 C at
+       ss_cold and ss_hot, 0.158 C at ff_hot; the gain dips by about 0.08 % in the middle of
+       the range and the core is set to bow against it, design note 51)
      - run
    * - S5
      - one rst signal cannot release the bias switches before the plates

@@ -86,8 +86,8 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 
 ## Results
 
-Figures from the clean clone's `.ci/run` on commit 4f8f340 (`signoff run
-signoff/chopthermo.toml`, 2026-12-24 21:10; doc/results.md lists every run and figure; the
+Figures from the clean clone's `.ci/run` on commit 44762df (`signoff run
+signoff/chopthermo.toml`, 2026-12-25 00:54; doc/results.md lists every run and figure; the
 datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row the four
 drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts (capacitance
 only); the reference, the bipolar core, the phase generator and the filter are schematic, so the
@@ -96,18 +96,18 @@ model's, with parameters from block runs on the same netlists.
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.253 % | tt, -40 C (+0.012 % at 27 C, -0.143 % at 125 C) | drawn cells extracted |
-| transfer at every corner | within +-2 % | -0.299 % | ss_hot | drawn cells extracted |
-| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | +0.012 % | tt | drawn cells extracted |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.293 % | tt, 125 C (+0.187 % at 27 C, +0.032 % at -40 C) | drawn cells extracted |
+| transfer at every corner | within +-2 % | +0.422 % | ff_hot | drawn cells extracted |
+| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | +0.188 % | tt | drawn cells extracted |
 | supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the logic's own current not in it) | drawn cells extracted |
-| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 24.5 uV | tt, 30 fixed-seed samples | drawn cells extracted |
-| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.767 % | ss_hot (-0.661 % over 30 mismatch samples) | drawn cells extracted |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 33.7 uV | tt, 30 fixed-seed samples (stretch missed: design note 54) | drawn cells extracted |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.766 % | ss_hot (-0.660 % over 30 mismatch samples) | drawn cells extracted |
 | OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.3 over 5 mismatch samples) | drawn cells extracted |
 | CMFB phase margin | at least 55 deg | 77.4 deg | ff_hot (77.7 over 5 mismatch samples) | drawn cells extracted |
-| PTAT reference settling after a 10 us ramp | at most 50 us | 1.17 us | tt | schematic (ota_core extracted as the load) |
+| PTAT reference settling after a 10 us ramp | at most 50 us | 1.15 us | tt | schematic (ota_core extracted as the load) |
 | ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 73.6 uVpp | ff_hot | model (transistor run at the equilibrium: 44.0 uVpp, project row) |
-| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.217 C | ss_cold (0.109 C tt; stretch missed at ss_cold and ss_hot) | model |
-| model against the extracted channel | within +-0.36 mV | +0.190 mV | tt, 27 C | model and drawn cells extracted |
+| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.187 C | ss_cold (0.051 C tt; stretch missed at ss_cold, ss_hot and ff_hot) | model |
+| model against the extracted channel | within +-0.36 mV | +0.187 mV | tt, 27 C | model and drawn cells extracted |
 | logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.118 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
@@ -127,7 +127,7 @@ Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. Th
 the specification's ranges (doc/crossings.md, run of 2026-12-24 15:45 on commit 1fafdc0,
 outside CI, before the model and the logic) gave every block's shortest bench its figures.
 The four planted faults are caught: CHfb's phases swapped (gain row), the curvature sink's tap
-from the wrong end of its divider (the model's nonlinearity row, 1.29 C), rst_bias released
+from the wrong end of its divider (the model's nonlinearity row, 1.45 C at ss_cold), rst_bias released
 with rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS).
 
 ## Use
@@ -147,9 +147,9 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the six crossings of the specification's ranges (outside CI, about five minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
-A clean clone's `.ci/run` on 8 cores (commit 4f8f340, empty HOME, bare PATH) took 1706 s in
-`make test`: cap_array 11 s, chopper 8 s, chopthermo 1638 s (spec 1423 s, faults 214 s),
-ota_cms 13 s, ota_core 10 s; within CI's 30 minutes with little to spare (design note 50).
+A clean clone's `.ci/run` on 8 cores (commit 44762df, empty HOME, bare PATH) took 1733 s in
+`make test` (1738 s in all): cap_array 10 s, chopper 8 s, chopthermo 1667 s (spec 1451 s, faults
+216 s), ota_cms 13 s, ota_core 9 s; within CI's 30 minutes with little to spare (design notes 50, 52).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each

@@ -21,11 +21,12 @@ Every figure says what it was simulated on and which run gave it:
   are still schematic, and the run says so.
 
 The specification table is filled from the whole sign-off run of a clean clone's CI (`signoff run
-signoff/chopthermo.toml` in `make test`, commit 4f8f340, 2026-12-24 21:10; doc/results.md lists
+signoff/chopthermo.toml` in `make test`, commit 44762df, 2026-12-25 00:54; doc/results.md lists
 every run). The characterisation figures below come from development decks
 (benches/dev/dev_ds_channel.sp, dev_ds_zout.sp, dev_noise.sp) run outside CI through
-`signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes), on commit f3fd143
-with those decks added to it. Under `signoff sim` the four drawn cells are extracted wherever a
+`signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes): dev_ds_channel
+and dev_noise on commit 44762df (the core of design note 51), dev_ds_zout on commit f3fd143 with
+that deck added to it (blocks/lpf.sp is the same at 44762df). Under `signoff sim` the four drawn cells are extracted wherever a
 deck holds them.
 
 ## Block diagram
@@ -149,7 +150,7 @@ run of commit d70eabe), within the row's 0.3 C; the core alone 0.375 C (mean
 the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
-from the CSV files of the model bench in the clean clone's sign-off run (commit 4f8f340): the
+from the CSV files of the model bench in the clean clone's sign-off run (commit 44762df): the
 transfer and the nonlinearity at ss_cold (the worst corner for it), the ripple at ff_hot (the
 worst corner for it):
 
@@ -166,28 +167,28 @@ nothing.
 
 | row | limit | figure | tag (what the row is simulated on) |
 |---|---|---|---|
-| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | +0.253 % worst (tt, -40 C; +0.012 % at 27 C, -0.143 % at 125 C) | transistors: drawn cells extracted, others schematic (bench channel) |
-| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | -0.299 % worst (ss_hot; +0.156 % ss_cold, -0.016 % ff_hot) | transistors: drawn cells extracted, others schematic (bench channel) |
+| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | +0.293 % worst (tt, 125 C; +0.187 % at 27 C, +0.032 % at -40 C) | transistors: drawn cells extracted, others schematic (bench channel) |
+| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | +0.422 % worst (ff_hot; -0.089 % ss_cold, +0.144 % ss_hot) | transistors: drawn cells extracted, others schematic (bench channel) |
 | Supply current, averaged over whole chopping periods (tt) | at most 40 uA | 21.16 uA (analog channel; the logic's own current not included, design note 45) | transistors: drawn cells extracted, others schematic (bench channel) |
-| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | -24.5 uV (\|mean\| + 3 sigma; samples from -24.5 to +22.9 uV) | transistors: drawn cells extracted, others schematic (bench offset) |
-| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | -0.767 % worst (ss_hot) | transistors: drawn cells extracted, others schematic (bench gain) |
+| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | +33.7 uV (\|mean\| + 3 sigma; -33.3 to +33.7 uV; design note 54) | transistors: drawn cells extracted, others schematic (bench offset) |
+| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | -0.766 % worst (ss_hot) | transistors: drawn cells extracted, others schematic (bench gain) |
 | OTA phase margin in the closed loop, choppers held in either phase | at least 55 deg | 90.2 deg worst (ss_cold) | transistors: drawn cells extracted, others schematic (bench stability) |
 | Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | 77.4 deg worst (ff_hot) | transistors: drawn cells extracted, others schematic (bench stability) |
-| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | 1.17 us worst (tt) | transistors: schematic reference, extracted ota as its load (bench startup) |
+| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | 1.15 us worst (tt) | transistors: schematic reference, extracted ota as its load (bench startup) |
 | Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | 73.6 uVpp worst (ff_hot; 40.8 tt, 23.7 ss_cold, 18.1 ss_hot) | model, on the extracted OTA's output ripple |
-| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.217 C worst (ss_cold; 0.109 tt, 0.217 ss_hot, 0.023 ff_hot) | model |
-| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.190 mV (model 538.10 mV, transistors 537.91 mV, 27 C) | model and transistors (bench agreement) |
-| Residual input-referred offset, stretch | -30 to +30 uV | -24.5 uV (met) | as the offset row |
-| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.217 C: missed at ss_cold and ss_hot (0.217 C), met at tt (0.109) and ff_hot (0.023) | model |
+| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.187 C worst (ss_cold; 0.051 tt, 0.187 ss_hot, 0.158 ff_hot) | model |
+| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.187 mV (model 539.04 mV, transistors 538.85 mV, 27 C) | model and transistors (bench agreement) |
+| Residual input-referred offset, stretch | -30 to +30 uV | +33.7 uV: missed (-24.5 uV, met, with the core before design note 51: another set of draws, design note 54) | as the offset row |
+| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.187 C: missed at ss_cold, ss_hot (0.187 C) and ff_hot (0.158), met at tt (0.051) | model |
 | Self-checking bench of the logic around the channel model: failed checks | 0 | 0 | chop_seq RTL with the model (Icarus) |
 | Reset test in Icarus: outputs unknown after reset | 0 | 0 (RTL and synthesised netlist) | chop_seq RTL (Icarus) |
 | Worst setup slack at the slow corner, 5 % derate | at least 0 ns | 24999 ns (50 us clock) | chop_seq through the kit's stock OpenROAD flow |
 | Worst hold slack at the fast corner, 5 % derate | at least 0 ns | 0.118 ns | chop_seq through the kit's stock OpenROAD flow |
 | Routing and DRC violations after the stock flow | 0 | 0 | chop_seq through the kit's stock OpenROAD flow |
-| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | +0.012 % | transistors: drawn cells extracted, others schematic (bench channel_hold) |
+| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | +0.188 % | transistors: drawn cells extracted, others schematic (bench channel_hold) |
 | Filter-output ripple at the pseudo-resistor equilibrium, 0.63 mV OTA offset, 8 ms from release, ff_hot (project row, second review S1) | at most 90 uV | 44.0 uVpp (OTA square wave 18.9 mVpp, against the model equation's 27.4) | transistors: drawn cells extracted, others schematic (bench ripple_eq) |
 | Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | 0.632 mV | transistors: extracted ota (bench ripple_eq) |
-| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | -0.661 % worst (sample 3) | transistors: drawn cells extracted, others schematic (bench gain) |
+| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | -0.660 % worst (sample 3) | transistors: drawn cells extracted, others schematic (bench gain) |
 | OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 90.3 deg worst (sample 4) | transistors: drawn cells extracted, others schematic (bench stability) |
 | CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 77.7 deg worst (sample 5) | transistors: drawn cells extracted, others schematic (bench stability) |
 
@@ -198,14 +199,14 @@ closed loop's time constant after the release, plus the OTA output's ripple (the
 one period from a ccia run and the equilibrium square wave of the 3-sigma offset, A = Vos x GBW
 x T/2, second review S1), then three real poles and the output loading. The logic in it is
 rtl/chop_seq.sv as written. Parameters per corner, from the model bench's own block runs in the
-sign-off run of commit 4f8f340 (drawn cells extracted):
+sign-off run of commit 44762df (drawn cells extracted):
 
 | corner | G at the corner's temperature | Voff | GBW (fc / beta) | equilibrium square wave | lowest filter pole | nonlinearity | ripple |
 |---|---|---|---|---|---|---|---|
-| tt (27 C) | 9.7590 | -0.001 mV | 238.0 kHz | 23.6 mVpp | 875 Hz | 0.109 C | 40.8 uVpp |
-| ss_cold (-40 C) | 9.7407 | -0.014 mV | 221.9 kHz | 22.0 mVpp | 739 Hz | 0.217 C | 23.7 uVpp |
-| ss_hot (125 C) | 9.7371 | +0.214 mV | 188.5 kHz | 18.7 mVpp | 717 Hz | 0.217 C | 18.1 uVpp |
-| ff_hot (125 C) | 9.7801 | +0.199 mV | 277.2 kHz | 27.4 mVpp | 1042 Hz | 0.023 C | 73.6 uVpp |
+| tt (27 C) | 9.761 | -0.005 mV | 238.0 kHz | 23.6 mVpp | 875 Hz | 0.051 C | 40.8 uVpp |
+| ss_cold (-40 C) | 9.742 | -0.015 mV | 221.9 kHz | 22.0 mVpp | 739 Hz | 0.187 C | 23.7 uVpp |
+| ss_hot (125 C) | 9.741 | +0.217 mV | 188.5 kHz | 18.7 mVpp | 717 Hz | 0.187 C | 18.2 uVpp |
+| ff_hot (125 C) | 9.782 | +0.198 mV | 277.2 kHz | 27.4 mVpp | 1042 Hz | 0.158 C | 73.6 uVpp |
 
 The equilibrium cannot be reached in a run at three corners (Rps x Ctot is 0.4 s and more), so
 the model takes the square wave from the equation at every corner; the transistor run that
@@ -222,41 +223,42 @@ doc/results.md lists their figures.
 ## Sensitivity to the supply
 
 Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at vdd=1.08,1.2,1.32` (commit
-f3fd143 with the datasheet's decks; tag: drawn cells extracted, ptat_ref, bjt_core, nog and lpf
+44762df; tag: drawn cells extracted, ptat_ref, bjt_core, nog and lpf
 schematic). The channel at tt, 27 C, from a 10 us supply ramp, rst_n released at 80 us, the
 output averaged over 2.0 to 2.2 ms (four whole periods).
 
 | vdd | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
 |---|---|---|---|
-| 1.08 V | 537.830 mV | -0.003 % | 20.23 uA |
-| 1.20 V | 537.903 mV | +0.011 % | 21.16 uA |
-| 1.32 V | 537.979 mV | +0.025 % | 22.04 uA |
+| 1.08 V | 538.702 mV | +0.159 % | 20.23 uA |
+| 1.20 V | 538.845 mV | +0.186 % | 21.16 uA |
+| 1.32 V | 538.959 mV | +0.207 % | 22.04 uA |
 
-Supply sensitivity of the transfer: +0.62 mV/V, or +0.35 C/V at 1.792 mV/C (end points; the two
-halves give 0.61 and 0.63 mV/V). Over the whole supply range the output moves by 0.15 mV
-(0.08 C). The run does not separate the paths; the bipolar core's mirrors, whose VSD is
-vdd - VBE, are the one the design budgets (VT / VA, L = 8 um).
+Supply sensitivity of the transfer: +1.07 mV/V, or +0.60 C/V at 1.792 mV/C (end points; the two
+halves give 1.19 and 0.95 mV/V). Over the whole supply range the output moves by 0.26 mV
+(0.14 C). With the core before design note 51 the same deck gave +0.62 mV/V (commit f3fd143).
+The run does not separate the paths, so it does not say which one grew; the bipolar core's
+mirrors, whose VSD is vdd - VBE, are the one the design budgets (VT / VA, L = 8 um).
 
 ## Sensitivity to the chopping frequency
 
 Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at fch=16k,25k` and the 20 kHz
-run above (commit f3fd143 with the datasheet's decks; tag: drawn cells extracted, ptat_ref,
+run above (commit 44762df; tag: drawn cells extracted, ptat_ref,
 bjt_core, nog and lpf schematic). The same deck with the clock period 1/fch, rst_n released in
 the middle of a p1 half period, the output averaged over the whole periods in the last 200 us
 (three at 16 kHz, four at 20 kHz, five at 25 kHz).
 
 | fch | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
 |---|---|---|---|
-| 16 kHz | 539.048 mV | +0.224 % | 21.15 uA |
-| 20 kHz | 537.903 mV | +0.011 % | 21.16 uA |
-| 25 kHz | 536.472 mV | -0.255 % | 21.16 uA |
+| 16 kHz | 539.970 mV | +0.395 % | 21.16 uA |
+| 20 kHz | 538.845 mV | +0.186 % | 21.16 uA |
+| 25 kHz | 537.441 mV | -0.075 % | 21.16 uA |
 
-Chopping-frequency sensitivity of the transfer at tt, 27 C: -0.286 mV/kHz, or -0.160 C/kHz
-(-0.053 % of the output per kHz), the same on both intervals (-1.145 mV from 16 to 20 kHz,
--1.431 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
+Chopping-frequency sensitivity of the transfer at tt, 27 C: -0.281 mV/kHz, or -0.157 C/kHz
+(-0.052 % of the output per kHz), the same on both intervals (-1.125 mV from 16 to 20 kHz,
+-1.404 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
 capacitors: each half period Cin is recharged through the core's source resistance, an average
 loss of 4 f Cin (re1 + re8), with re = VT / 2 uA = 12.9 kOhm on each side: 4 x 5.05 pF x 25.9 kOhm
-= 0.052 % per kHz. Extrapolated to zero frequency the output would be 1.06 % higher; the drawn
+= 0.052 % per kHz. Extrapolated to zero frequency the output would be 1.04 % higher; the drawn
 ratio takes that loss in at 20 kHz. A clock held within 1 % of 20 kHz keeps the transfer within
 0.06 mV (0.03 C). The duty cycle was not varied.
 
@@ -341,7 +343,7 @@ the time constant.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the chopped
 channel's noise is an estimate from .noise with the choppers held in p1 (rst low, every phase
 static), not a simulation of the chopped circuit. Run: dev_noise at each corner (commit
-f3fd143 with the datasheet's decks; tag: chopper, cap_array, ota_core and ota_cms extracted,
+44762df; tag: chopper, cap_array, ota_core and ota_cms extracted,
 ptat_ref, bjt_core and lpf schematic). The real reference and bipolar core drive CHin; the loop
 closes through CHfb; the lpf and the 2 pF loads follow. A held chopper leaves its switches fully
 on at VDS = 0; CHin's devices alone (sg13_lv_nmos 3u and sg13_lv_pmos 6u, L = 0.13u) gave a
@@ -351,14 +353,14 @@ not kept).
 | quantity | tt | ss_cold | ss_hot | ff_hot | note |
 |---|---|---|---|---|---|
 | closed-loop gain, held, at 200 Hz / 20 kHz | 9.85 / 6.09 | 9.86 / 5.92 | 9.85 / 5.32 | 9.77 / 6.47 | the loop's crossover is near 16 kHz |
-| input-referred density at 1 kHz | 196 nV/rtHz | 131 | 219 | 815 | unchopped: the OTA's 1/f and the held loop's low-frequency noise are in it |
-| input-referred density at 20 kHz | 69.8 nV/rtHz | 59.3 | 84.8 | 90.4 | chopping moves the amplifier's noise around the chopping frequency to baseband: this stands for the amplifier's baseband density in the chopped channel |
-| the bipolar core's own dVBE density at 10 Hz / 1 kHz / 20 kHz | 279 / 35.7 / 23.3 nV/rtHz | 258 / 33.3 / 21.9 | 360 / 46.4 / 30.4 | 312 / 39.7 / 25.7 | chopped with the signal, so it stays at baseband, its 1/f included |
+| input-referred density at 1 kHz | 196 nV/rtHz | 131 | 218 | 815 | unchopped: the OTA's 1/f and the held loop's low-frequency noise are in it |
+| input-referred density at 20 kHz | 69.6 nV/rtHz | 59.4 | 84.3 | 90.2 | chopping moves the amplifier's noise around the chopping frequency to baseband: this stands for the amplifier's baseband density in the chopped channel |
+| the bipolar core's own dVBE density at 10 Hz / 1 kHz / 20 kHz | 273 / 35.0 / 22.8 nV/rtHz | 254 / 32.7 / 21.5 | 352 / 45.4 / 29.8 | 306 / 39.0 / 25.2 | chopped with the signal, so it stays at baseband, its 1/f included |
 | the filter's noise bandwidth | 968 Hz | 817 | 792 | 1154 | integral of \|H(f)/H(0)\|^2 |
-| amplifier's part at the filter output | 20.2 uV rms | 15.5 | 22.0 | 28.8 | the 20 kHz density less the core's there (in power), x the gain at 200 Hz, over the noise bandwidth |
-| core's part at the filter output | 23.3 uV rms | 21.2 | 29.5 | 26.4 | its density x the gain through the filter, 1 Hz to 1 MHz |
+| amplifier's part at the filter output | 20.2 uV rms | 15.6 | 21.9 | 28.8 | the 20 kHz density less the core's there (in power), x the gain at 200 Hz, over the noise bandwidth |
+| core's part at the filter output | 22.9 uV rms | 20.9 | 28.8 | 25.9 | its density x the gain through the filter, 1 Hz to 1 MHz |
 | the filter's own noise at its output | 28.6 uV rms | 24.3 | 31.8 | 34.2 | its resistors, 1 Hz to 1 MHz (about kT/C of the last section) |
-| **output noise, chopped estimate** | **42.0 uV rms (23 mC)** | **35.8 (20 mC)** | **48.6 (27 mC)** | **51.9 (29 mC)** | the three in power, 1 Hz to 1 MHz |
+| **output noise, chopped estimate** | **41.8 uV rms (23 mC)** | **35.6 (20 mC)** | **48.1 (27 mC)** | **51.6 (29 mC)** | the three in power, 1 Hz to 1 MHz |
 | output noise of the held (unchopped) loop | 1.62 mV rms | 0.88 | 1.74 | 8.64 | for contrast only: the OTA's 1/f and the pseudo-resistors' noise at low frequency, which chopping moves away |
 
 Runs: `signoff sim build/dev.toml dev_noise --corner tt` and `--corner ss_cold,ss_hot,ff_hot`.

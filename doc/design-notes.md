@@ -443,3 +443,17 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    of about 1 C. Model bench after the fix (schematic, signoff sim ... model, one corner each,
    this session): tt 0.051 C, ss_cold 0.187 C, ss_hot 0.187 C, ff_hot 0.158 C (limit 0.3 C;
    with the core before note 51: 0.109, 0.217, 0.217, 0.023 C).
+54. **The offset's stretch row after the new core: another set of draws.** The clean clone's
+   CI on commit 44762df gave the offset row |mean| + 3 sigma 33.7 uV (limit 100 uV, met) and so
+   missed the stretch row's 30 uV, where the same bench had given 24.5 uV with the core before
+   note 51. The bench puts both CHin inputs on vbe1 of the real core, so the core's own
+   mismatch cannot make a differential input there. The same bench at tt with the old
+   blocks/bjt_core.sp (commit 500253b) in a copy of the tree, this session, gave 24.5 uV again;
+   per sample, the two runs' offsets do not correlate (correlation -0.10 over the 30 samples;
+   sample 1: +1.5 uV against +17.6 uV) and the sigma went from 7.9 to 11.2 uV with the mean
+   near zero in both. Reading: the mismatch draws of the kit are taken device by device, so the
+   core's 30 more bipolar devices and 5 fewer resistors ahead of the ccia in the bench give the
+   ota, the chopper and the array another set of draws; with 30 samples a sigma is known to
+   about 13 % (one sigma), and 7.9 against 11.2 uV is two such sets about 2.4 of those apart.
+   This reading was not proved by a run with the core's draws held; no attempt was made on the
+   stretch row, which gates nothing.
