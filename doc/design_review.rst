@@ -75,8 +75,8 @@ First review (R1 to R9)
      - chop_seq drops ready at once while hold is high and counts it again after the rerun
        reset sequence; the logic bench checks ready low in hold, hold in either phase and a clock
        stopped for 5 periods (logic.failures); bench ``channel_hold`` prints the OTA output's
-       shift while the choppers stand still (``channel_hold tt``: 3.77 mV, about 2.1 C at the
-       output once filtered; the datasheet says so)
+       shift while the choppers stand still (``channel_hold tt``: 3.66 mV in the sign-off run of
+       commit 44762df, about 2.0 C at the output once filtered; the datasheet says so)
      - run (the logic in Icarus; the channel with chop_seq's sequence from the bench, design
        note 45)
 
@@ -97,8 +97,8 @@ Second review (S1 to S5)
      - shown by dev_ripple_eq ff_hot (Cc 8 pF: 140 uVpp at 6 ms, still rising, against 90);
        fixed with Cc 24 pF a side (GBW 185 to 277 kHz); the row ripple_equilibrium (bench
        ``ripple_eq``, 8 ms at ff_hot) holds it, with every gp-side pair device shifted (R13)
-     - fixed; the model's ripple row must take its figure at this equilibrium (model's pending
-       row)
+     - fixed; the model takes the OTA output's square wave at this equilibrium from the equation
+       at every corner (the model bench's a_sq_mvpp; the datasheet, The model)
    * - S2
      - after a hold, ready rises while the array still carries a false charge
      - chop_seq runs the whole reset sequence again when hold falls, then the settling count

@@ -86,10 +86,10 @@ lpf (about 0.07 mm2 of rppd and cap_cmim, estimate) are not drawn yet.
 
 While held (hold high), the output moves by the OTA's offset over the feedback factor (design
 review R9): the hold case of the channel bench (`channel_hold tt`, choppers held in p2 for six
-periods, drawn cells extracted) saw the OTA output move by 3.77 mV, about 2.1 C once it reaches
-the filter output; ready is low for that reason, and when hold falls chop_seq runs the whole
-reset sequence again before counting ready anew (second review S2; the transfer afterwards is a
-row of the table below).
+periods, drawn cells extracted; sign-off run of commit 44762df) saw the OTA output move by
+3.66 mV, about 2.0 C once it reaches the filter output; ready is low for that reason, and when
+hold falls chop_seq runs the whole reset sequence again before counting ready anew (second
+review S2; the transfer afterwards is a row of the table below).
 
 The logic, chop_seq (rtl/chop_seq.sv), passes clk to the phase generator as chop, held at
 hold_ph while hold is high (hold is synchronised by two flops: it takes effect within three
