@@ -15,9 +15,12 @@ It exits non-zero unless both runs gave all 30 draws at all 12 temperatures and 
 tables are there.
 """
 import glob
-import math
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+import measure  # noqa: E402  (scripts/measure.py: the two-point trim and |mean| + 3 sigma)
 
 RUNS = "build/signoff/dev.sim.dev_core_mc/spec/dev_core_mc/tt_sample_*/run.log"
 PARAMS = "build/signoff/chopthermo.sim.model/spec/model/tt/params.txt"
@@ -39,15 +42,14 @@ def quad(ts, vs, t):
 
 
 def trimmed_error(v):
-    """Largest |temperature read - temperature| through the line fixed at the two ends."""
-    return max(abs(-40.0 + (x - v[0]) / (v[-1] - v[0]) * 165.0 - t) for x, t in zip(v, TEMPS))
+    """Largest |temperature read - temperature| through the line fixed at -40 and 125 C."""
+    return measure.two_point_trim(TEMPS, v)[1]
 
 
 def stats(name, xs):
-    m = sum(xs) / len(xs)
-    s = math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
+    m3s, m, s = measure.three_sigma(xs)
     print("core-mismatch: %s: %d draws, mean %.3f C, sigma %.3f C, |mean| + 3 sigma %.3f C, "
-          "worst %.3f C" % (name, len(xs), m, s, abs(m) + 3 * s, max(xs)))
+          "worst %.3f C" % (name, len(xs), m, s, m3s, max(xs)))
 
 
 def main():

@@ -39,7 +39,6 @@ XC5 vdd 0 vbp p5 n5 corex ns=4 nq=4 nt=72 nbl=648 nxs=1e-4
 .options reltol=1e-6 gmin=1e-10  ; as the model's core run (design note 53)
 .nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
 .control
-set ncopy = 6
 let nc = 6
 let temps = vector(12)*15 - 40
 let acc = vector(12*nc)
