@@ -5,7 +5,8 @@ block runs made here at the same corner.
 signoff runs it once per corner (signoff/chopthermo.toml, bench model) with $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST (the cells, extracted where drawn) and $SIGNOFF_DIR. It
 1. runs the blocks (model/blockruns.py, decks in model/runs/): ptat_ref and bjt_core over -40
-   to 125 C (dVBE table); the ccia with its real core and the lpf as its load at three
+   to 125 C in 1 C steps (dVBE table; its largest second difference is printed as dvbe_d2_uv,
+   and a sweep that is not smooth fails the bench); the ccia with its real core and the lpf as its load at three
    temperatures (-40, 27, 125 C), inputs straight and swapped (gain and intercept tables,
    interpolated quadratically by the model; second review S4);
    the lpf's response with its corner passives (three poles, design review R5); the closed
@@ -74,7 +75,7 @@ def main():
     print("ripple_uvpp = %.6g" % (ripple * 1e6))
     print("vout_mv = %.6g" % (vout[k] * 1e3))
     print("error_pct = %.6g" % (100 * (vout[k] / ideal(corner_temp) - 1)))
-    for name in ("dvbe_mv", "gain", "voff_mv", "gbw_khz", "fc_khz", "beta", "vos_mv", "a_sq_mvpp",
+    for name in ("dvbe_d2_uv", "dvbe_mv", "gain", "voff_mv", "gbw_khz", "fc_khz", "beta", "vos_mv", "a_sq_mvpp",
                  "spike_mvpp", "p1_hz", "p2_hz", "p3_hz", "rout_kohm"):
         print("%s = %.6g" % (name, figs[name]))
 

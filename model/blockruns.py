@@ -9,7 +9,6 @@ marker lines '* @temp' and '* @inputs' become a .temp line and the ccia's input 
 A run that ngspice stops short, reports an error in, or leaves without a figure raises
 BlockRunError: a bench that cannot be judged prints no figure.
 """
-import cmath
 import math
 import os
 import re
@@ -22,6 +21,8 @@ import measure  # noqa: E402  (scripts/measure.py)
 
 TPER = 50e-6        # chopping period of the benches' clock (benches/include/force.inc)
 CLKDEL = 15e-6      # first rising clk edge in model/runs/ccia.sp: p1 starts at 15 us + k x 50 us
+DVBE_D2_MAX_UV = 1.0  # the core sweep's largest second difference in 1 C steps, uV: 0.3 uV
+#                       where smooth; the wrong solution of design note 55 gave 125 uV
 VOS_3SIGMA = 0.63e-3  # the OTA's 3-sigma chopped offset, V: above the simulated 0.59 mV
 #                       (design note 26), the same shift that the ripple_eq bench applies
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|^error:|Timestep too small|simulation\(s\) aborted|"
@@ -112,7 +113,7 @@ def wrdata_pairs(path, nvec):
 
 
 def interp(x, xs, ys):
-    """Linear interpolation in a rising table (the core's 5 C grid)."""
+    """Linear interpolation in a rising table (the core's 1 C grid)."""
     if not xs[0] <= x <= xs[-1]:
         raise BlockRunError("%g outside the table %g..%g" % (x, xs[0], xs[-1]))
     for k in range(1, len(xs)):
@@ -123,12 +124,19 @@ def interp(x, xs, ys):
 
 
 def core_run(folder, header, netlist):
-    """dVBE against temperature, the core as the channel biases it: (temps, dvbe)."""
+    """dVBE against temperature, the core as the channel biases it, from a DC sweep in 1 C
+    steps: (temps, dvbe, d2_uv), d2_uv the sweep's largest second difference in uV. A sweep
+    whose largest second difference is above DVBE_D2_MAX_UV has landed on another DC solution
+    somewhere (design note 55): it raises BlockRunError, so it never becomes a nonlinearity."""
     run_deck("model/runs/core.sp", folder, "core", header, netlist)
     t, dvbe = wrdata_pairs(os.path.join(folder, "core", "dvbe.txt"), 1)
-    if len(t) < 30 or abs(t[0] + 40) > 1e-6 or abs(t[-1] - 125) > 1e-6:
-        raise BlockRunError("core sweep does not span -40 to 125 C")
-    return t, dvbe
+    if len(t) != 166 or any(abs(x - (-40.0 + k)) > 1e-6 for k, x in enumerate(t)):
+        raise BlockRunError("core sweep is not -40 to 125 C in 1 C steps (%d points)" % len(t))
+    d2_uv = max(abs(dvbe[k + 1] - 2 * dvbe[k] + dvbe[k - 1]) for k in range(1, len(t) - 1)) * 1e6
+    if not d2_uv <= DVBE_D2_MAX_UV:
+        raise BlockRunError("the core's dVBE sweep is not smooth: largest second difference "
+                            "%.3g uV in 1 C steps (at most %g): another DC solution" % (d2_uv, DVBE_D2_MAX_UV))
+    return t, dvbe, d2_uv
 
 
 def ccia_run(folder, header, netlist, temp, swapped):
@@ -287,7 +295,7 @@ def block_parameters(folder, header, netlist, temps, corner_temp, with_gbw=True,
         for sw in (False, True):
             jobs[(t, sw)] = (lambda t=t, sw=sw: ccia_run(folder, header, netlist, t, sw))
     res = parallel(jobs, workers)
-    tc, dvbe = res["core"]
+    tc, dvbe, d2_uv = res["core"]
     poles, rout = res["lpf"]
     g_v, voff_v = [], []
     for t in temps:
@@ -297,11 +305,13 @@ def block_parameters(folder, header, netlist, temps, corner_temp, with_gbw=True,
         g_v.append((a - b) / (2 * d))
         voff_v.append((a + b) / 2)
     spikes = spike_table(res[(corner_temp, False)]["period"])
-    p = {"dvbe_t": tc, "dvbe_v": dvbe, "g_t": temps, "g_v": g_v, "voff_t": temps,
+    # the model's table: every fifth point of the 1 C sweep, which the model interpolates
+    # quadratically (its tables hold 64 points)
+    p = {"dvbe_t": tc[::5], "dvbe_v": dvbe[::5], "g_t": temps, "g_v": g_v, "voff_t": temps,
          "voff_v": voff_v, "p1_hz": [poles[0]], "p2_hz": [poles[1]], "p3_hz": [poles[2]],
          "rout": [rout], "t_chop_ns": [TPER * 1e9], "spike_v": spikes}
     figs = {"p1_hz": poles[0], "p2_hz": poles[1], "p3_hz": poles[2], "rout_kohm": rout / 1e3,
-            "spike_mvpp": (max(spikes) - min(spikes)) * 1e3}
+            "spike_mvpp": (max(spikes) - min(spikes)) * 1e3, "dvbe_d2_uv": d2_uv}
     k = temps.index(corner_temp)
     figs["gain"] = g_v[k]
     figs["voff_mv"] = voff_v[k] * 1e3

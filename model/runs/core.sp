@@ -1,8 +1,11 @@
 model block run: ptat_ref and bjt_core, dVBE over -40 to 125 C
 * The core as the channel biases it: ptat_ref's vbp into bjt_core, ibias into the ota's bias
 * input (the ota held in reset, every phase low), the CHin gates on vbe1 and vbe8 drawing no DC.
-* A DC sweep of the temperature, 5 C steps: benches/model.py reads dvbe.txt (temperature,
-* vbe1 - vbe8) and vbe1.txt and hands the table to the model as dvbe_t, dvbe_v.
+* A DC sweep of the temperature in 1 C steps: model/blockruns.py reads dvbe.txt (temperature,
+* vbe1 - vbe8), prints the sweep's largest second difference (dvbe_d2_uv) and refuses a table
+* that is not smooth; the model gets every fifth point (dvbe_t, dvbe_v). In 5 C steps the sweep
+* landed on another DC solution at ff, 1.08 V: 125 uV off from -25 C upwards, where the 1 C
+* sweep of the same deck is smooth to 0.3 uV (design note 55).
 .include blocks/ccia.sp  ; the ota (ota_core + ota_cms)
 VDD vdd 0 {vdd}
 XREF vdd 0 vbp ibias ptat_ref
@@ -15,7 +18,7 @@ Cw_vbe8 vbe8 0 20f
 * kept a 12 uV step between -30 and -25 C, 0.6 C in the trimmed error (design note 53)
 .nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
 .control
-dc temp -40 125 5
+dc temp -40 125 1
 let dvbe = v(vbe1) - v(vbe8)
 wrdata dvbe.txt dvbe
 wrdata vbe1.txt v(vbe1)

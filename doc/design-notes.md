@@ -457,3 +457,23 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    about 13 % (one sigma), and 7.9 against 11.2 uV is two such sets about 2.4 of those apart.
    This reading was not proved by a run with the core's draws held; no attempt was made on the
    stretch row, which gates nothing.
+
+## The whole specified range (issue 12: ff_cold, the supply's low end at fast)
+55. **The model's dVBE table sat on another DC solution at ff and 1.08 V.** The model bench at
+   ff_hot with vdd 1.08 V (`signoff sim signoff/chopthermo.toml model --corner ff_hot --at
+   vdd=1.08`, drawn cells extracted, core schematic, on commit 4fbf9aa) printed inl_c 0.527 C
+   against the 0.3 C limit, and its ccia gain table g_v read 9.7806, 9.7572, 9.7627 at -40, 27,
+   125 C: a 0.24 % sag, where ff at 1.32 V is flat. The core run's DC sweep in 5 C steps
+   (model/runs/core.sp) carried a step of 125 uV between -30 and -25 C (second differences
+   +125.2 and -125.4 uV there, under 2.1 uV everywhere else); the same deck swept in 1 C steps is
+   smooth (largest second difference 0.295 uV) and lies 125 uV lower from -25 C upwards. The gain
+   table divides the ccia's output by this dVBE, so the step became the sag: g at 27 C came out
+   0.22 % low. Cause: the sweep's Newton path (each point starts from the last) landed on a
+   neighbouring solution within the tolerance band of two 0.7 V nodes whose difference is the
+   figure (the kind of slip of note 53), not the circuit. Fix: the core run sweeps in 1 C steps
+   (22 s of one core), model/blockruns.py prints the sweep's largest second difference
+   (dvbe_d2_uv) and refuses a sweep above 1 uV, so a table that is not smooth fails the bench
+   and never becomes a nonlinearity; the model gets every fifth point. Project row
+   dvbe_table_smooth holds the figure at every corner. The same bench after the fix: g_v 9.7806,
+   9.7783, 9.7772 (flat within 0.035 % end to end), inl_c 0.149 C, dvbe_d2_uv 0.295 uV. So the
+   ccia's gain does not bend at ff and 1.08 V; the 'sag' of design review D2 was this table.
