@@ -11,7 +11,7 @@ XMA2 vbe1 vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit (1 uA) for vbe1
 * ---- follows its own units' area against the Q8 units' mean (as eight Nx=4 devices, Q8 left
 * ---- 0.34 C in place of 0.22 C over mismatch: design note 51). Q1 four units, Q8 32, the sink
 * ---- four; array: Q1 and the sink units in the centre, Q8 around them, a ring of dummies
-XQ1A vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 1 of 4 at 0.5 uA: VBE 0.74 V (-40 C) .. 0.51 V (125 C); four units, as the sink
+XQ1A vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 1 of 4 at 0.5 uA: VBE 0.74 V (-40 C) .. 0.51 V (125 C); the pair four-fold for the sink's matching (design note 51)
 XQ1B vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 2 of 4
 XQ1C vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 3 of 4
 XQ1D vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 4 of 4
@@ -69,6 +69,6 @@ XRB9 rb8  vss  vss rppd w=0.5u l=45u b=71  ; bottom unit 9
 CW1 vbe1 vss 10f  ; wire-load estimate, removed when drawn (route to CHin)
 CW2 vbe8 vss 10f  ; wire-load estimate, removed when drawn (route to CHin)
 CW3 vbp  vss 5f   ; wire-load estimate, removed when drawn (gate line inside the core)
-CW4 ctap vss 5f   ; wire-load estimate, removed when drawn (tap to XQX's base)
+CW4 ctap vss 5f   ; wire-load estimate, removed when drawn (tap to the sink units' bases)
 
 .ends bjt_core

@@ -1,8 +1,8 @@
 * chopthermo_ana: the analog channel of chopthermo (level above the cells; decks include this
-* file). The sequencing logic (chop_seq) drives it in blocks/chopthermo.sp; the decks where the
-* logic does not act (ripple_eq and the model's block runs) drive it from the bench.
+* file). The sequencing logic (chop_seq) drives it in blocks/chopthermo.sp; the decks drive it from
+* bench sources with chop_seq's sequence, as the logic's cells are not in them (design note 45).
 *   chop      the chopping clock into the nog (p1 while high, p2 while low)
-*   rst_ana   high: every phase low, CHin and CHfb short their outputs, the first stage reset
+*   rst_ana   high: every phase low, CHin and CHfb tie their outputs to their input, the ota in its reset state
 *   rst_bias  high: gp, gn tied to their bias (falls one clock before rst_ana)
 .subckt chopthermo_ana vdd vss chop rst_ana rst_bias voutp voutn
 XMBP rstb rst_ana vdd vdd sg13_lv_pmos w=1u    l=0.13u  ; rstb = not rst_ana for the PMOS halves of the reset gates; 2x the NMOS for equal edges

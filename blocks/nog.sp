@@ -1,6 +1,6 @@
 .subckt nog vdd vss clk rst p1 p1b p2 p2b
-* ---- clock input: clk arrives through 1 kOhm with 5 ns edges
-XI0N ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u  ; input inverter: small gate load on the 1 kOhm clk source
+* ---- clock input: chop_seq's chop (in the decks a bench source through 1 kOhm, 5 ns edges)
+XI0N ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u  ; input inverter: small gate load on the clock's 1 kOhm source
 XI0P ckb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x for mobility: threshold near vdd/2
 XI1N ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; restores clk polarity for the p2 NOR
 XI1P ck ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x NMOS width for mobility: symmetric edges on ck
@@ -8,22 +8,22 @@ XI1P ck ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x NMOS width for mobility: s
 XA1N na ckb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; NOR pull-down, one per input: fast fall ends the phase
 XA2N na p2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; feedback from p2 at its load: p1 cannot rise until p2 has fallen
 XA3N na rst vss vss sg13_lv_nmos w=0.3u l=0.13u  ; reset: holds na (and so p1) low
-XA1P sa1 ckb vdd vdd sg13_lv_pmos w=0.9u l=0.13u  ; three in series: 3x the unit PMOS width
-XA2P sa2 p2 sa1 vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, 3x unit width
+XA1P sa1 ckb vdd vdd sg13_lv_pmos w=0.9u l=0.13u  ; three in series: 0.9u each, 3x the 0.3u NMOS
+XA2P sa2 p2 sa1 vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, 0.9u as XA1P
 XA3P na rst sa2 vdd sg13_lv_pmos w=0.9u l=0.13u  ; reset input opens the pull-up
 * ---- NOR B: nb = NOR(ck, p1, rst): high while clk low, p1 low and not in reset -> p2
 XB1N nb ck vss vss sg13_lv_nmos w=0.3u l=0.13u  ; mirror of NOR A (same sizes: equal dead times)
 XB2N nb p1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; feedback from p1 at its load: p2 cannot rise until p1 has fallen
 XB3N nb rst vss vss sg13_lv_nmos w=0.3u l=0.13u  ; reset: holds nb (and so p2) low
-XB1P sb1 ck vdd vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, 3x unit width, as NOR A
+XB1P sb1 ck vdd vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, 0.9u, as NOR A
 XB2P sb2 p1 sb1 vdd sg13_lv_pmos w=0.9u l=0.13u  ; series stack, as NOR A
 XB3P nb rst sb2 vdd sg13_lv_pmos w=0.9u l=0.13u  ; reset input opens the pull-up
-* ---- delay chain A (na -> x1): two long-L inverters set the dead time before p2 may rise
+* ---- delay chain A (na -> x1): two long-L inverters set the dead time: p1 rises this late after p2 falls
 XDA1N da na vss vss sg13_lv_nmos w=0.3u l=6u  ; L = 6u: long L, weak drive into the next long gate; 2 stages give ~14 ns dead time at tt (4u gave 7.5 ns)
 XDA1P da na vdd vdd sg13_lv_pmos w=0.6u l=6u  ; L = 6u, 2x NMOS width: rise and fall delays about equal
 XDA2N x1 da vss vss sg13_lv_nmos w=0.3u l=6u  ; second long-L stage: keeps x1 the polarity of na
 XDA2P x1 da vdd vdd sg13_lv_pmos w=0.6u l=6u  ; L = 6u, 2x NMOS width
-* ---- delay chain B (nb -> x2)
+* ---- delay chain B (nb -> x2): the same for p2 after p1
 XDB1N db nb vss vss sg13_lv_nmos w=0.3u l=6u  ; matched to chain A
 XDB1P db nb vdd vdd sg13_lv_pmos w=0.6u l=6u  ; matched to XDA1P
 XDB2N x2 db vss vss sg13_lv_nmos w=0.3u l=6u  ; matched to XDA2N

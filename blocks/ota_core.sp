@@ -9,7 +9,7 @@ XMB2 vcn vcn nst vss sg13_lv_nmos w=40u l=8u ng=8  ; vcn stack top: NMOS cascode
 XMB6 nst nst vss vss sg13_lv_nmos w=4u l=16u ng=1  ; vcn stack bottom at the mirror density: the sinks sit at VDS = VGS (0.28-0.33 V), VDSsat + 0.08 V at ss_hot
 XMB4 vcp ibias vss vss sg13_lv_nmos w=4u l=16u ng=1  ; 0.5 uA out of the vcp replica
 XPB3 vcp vcp nrcp vdd sg13_lv_pmos w=40u l=8u ng=8  ; PMOS cascode replica (same size and current as XP3/XP4), bulk at vdd like them
-XRCP vdd nrcp vss rppd w=0.5u l=40.7u b=9 ps=0.9u  ; 218 kohm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot): the top sources' VSD; the PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): 0.18 V (360 kohm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives ff_hot A1 61.5 dB, tt 71.5 dB, ss_hot ends A0 86.6 dB unchanged (dev_ota_ol); 10 stripes of 40.7 um, 9 bends: 420 um effective
+XRCP vdd nrcp vss rppd w=0.5u l=40.7u b=9 ps=0.9u  ; 218 kohm x 0.5 uA = 0.11 V at tt: the top sources' VSD, small enough to leave the PMOS cascode out of triode at ff_hot (design note 18; doc/blocks.md, ota); 10 stripes of 40.7 um, 9 bends: 420 um effective
 XPB2 vcmi vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the input common-mode diode
 XMB3 vcmi vcmi vss vss sg13_lv_nmos w=2u l=16u ng=1  ; vcmi = VGS at 4 uA/sq: ~0.34 V, keeps the tail >= 0.2 V VSD at ss_cold 1.08 V
 XCM vcmi vss cap_cmim w=25.8u l=25.8u  ; 1 pF: holds vcmi against the reset switches' kick
@@ -17,7 +17,7 @@ XPB4 vbn2 vbp vdd vdd sg13_lv_pmos w=16u l=16u ng=2  ; 0.5 uA into the second-st
 XMB5 vbn2 vbn2 vss vss sg13_lv_nmos w=32u l=16u ng=8  ; load line at 0.25 uA/sq: weak inversion, so the loads keep gain at the 0.15 V swing end at 125 C; drawn as two units of 4 fingers beside the loads (LVS merges them)
 
 * ---- input: pseudo-resistors and reset switches to vcmi ----
-XPRA1 gp gp vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; pseudo-resistor: anti-parallel diode PMOS (no floating mid node: the series form fails the op at ss_cold); own n-well at vcmi: its p+ junctions sit at zero bias, so no well leakage into gp (bulk at vdd put 59 pA into gp at ff_hot; with the pair's 90 pA gate current gp rose 33 mV/ms); 1.8e8 ohm at ff_hot, > 1e12 ohm at ss_cold (dev_ota_leak)
+XPRA1 gp gp vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; pseudo-resistor: anti-parallel diode PMOS, no floating mid node (design note 14); own n-well at vcmi, its junctions at zero bias: no well leakage into gp (design note 17); 1.8e8 ohm at ff_hot, > 1e12 ohm at ss_cold (dev_ota_leak)
 XPRA2 vcmi vcmi gp vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; the other direction of the gp pseudo-resistor, same n-well
 XPRB1 gn gn vcmi vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; gn pseudo-resistor, matched to the gp one
 XPRB2 vcmi vcmi gn vcmi sg13_lv_pmos w=0.3u l=4u ng=1  ; the other direction of the gn pseudo-resistor
@@ -25,12 +25,9 @@ XSRA gp rst_bias vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gp to vcm
 XSRB gn rst_bias vcmi vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; reset tie gn to vcmi, matched to XSRA so release charge is common mode
 
 * ---- reset state = the running state's bias (rst high; the nog holds p1 = p2 = 0 then) ----
-* With every chopper switch open the fold current had nowhere to go: the CMFB drove the tail to
-* its maximum, fa, fb and cs rose to 1.09 V, the pair went into strong inversion (about 2 pC of
-* channel charge), and at release that charge fell onto gp, gn (-0.39 V, gp at 0 V after release,
-* dev_ota_chan tt). So in reset the straight path is closed by switches in parallel with XS1, XS2,
-* XS5, XS6; the CMFB loop then holds the outputs' common mode at vdd/2, and o1a-o1b and outp-outn
-* are shorted so no differential charge sits on the Miller caps (the loop is open through CHfb).
+* Switches beside XS1, XS2, XS5, XS6 keep the straight path closed, so the fold current has a path
+* and the CMFB holds the outputs' common mode at vdd/2; o1a-o1b and outp-outn are shorted, so no
+* differential charge sits on the Miller caps (design note 16; doc/blocks.md, ota).
 XIRP rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; rst complement for the PMOS reset switches: minimum size, drives about 15 fF
 XIRN rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum size; the 2:1 PMOS sets its threshold near vdd/2
 XR1 fa rst ca vss sg13_lv_nmos w=1u l=0.13u ng=1  ; reset: straight path fa -> ca, as XS1 (static in running: no chopping charge)
@@ -71,7 +68,7 @@ XN5 outp vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; load 2 uA (4 x XMB5): w
 XN6 outn vbn2 vss vss sg13_lv_nmos w=128u l=16u ng=32  ; as XN5; drawn as 8 units of 4 fingers, alternated with XN5
 XRZA o1a mza vss rppd w=1u l=27.26u b=3 ps=0.9u  ; Rz 30 kohm ~ 1.3/gm2 (gm2 45 uS at tt): moves the Miller zero into the left half plane; 4 stripes, 3 bends: 115 um effective; mirrored by XRZB about the cell's axis
 XRZB o1b mzb vss rppd w=1u l=27.26u b=3 ps=0.9u  ; as XRZA, drawn mirrored
-XCCA mza outp cap_cmim w=73u l=73u  ; Cc 24 pF in three 8 pF units: GBW = gm1/(2 pi Cc) ~ 0.25 MHz at tt. The offset ripple at the pseudo-resistor equilibrium is Vos x GBW x 25 us (second review S1): with Cc 8 pF (0.75 MHz) the filter output at ff_hot with 0.63 mV offset reached 140 uVpp at 6 ms and was still rising, about 200 uVpp by extrapolation (dev_ripple_eq); the ripple row allows 90 uVpp
+XCCA mza outp cap_cmim w=73u l=73u  ; Cc 24 pF in three 8 pF units: GBW = gm1/(2 pi Cc) ~ 0.25 MHz at tt, low enough that the offset's ripple at the pseudo-resistor equilibrium, Vos x GBW x 25 us, stays within the ripple row (design note 25; doc/blocks.md, ota)
 XCCA2 mza outp cap_cmim w=73u l=73u  ; Cc unit 2 of 3
 XCCA3 mza outp cap_cmim w=73u l=73u  ; Cc unit 3 of 3
 XCCB mzb outn cap_cmim w=73u l=73u  ; as XCCA

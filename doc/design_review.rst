@@ -3,10 +3,12 @@ Design review table
 
 Every finding of the plan's reviews, each with the test or run in this project that covers it
 and its status: the first review (R1 to R9), the second (S1 to S5), the review of the plan for
-the drawn core, the model and the logic (R10 to R14), and the cases met while drawing the core
-(D1 to D8). Status words: *run* (a bench or command runs it in CI and prints its figure),
-*fixed* (shown, mended in the circuit or bench, and kept as a run), *open* (no run yet: the
-part stands in signoff/pending with its reason). A run named ``BENCH CORNER`` is
+the drawn core, the model and the logic (R10 to R14), the cases met while drawing the core
+(D1 to D8), and the review of the landed design and of the work beyond the specification (its
+own D1 to D6, and R15 to R19; last section). Status words: *run* (a bench or command runs it in
+CI and prints its figure), *fixed* (shown, mended in the circuit or bench, and kept as a run),
+*open* (no run yet: the part stands in signoff/pending with its reason, or, for R15 to R19, is
+not built yet). A run named ``BENCH CORNER`` is
 ``signoff sim signoff/chopthermo.toml BENCH --corner CORNER``. Figures say schematic or
 extracted; doc/results.md holds those of the last whole sign-off run.
 
@@ -229,3 +231,81 @@ Cases of the drawn-core round (D1 to D8)
      - pytest from Debian's package (.ci/run); this table alone; derivations in doc/blocks.md;
        benches/dev/ (``make dev``); scripts/results.py refuses a dirty tree
      - fixed
+
+Review of the landed design and of the work beyond the specification (D1 to D6, R15 to R19)
+----------------------------------------------------------------------------------------------
+
+The ids are those of that review; its D1 to D6 are a list of their own, apart from the
+drawn-core round's D1 to D8 above. R15 to R19 read the plan's steps beyond the specification
+(power-down, the macro, the extracted core), which are not built yet: they are *open*, for later
+issues, and are not in signoff/pending, which lists the parts of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - finding
+     - test or run that covers it
+     - status
+   * - D1
+     - the ripple row misses at ff, 1.32 V, -40 C (best-case passives), a crossing beyond the
+       four first corners
+     - ff_cold (ff, 1.32 V, -40 C, bcs) is the lock's fifth corner, so ``signoff run`` runs the
+       model bench there and judges the row ripple at it; the lpf's attenuation at 20 kHz
+       raised (design note 57)
+     - run
+   * - D2
+     - the nonlinearity row misses at ff and 1.08 V
+     - project row nonlinearity_ff_low_supply: the model bench at ff_hot with vdd 1.08 V; the
+       sag of the ccia's gain table there came from the wrong dVBE table of D3 (design note 55)
+     - run
+   * - D3
+     - the model's dVBE table can land on a wrong DC solution
+     - the model's core run sweeps in 1 C steps and prints ``dvbe_d2_uv``, the largest second
+       difference of its dVBE table; a sweep above 1 uV fails the bench; project row
+       dvbe_table_smooth at every corner (design note 55)
+     - run
+   * - D4
+     - the model sits above the channel, more so when hot
+     - project rows agreement_cold and agreement_hot (the agreement bench at tt, -40 C and
+       125 C), beside the locked agreement row at 27 C (design note 56)
+     - run
+   * - D5
+     - the runs start in row order, so ripple_eq ends the spec phase
+     - the clean clone's CI time per configuration, which ``make test`` prints (README); bench
+       ``ripple_eq`` shortened (design note 58)
+     - run
+   * - D6
+     - the docs contradict the design in places: the README's opening still gave the core's
+       nonlinearity over mismatch as over the limit; the datasheet's block list gave bjt_core
+       one unit on vbe1, eight on vbe8 and one sink unit, and chop_seq as not built
+     - one pass over the README (opening, How it works), the datasheet's block list and circuit
+       text, doc/blocks.md and the device comments of blocks/ against the netlists,
+       rtl/chop_seq.sv and signoff/pending; no run
+     - fixed
+   * - R15
+     - power-down leaves the OTA's second stage on: Cc drags o1a, o1b down and XP7, XP8 conduct
+     - planned: the power-down current row (o1a, o1b pulled to vdd and vbn2 tied to vss in
+       power-down)
+     - open (power-down not built)
+   * - R16
+     - the start-up's leaker is fully on in power-down, and a low su arms the injector
+     - planned: the power-down current row and the wake-up in the channel deck (a PMOS in
+       series with XS3's source, gate on pd)
+     - open (power-down not built)
+   * - R17
+     - an extracted npn13G2 may run with self-heating on
+     - planned: the channel deck with bjt_core extracted at every corner, its netlist keeping
+       selft=0
+     - open (the extracted core not built)
+   * - R18
+     - the macro's extracted netlist holds the logic's 848 MOS
+     - planned: the macro's configuration, its one row taken with the clock stopped (the
+       supply current in power-down)
+     - open (the macro not built)
+   * - R19
+     - power-down's runs would break CI's time
+     - planned: the clean clone's CI time, with the channel deck released from pd and the
+       macro's configuration run beside chopthermo's
+     - open (power-down and the macro not built)

@@ -1,11 +1,12 @@
 # chopthermo
 
 A chopper-stabilised PTAT temperature front end, hard IP on IHP SG13G2 for automotive and
-industrial controllers. A 1:8 npn13G2 pair gives dVBE = nf (kT/q) ln 8; a capacitively-coupled
-chopper instrumentation amplifier (CCIA) with a drawn gain Cin/Cfb = 69/7 = 9.857 and a passive
-three-pole RC low-pass turn it into a differential output of 1.79 mV/C: 0.418 V at -40 C,
-0.538 V at 27 C, 0.713 V at 125 C. One supply, 1.08 to 1.32 V; the 20 kHz chopping clock comes
-from outside. A later phase puts a second-order delta-sigma converter behind it.
+industrial controllers. A 1:8 npn13G2 pair (four units against 32) gives dVBE = nf (kT/q) ln 8;
+a capacitively-coupled chopper instrumentation amplifier (CCIA) with a drawn gain
+Cin/Cfb = 69/7 = 9.857 and a passive three-pole RC low-pass turn it into a differential output
+of 1.79 mV/C: 0.418 V at -40 C, 0.538 V at 27 C, 0.713 V at 125 C. One supply, 1.08 to 1.32 V;
+the 20 kHz chopping clock comes from outside. A later phase puts a second-order delta-sigma
+converter behind it.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the whole channel works
 in ngspice on transistors at typical and at the corners. Four cells are drawn with the kit's
@@ -17,9 +18,10 @@ SystemVerilog, judged in Icarus by a self-checking bench around the real-number 
 (model/chopthermo.sv) and taken through the kit's stock OpenROAD flow. The model takes its
 parameters from block runs at each corner and is held against the extracted channel at typical.
 doc/datasheet.md is the reference manual. signoff/pending lists every open item with its reason:
-among them, the logic's standard cells are not yet in the transistor channel (the channel decks
-drive the analog part with chop_seq's sequence from the bench; design note 45), and the core's
-nonlinearity over mismatch is over the limit (design note 49).
+the logic's standard cells are not yet in the transistor channel (the channel decks drive the
+analog part with chop_seq's sequence from the bench; design note 45). The core's nonlinearity
+over mismatch, over the limit with the single-unit curvature sink of design note 49, is within
+it with the four-unit sink of design note 51 (`make core-mismatch`, outside CI).
 
 ## How it works
 
@@ -37,8 +39,11 @@ most of them.
                                                  │                       │ outp, outn
                                                  └───────────────────────┤
                                                                          └──> lpf ──> voutp, voutn
-  clk ──> nog ──> p1 p1b p2 p2b ──> CHin, CHfb and the ota's output chopper
-  rst_n ──> rst: nog (all phases low), CHin and CHfb (outputs tied to their input), ota (gp, gn to bias)
+  clk, rst_n, hold, hold_ph ──> chop_seq ── chop ──> nog ──> p1 p1b p2 p2b ──> CHin, CHfb, ota's chopper
+                                   ├── rst_ana ──> nog (all phases low), CHin and CHfb (outputs tied to
+                                   │               their input), ota (straight path closed, outputs shorted)
+                                   ├── rst_bias ──> ota (gp, gn to their bias), one period before rst_ana
+                                   └──> ready
 ```
 
 - **ptat_ref**: a weak-inversion MOS beta-multiplier, I = n VT ln 8 / R (R an 80 kOhm rppd),
@@ -49,23 +54,33 @@ most of them.
   four units on vbe1, driven from a tap at (1 - 1/10) of vbe8, takes a share of the current
   that grows as exp(-VBE8/(10 nf VT)) and cancels the bend, set a little past the core's own
   flattest point so that it also takes out the ccia gain's bow (design note 51;
-  dVBE / ((kT/q) ln 8) = 1.0255 at 27 C, tt).
-- **nog, chopper**: a NOR-latch non-overlapping generator (14 ns dead time at tt) drives three
-  choppers on the same phases: CHin (the core's pair onto Cin), CHfb (the OTA's outputs onto Cfb)
-  and the ota's own output chopper at the cascode sources. p1 high is straight, p2 crossed.
-- **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim: the drawn ratio 9.857 is 10 / 1.0245
-  plus the input loading of the core's impedance (4 f Cin (re1 + re8), with both sides'
-  12.9 kOhm: about 1.06 % at 20 kHz by the datasheet's chopping-frequency run; the plan's
-  0.5 % counted one side).
+  dVBE / ((kT/q) ln 8) = 1.0255 at 27 C, tt). The divider (10 units of 1.69 MOhm rppd, the tap
+  one unit below vbe8) also draws a CTAT bleed from vbe8 that takes out the remaining tilt.
+- **nog, chopper**: a NOR-latch non-overlapping generator (14 ns dead time at tt) turns chop
+  into p1, p1b, p2, p2b and drives three choppers on the same phases: CHin (the core's pair onto
+  Cin), CHfb (the OTA's outputs onto Cfb), both transmission gates (W = 3u/6u, L = 0.13u) with a
+  reset tie of both outputs to the input, and the ota's own output chopper at the cascode
+  sources. p1 high is straight, p2 crossed.
+- **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, each its own instance: the drawn
+  ratio 9.857 is 10 / 1.0255 plus the input loading of the core's impedance (4 f Cin (re1 + re8),
+  with both sides' 12.9 kOhm: about 1.06 % at 20 kHz by the datasheet's chopping-frequency run;
+  the plan's 0.5 % counted one side).
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
-  two Miller-compensated common-source stages (Cc 24 pF a side: GBW 185 to 277 kHz, low enough
-  that the offset's ripple at the pseudo-resistor equilibrium stays small, second review S1),
-  resistive-sense CMFB to vdd/2, gp and gn biased by PMOS pseudo-resistors.
+  then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 185 to
+  277 kHz over the four first corners, low enough that the offset's ripple at the
+  pseudo-resistor equilibrium stays small, second review S1), resistive-sense CMFB to vdd/2
+  (ota_cms), gp and gn biased by PMOS pseudo-resistors.
 - **lpf**: rppd and cap_cmim ladder, three poles, |H(20 kHz)| = 1.3e-3 at tt.
+- **chop_seq** (rtl/chop_seq.sv): passes clk to the nog as chop (held at hold_ph while hold is
+  high); releases the analog part 4 periods after rst_n rises, at a falling clk edge (the first
+  phase is a whole p2), rst_bias one period before rst_ana; raises ready 40 periods after the
+  analog release, drops it at once while hold is high and reruns the whole reset sequence when
+  hold falls.
 
-In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb)(vbe1 - vbe8). While rst is high the
-array is held at zero differential charge (design review R1); rst_n is released at 80 us in the
-benches, after the reference has settled.
+In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb)(vbe1 - vbe8). While rst_ana is high
+the array is held at zero differential charge (design review R1); rst_n is released at 80 us in
+the channel bench, after the reference has settled, and chop_seq's sequence follows from bench
+sources: rst_bias falls at 240 us, rst_ana at 290 us.
 
 What changed from the 65 nm CCIA this is carried from: the DC servo loop is dropped (a dVBE
 source has no electrode offset); the ripple-reduction loop gives way to the passive low-pass

@@ -2,8 +2,9 @@
 
 The derivations behind the block files in blocks/, kept here so that the netlists stay lean
 (a short reason beside each device there). Figures are schematic figures from the runs named
-beside them (benches/dev/ decks and sign-off benches, `signoff sim` at the corner named); the
-drawn cells' extracted figures are in doc/results.md.
+beside them (benches/dev/ decks and sign-off benches, `signoff sim` at the corner named), unless
+marked extracted; the drawn cells' extracted figures of the last sign-off run are in
+doc/results.md.
 
 ## ptat_ref: the PTAT current reference
 
@@ -46,9 +47,11 @@ instance (the kit draws each instance's area, sigma 10 %, whatever its Nx; m cop
 draw):
   vbe1: four npn13G2 (Nx=1) at 0.5 uA each;
   vbe8: thirty-two npn13G2 (Nx=1) at 62.5 nA each.
-dVBE = vbe1 - vbe8 = nf (kT/q) ln 8, nf = 1.018: 53.7 mV at 27 C, 179 uV/C. (Until design note
-51 the pair was one unit against eight, at four times these densities; the four-fold array is
-there for the curvature sink's matching, below.)
+dVBE = vbe1 - vbe8 = nf (kT/q) ln 8 for the bare pair: (kT/q) ln 8 is 53.8 mV at 27 C and
+179 uV/C, and nf = 1.018 makes it 54.7 mV; with the sink and the divider's bleed (below) the core
+gives 1.0255 (kT/q) ln 8 at 27 C, tt (dev_core_sink). (Until design note 51 the pair was one unit
+against eight, at four times these densities; the four-fold array is there for the curvature
+sink's matching, below.)
 
 Mirror: VSD = vdd - VBE, 0.34 V at 1.08 V and -40 C (VBE1 0.74 V, ss; dev deck), against
 VSD,sat about 0.1 V; L = 8 um gives VA >= 18 V there, so the VSD difference between the sides
@@ -89,8 +92,8 @@ Mismatch (make core-mismatch: 60 fixed-seed draws at tt, each trimmed on its own
 51): the channel's nonlinearity with the core's mismatch and the ccia's tt tables, |mean| +
 3 sigma 0.221 C (the single-unit sink of before: 0.483 C).
 Costs: no extra supply current (Ix and the bleed come out of the two mirror outputs); 30 more
-npn units than the 1:8 pair of one and eight; the divider about 0.023 mm2 at the folded
-device's own pitch.
+npn units than the core before design note 51 (one Q1, eight Q8 and one sink unit); the divider
+about 0.023 mm2 at the folded device's own pitch.
 
 Self-heating: every npn13G2 here is simulated with selft=0 (the kit's default is 1). At these
 currents the rise is rth x P = 12 kK/W x 0.35 uW = 4 mK on each Q1 unit and under 1 mK on each
@@ -120,6 +123,56 @@ Dead time (schematic, dev_nog): 13.8 ns tt, 13.9 ss_cold, 23.2 ss_hot, 16.5 ff_h
 No static current: CMOS only; the average is C V f plus leakage: 16 nA at tt, 0.15 uA at ff_hot.
 ```
 
+## chopper: CHin and CHfb
+
+```
+One cell for both: four transmission gates (straight on p1: inp->outp, inn->outn; crossed on p2:
+  inp->outn, inn->outp) and two reset ties, each gate sg13_lv_nmos 3u and sg13_lv_pmos 6u at the
+  minimum L = 0.13u (the reference cell): PMOS twice the NMOS width, least R_on for the least
+  channel charge.
+Settling budget (CHin): (R_on + 13 kOhm) x 5 pF < 250 ns over 0.15 to 1.0 V at every corner,
+  13 kOhm being the core's source resistance (re = VT / 2 uA a side) and 5 pF Cin: R_on < 37 kOhm.
+Worst place: ss_cold (1.08 V, -40 C) at mid-supply, where both halves sit below threshold. There
+  the small-signal R_on is 29 kOhm at W = 3u, 210 ns (schematic, benches/dev/dev_chopper.sp, its
+  0.1 uA copy of the reference cell's bench); 2.5u gives 37 kOhm (251 ns). Extracted: 29.1 kOhm,
+  210 ns (signoff run signoff/chopper.toml, 2026-12-24 09:07).
+  W = 0.6u looked fine on the reference cell's 10 uA bench alone (29.6 kOhm) but is 235 kOhm
+  small-signal (1.24 us): 10 uA through tens of kOhm pulls the output down about 0.3 V and hides
+  the mid-supply peak (design note 7).
+Charge per edge: about W L Cox Vov / 2 = 1.7 fC, 0.3 mV on Cin = 5 pF, so the residual offset
+  2 f tau dV_spike stays far under 1 uV even at 10 % spike mismatch.
+CHfb drives Cfb (0.5 pF) from the OTA's outputs and settles in under 20 ns.
+Reset (rst high, rstb its complement; the nog holds p1 = p2 = 0, so the four gates are open):
+  two more gates of the switches' size tie outp and outn both to inp. The outputs are shorted
+  together (no differential charge on the array at release) and sit at the input's level (the
+  plates' common mode does not step at release). A short of the outputs alone let them drift to
+  0.15 V in reset and lifted gp, gn by 0.45 V at release (design note 8). Two equal gates at
+  equal voltages release equal charge, so their release kick is common mode.
+```
+
+## cap_array: the input and feedback capacitors
+
+```
+Cin/Cfb = 69/7 = 9.857 in whole units of one cap_cmim, w = l = 6.93u: 1.5 fF/um2 x 48.0 um2 +
+  40 aF/um x 27.7 um = 73.1 fF. The same unit everywhere, so the ratio is a count and perimeter
+  and edge effects cancel; every unit its own instance, so a mismatch run draws each unit on its
+  own, as the drawn array will.
+Cin = 69 units = 5.05 pF a side, Cfb = 7 units = 0.51 pF a side: beta = Cfb / (Cin + Cfb + Cp)
+  >= 1/17 with Cp the input pair's capacitance (the extracted array adds 96 fF between gp and gn,
+  about 3 % off beta: design note 34).
+Ratio: the core gives 1.0255 (kT/q) ln 8 at 27 C, tt (bjt_core above), so 10 / 1.0255 = 9.751;
+  the chopped Cin loads the core by 4 f Cin (re1 + re8), about 1.06 % at 20 kHz (the datasheet's
+  chopping-frequency run), which asks about 9.85. 69:7 is the whole-unit count chosen among
+  59:6, 69:7, 79:8 and 128:13 (design review R4); the gain row is judged against 69/7.
+Top plates (PLUS) on gp, gn: the virtual grounds see the quiet top plate; the bottom plates'
+  substrate parasitic hangs on the driven nets xp, xn, fp, fn, where it does not enter beta.
+Cfb from fp to gn and from fn to gp: negative feedback around the OTA.
+Drawn (layout/cap_array.py): common centroid of the 2 x 76 units in a ring of dummy units with
+  both plates on vss (LVS drops shorted dummies, so the netlist does not list them).
+The netlist and benches/include/ratio.inc are written together by scripts/gen_cap_array.py from
+  one count (`python3 scripts/gen_cap_array.py NIN NFB`).
+```
+
 ## ota (ota_core and ota_cms): the chopped two-stage OTA
 
 ```
@@ -129,20 +182,41 @@ switches between the top current sources (ta, tb) and the PMOS cascode sources (
 the pair, the sinks and the top sources are all chopped. p1 high: straight, p2 high: crossed.
 Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
 Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
-with an rppd nulling resistor in series. Cc = 24 pF a side holds GBW to 185 to 277 kHz over
-the corners, so the offset ripple at the pseudo-resistor equilibrium stays within the ripple
-limit (second review S1; bench ripple_eq).
+with an rppd nulling resistor in series (Rz 30 kOhm, about 1.3/gm2 with gm2 45 uS at tt: the
+Miller zero moved into the left half plane). Cc = 24 pF a side holds GBW to 185 to 277 kHz over
+the four first corners, so the offset ripple at the pseudo-resistor equilibrium stays within
+the ripple limit (second review S1; bench ripple_eq; below).
 CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
 divider -> PMOS diode mirrored into a controlled part of the input-pair tail. The tail is common
 to both sides, so the control element adds no differential offset.
 Bias: the ibias port takes one PTAT unit current (1 uA at 27 C) into a diode NMOS; every
 current is a ratio of it. gp, gn: PMOS pseudo-resistors to vcmi (own n-well at vcmi), switched
-to vcmi in reset.
+to vcmi while rst_bias is high (XSRA, XSRB; rst_bias falls one clock period before rst, second
+review S5).
 Reset (rst high; the nog holds p1 = p2 = 0): the ota keeps its running bias. The first stage's
 straight path is closed by rst switches beside the p1 chopper switches, so the CMFB loop stays
 closed (outputs' common mode at vdd/2), and o1a-o1b and outp-outn are shorted (no differential
 charge on the Miller caps); rstb comes from a small inverter here. At release the outputs' common
-mode moves < 0.3 mV (dev_ota_chan, tt, ss_hot, ss_cold, ff_hot).
+mode moves < 0.3 mV (dev_ota_chan, tt, ss_hot, ss_cold, ff_hot). Without these switches, with
+every chopper switch open in reset, the fold current had nowhere to go: the CMFB drove the tail
+to its maximum, fa, fb and cs rose to 1.09 V, the pair went into strong inversion (about 2 pC of
+channel charge), and at release that charge fell onto gp, gn (-0.39 V, dev_ota_chan tt; design
+note 16).
+
+Top sources' VSD (XRCP): 218 kOhm x 0.5 uA = 0.11 V at tt (0.14 V ff_hot, 0.16 V ss_hot). The
+PMOS cascode gets VSG2 less this, and VSG2 is least at ff_hot (0.33 V): a drop of 0.18 V
+(360 kOhm) left it 0.10 V, in triode, A1 59.4 dB; 0.11 V gives A1 61.5 dB at ff_hot, 71.5 dB at
+tt, and the swing-end A0 at ss_hot stays 86.6 dB (dev_ota_ol; design note 18).
+Pseudo-resistors (XPRA1..XPRB2): anti-parallel diode-connected PMOS with no mid node (the series
+form's floating mid node gave no operating point at ss_cold, design note 14), in their own
+n-well at vcmi, so their p+ junctions sit at zero bias: with the bulk at vdd, 59 pA of junction
+leakage into gp at ff_hot and the pair's 90 pA of gate current moved gp by 33 mV/ms (design
+note 17). 1.8e8 Ohm at ff_hot, > 1e12 Ohm at ss_cold (dev_ota_leak).
+Miller capacitors (XCCA..XCCB3): the OTA-output ripple at the pseudo-resistor equilibrium is
+Vos x GBW x 25 us (GBW in rad/s; second review S1). With Cc = 8 pF (GBW about 0.75 MHz) and a
+0.63 mV offset the filter output at ff_hot reached 140 uVpp at 6 ms and was still rising, about
+200 uVpp by extrapolation, against the ripple row's 90 uVpp (dev_ripple_eq); with 24 pF a side,
+three 8 pF cap_cmim units, GBW = gm1/(2 pi Cc) is about 0.25 MHz at tt (design note 25).
 
 The CM sense is its own subcircuit (ota_cms) so a bench can break the CMFB loop at vcms by
 Middlebrook's method; ota (ota_core plus ota_cms) is the block, and a bench that breaks the
@@ -173,4 +247,28 @@ Schematic figures (benches/dev/dev_lpf.sp): tt f3dB 773 Hz, |H(20k)| 1.30e-3, ta
 Each differential capacitor is split into two halves with opposite top plates (PLUS on p,
   PLUS on n) so both legs see the same bottom-plate parasitic (no CM-to-DM conversion).
 rppd bn on vss.  Sizes: leff = (b+1) l + 0.727u b at w = 0.5u; R = 260 ohm/sq * leff / 0.506u.
+```
+
+## chop_seq: the sequencing logic
+
+```
+Synthesisable SystemVerilog (rtl/chop_seq.sv). Its outputs drive chopthermo_ana:
+  chop      clk passed to the nog (p1 while high, p2 while low), held at hold_ph while hold is
+            high; its source switches only where it cannot cut a phase short;
+  rst_bias  the ota's gp, gn ties; falls one clock period before rst_ana (second review S5);
+  rst_ana   the nog's phases, CHin's and CHfb's reset ties and the ota's reset state;
+  ready     high once the output has settled; dropped at once by hold itself.
+RST_PERIODS = 4: rst_ana stays high for 4 rising clk edges after rst_n rises (200 us at 20 kHz,
+  past the reference's 50 us start-up bound); two of them are the release synchroniser.
+rst_bias and rst_ana are registered on the falling clk edge, so the analog release comes at a
+  falling edge and the first phase after it is a whole p2.
+SETTLE = 40: ready 40 periods (2.0 ms) after rst_ana falls, set by the filter's slowest time
+  constant at the ss corners (design note 44).
+hold and hold_ph pass two-flop synchronisers; when hold falls the whole reset sequence runs
+  again before ready is counted anew (second review S2). Every flop has the asynchronous
+  active-low reset rst_n.
+The stock OpenROAD flow makes 74 of the kit's standard cells (848 MOS) of it; it is judged in
+  Icarus on the RTL and on the synthesised netlist (logic bench) and by the flow's timing. Its
+  cells are not in the transistor channel: the decks drive chopthermo_ana with its sequence from
+  bench sources (design note 45).
 ```

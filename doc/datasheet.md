@@ -48,21 +48,33 @@ deck holds them.
 
 - **ptat_ref**: weak-inversion MOS beta-multiplier, 1 uA at 27 C (R = 80 kOhm rppd), with a
   start-up that acts only while the loop sits at zero.
-- **bjt_core**: PTAT PMOS mirrors (2 uA a side, L = 8 um) into diode-connected npn13G2, one unit
-  on vbe1 and eight on vbe8: dVBE = vbe1 - vbe8. A sink npn13G2 on vbe1, driven from a tap of a
-  divider across vbe8, cancels the bend that the kit's temperature coefficient of nf gives dVBE.
-- **CHin, CHfb**: transmission-gate choppers (W = 3u/6u), each with a reset tie of its outputs to
-  its input; the ota carries a third chopper at its cascode sources. p1 high: straight; p2 high:
-  crossed.
-- **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, common centroid with dummies.
-- **ota**: folded cascode with a PMOS input pair (400 um2 a device), two Miller-compensated
-  common-source stages (Cc 24 pF a side), resistive-sense CMFB to vdd/2, gp and gn biased by PMOS
-  pseudo-resistors.
+- **bjt_core**: PTAT PMOS mirrors (two units, 2 uA, a side; L = 8 um) into diode-connected
+  npn13G2, each unit its own instance: four units on vbe1 (0.5 uA each) and 32 on vbe8 (62.5 nA
+  each), a 1:8 density ratio: dVBE = vbe1 - vbe8. A curvature sink of four npn13G2 units, their
+  collectors on vbe1 and their bases on a tap at (1 - 1/10) of vbe8, cancels the bend that the
+  kit's temperature coefficient of nf gives dVBE, set a little past the core's own flattest
+  point so that it also takes out the ccia gain's bow (design note 51). The tap's divider, 10
+  units of 1.69 MOhm rppd (16.9 MOhm) across vbe8, draws a bleed that takes out the remaining
+  tilt.
+- **nog**: NOR-latch non-overlapping generator: chop into p1, p1b, p2, p2b, two long-L inverters
+  per phase for the dead time (schematic, benches/dev/dev_nog.sp: 13.8 ns at tt); rst_ana holds
+  every phase low.
+- **CHin, CHfb**: transmission-gate choppers (W = 3u/6u, L = 0.13u), each with a reset tie of both
+  outputs to its input; the ota carries a third chopper at its cascode sources. p1 high:
+  straight; p2 high: crossed.
+- **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, each unit its own instance, top
+  plates on gp and gn; common centroid with dummies.
+- **ota**: folded cascode with a PMOS input pair (400 um2 a device), chopped at its cascode
+  sources, then a Miller-compensated common-source stage on each side (Cc 24 pF a side),
+  resistive-sense CMFB to vdd/2 (ota_cms), gp and gn biased by PMOS pseudo-resistors and tied to
+  their bias while rst_bias is high.
 - **lpf**: rppd and cap_cmim ladder, three poles, 11.2 MOhm a leg, |H(20 kHz)| = 1.3e-3 at tt.
-- **chop_seq**: the sequencing logic (synthesisable SystemVerilog, kit standard cells): the
-  phases' clock, the reset order and ready. It is not built yet; until it lands clk drives the
-  nog directly, rst_n reaches the blocks through an inverter, and hold, hold_ph and ready are
-  absent.
+- **chop_seq**: the sequencing logic, rtl/chop_seq.sv (synthesisable SystemVerilog): the
+  phases' clock chop, the reset order (rst_bias one clock period before rst_ana) and ready. It
+  is judged in Icarus on the RTL and on the synthesised netlist and taken through the kit's
+  stock OpenROAD flow (74 standard cells). Its standard cells are not yet in the transistor
+  runs, which drive the analog channel with its sequence from bench sources (design note 45;
+  below).
 
 In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb) (vbe1 - vbe8).
 
@@ -396,7 +408,8 @@ The signal path is the capacitively-coupled chopper instrumentation amplifier ca
    on-resistance at ss_cold (its row allows 37 kOhm) and about 210 ns of settling (budget 250 ns).
 4. **The drawn ratio 69/7 = 9.857, not 10.** The kit's npn13G2 has nf = 1.018, and its
    temperature coefficient of nf bends dVBE by 2.8 % over the range; the curvature correction in
-   bjt_core straightens it, and the unloaded pair then gives 1.0245 (kT/q) ln 8 at 27 C (tt,
+   bjt_core takes the bend out (set a little past flat, against the ccia's gain bow: Transfer,
+   above), and the unloaded pair then gives 1.0245 (kT/q) ln 8 at 27 C (tt,
    schematic, doc/blocks.md). 10 / 1.0245 = 9.761; the drawn ratio is 1.0 % above that, which
    makes up the gain lost between the core and the output, mostly the core's loading by the
    chopped Cin, 4 f Cin (re1 + re8): about 1.06 % at 20 kHz by the chopping-frequency run above.
