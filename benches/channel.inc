@@ -4,12 +4,13 @@
 .include benches/include/dut_ana.inc
 * ---- parameters
 * trel: rst_n's release at 80 us (drives nothing here: the sequence comes from the bench, as
-* chop_seq gives it); ready rises 40 periods after the last analog release (rtl/chop_seq.sv), and
-* the figures are averages over the four whole chopping periods after it
-.param trel=80u
+* chop_seq gives it); ready rises settle = 44 periods after the last analog release (chop_seq's
+* SETTLE, rtl/chop_seq.sv), and the figures are averages over the four whole chopping periods
+* after it
+.param trel=80u settle=44
 .csparam tstop={tstop}
 .csparam tper={tper}
-.csparam t_ready={tra2 < tstop ? tra2 + 40*tper : tra + 40*tper}
+.csparam t_ready={tra2 < tstop ? tra2 + settle*tper : tra + settle*tper}
 .csparam t_rel={tra2 < tstop ? tra2 : tra}
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk) v(chop)

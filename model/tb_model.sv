@@ -1,7 +1,7 @@
 // tb_model: the model bench's run of the real-number model (model/chopthermo.sv) over -40 to
 // 125 C. The chip is reset once; the temperature then steps by T_STEP, and at each step the
-// bench waits SETTLE_NS (the filter's slowest pole, 0.7 to 0.9 kHz, gives up to 220 us: 2.5 ms is 11
-// of them, 1e-5 of the largest step) and writes the differential output every 100 ns over the next four chopping periods:
+// bench waits SETTLE_NS (the filter's slowest time constant is up to 254 us, at ss_hot: 2.5 ms is
+// 9.8 of them, about 1e-4 of a 5 C step) and writes the differential output every 100 ns over the next four chopping periods:
 // 'temperature time vdiff' lines in OUT. benches/model.py takes the chop average, the trim and
 // the ripple from them (scripts/measure.py).
 `timescale 1ns / 1ps

@@ -22,11 +22,11 @@ module chop_seq #(
   // rst_ana stays high for 4 rising edges of clk after rst_n rises (200 us at 20 kHz, past the
   // PTAT reference's 50 us start-up bound); two of the four are the release synchroniser
   parameter int RST_PERIODS = 4,
-  // ready 40 periods (2.0 ms) after rst_ana falls: the filter's slowest time constant is about
-  // 220 us at ss_hot (its lowest pole, 0.72 kHz, from the model bench's lpf run), and 2.0 ms
-  // leaves 0.045 C of the 125 C output's step (9 time constants); 34 periods left 0.35 C
-  // there (design note 44)
-  parameter int SETTLE = 40
+  // ready 44 periods (2.2 ms) after rst_ana falls: the filter's slowest time constant is about
+  // 254 us at ss_hot (benches/dev/dev_lpf.sp, the lpf of design note 57), and 2.2 ms is 8.7 of
+  // them, about 0.08 C of the 125 C output's step; 34 periods left 0.35 C with the first lpf
+  // (design note 44), 40 would leave about 0.18 C with this one
+  parameter int SETTLE = 44
 ) (
   input  logic clk,
   input  logic rst_n,    // asynchronous assert, release synchronised here

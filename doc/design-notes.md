@@ -477,3 +477,25 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    dvbe_table_smooth holds the figure at every corner. The same bench after the fix: g_v 9.7806,
    9.7783, 9.7772 (flat within 0.035 % end to end), inl_c 0.149 C, dvbe_d2_uv 0.295 uV. So the
    ccia's gain does not bend at ff and 1.08 V; the 'sag' of design review D2 was this table.
+57. **The ripple missed at ff_cold; the lpf's resistors 1.14 times longer, ready 44 periods.**
+   With ff_cold in the lock, the model bench there (`signoff sim signoff/chopthermo.toml model
+   --corner ff_cold`, drawn cells extracted, commit 4fbf9aa's lpf) printed ripple_uvpp 92.0 uVpp
+   against 90: the OTA's GBW is highest fast and cold (299 kHz against 277 kHz at ff_hot), so is
+   the equilibrium square wave a_sq = Vos GBW T/2 (29.6 mVpp). Split by harmonics from that run's
+   parameters (params.txt): the square wave's fundamental is 18.8 mV against the spike table's
+   0.5 mV, and through |H(20 kHz)| = 2.39e-3 it is 46 of the 46 uV peak at the output; the
+   spikes' second harmonic adds under 1 uV. So the figure follows the filter's attenuation at
+   20 kHz and the GBW alone. The OTA's Cc sets the GBW but sits in a drawn cell; the filter is the
+   ripple's own guard and still a schematic, so the filter changed: every rppd of blocks/lpf.sp
+   1.14 times its length (same bends: 1.12, 2.93, 8.55 MOhm a leg, by an operating point of
+   each, typical), which scales the three poles down by 1.14 and |H(20 kHz)| by 0.67
+   (benches/dev/dev_lpf.sp at tt: 0.874e-3, was 1.30e-3). A three-pole ladder buys attenuation
+   only with a lower first pole: moving the resistance into the last section alone (R3 x 1.45)
+   gave the same attenuation for 5 % less settling residual at 2 ms in a hand model of the
+   ladder, at 30 % more output resistance, so all three stay in proportion. Model bench at
+   ff_cold after the change: ripple_uvpp 62.5 uVpp (70 the design aim, 90 the limit), inl_c
+   0.158 C. The cost is settling: the slowest time constant is 209 us at tt and 254 us at ss_hot
+   (dev_lpf), where chop_seq's 40 periods would leave about 0.18 C of the 125 C step at ready;
+   SETTLE is now 44 periods (2.2 ms, 8.7 time constants at ss_hot, about 0.08 C), and the
+   channel decks average after ready at 2.49 ms (tstop 2.7 ms, the hold case 3.45 ms). The
+   output resistance rises from 22 to 25 MOhm differential.
