@@ -130,12 +130,14 @@ def core_run(folder, header, netlist):
     somewhere (design note 55): it raises BlockRunError, so it never becomes a nonlinearity."""
     run_deck("model/runs/core.sp", folder, "core", header, netlist)
     t, dvbe = wrdata_pairs(os.path.join(folder, "core", "dvbe.txt"), 1)
-    if len(t) != 166 or any(abs(x - (-40.0 + k)) > 1e-6 for k, x in enumerate(t)):
-        raise BlockRunError("core sweep is not -40 to 125 C in 1 C steps (%d points)" % len(t))
+    if len(t) != 168 or any(abs(x - (-42.0 + k)) > 1e-6 for k, x in enumerate(t)):
+        raise BlockRunError("core sweep is not -42 to 125 C in 1 C steps (%d points)" % len(t))
+    t, dvbe = t[2:], dvbe[2:]  # the two lead-in points (model/runs/core.sp)
     d2_uv = max(abs(dvbe[k + 1] - 2 * dvbe[k] + dvbe[k - 1]) for k in range(1, len(t) - 1)) * 1e6
     if not d2_uv <= DVBE_D2_MAX_UV:
         raise BlockRunError("the core's dVBE sweep is not smooth: largest second difference "
-                            "%.3g uV in 1 C steps (at most %g): another DC solution" % (d2_uv, DVBE_D2_MAX_UV))
+                            "%.3g uV in 1 C steps (at most %g): another DC solution"
+                            % (d2_uv, DVBE_D2_MAX_UV))
     return t, dvbe, d2_uv
 
 

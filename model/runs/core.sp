@@ -5,7 +5,9 @@ model block run: ptat_ref and bjt_core, dVBE over -40 to 125 C
 * vbe1 - vbe8), prints the sweep's largest second difference (dvbe_d2_uv) and refuses a table
 * that is not smooth; the model gets every fifth point (dvbe_t, dvbe_v). In 5 C steps the sweep
 * landed on another DC solution at ff, 1.08 V: 125 uV off from -25 C upwards, where the 1 C
-* sweep of the same deck is smooth to 0.3 uV (design note 55).
+* sweep of the same deck is smooth to 0.3 uV (design note 55). The sweep starts two steps below
+* -40 C: its first point is the operating point's own solution, which at ss_cold sat about 1 uV
+* off the continuation (second difference 1.97 uV at -39 C); the two lead-in points are dropped.
 .include blocks/ccia.sp  ; the ota (ota_core + ota_cms)
 VDD vdd 0 {vdd}
 XREF vdd 0 vbp ibias ptat_ref
@@ -18,7 +20,7 @@ Cw_vbe8 vbe8 0 20f
 * kept a 12 uV step between -30 and -25 C, 0.6 C in the trimmed error (design note 53)
 .nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
 .control
-dc temp -40 125 1
+dc temp -42 125 1
 let dvbe = v(vbe1) - v(vbe8)
 wrdata dvbe.txt dvbe
 wrdata vbe1.txt v(vbe1)
