@@ -53,6 +53,8 @@ def main():
     print("gain = %.6g" % figs["gain"])
     print("voff_mv = %.6g" % figs["voff_mv"])
     print("dvbe_mv = %.6g" % figs["dvbe_mv"])
+    print("ccia_settle_uv = %.6g" % figs["ccia_settle_uv"])
+    print("ccia_settle_ratio = %.6g" % figs["ccia_settle_ratio"])
 
 
 if __name__ == "__main__":

@@ -6,17 +6,20 @@ signoff runs it once per corner (signoff/chopthermo.toml, bench model) with $SIG
 $SIGNOFF_NETLIST (the cells, extracted where drawn) and $SIGNOFF_DIR. It
 1. runs the blocks (model/blockruns.py, decks in model/runs/): ptat_ref and bjt_core over -40
    to 125 C in 1 C steps (dVBE table; its largest second difference is printed as dvbe_d2_uv,
-   and a sweep that is not smooth fails the bench); the ccia with its real core and the lpf as its load at three
-   temperatures (-40, 27, 125 C), inputs straight and swapped (gain and intercept tables,
-   interpolated quadratically by the model; second review S4);
+   and a sweep that is not smooth fails the bench); the ccia with its real core and the lpf as
+   its load at three temperatures (-40, 27, 125 C), inputs straight and swapped (gain and
+   intercept tables, interpolated quadratically by the model; second review S4), each run's chop
+   average with the lpf's charging taken out by an extrapolation that prints what it took
+   (ccia_settle_uv, ccia_settle_ratio; design note 56);
    the lpf's response with its corner passives (three poles, design review R5); the closed
    loop's crossover and feedback factor with the choppers held (GBW);
 2. takes the OTA-output ripple at the pseudo-resistor equilibrium by the second review's
    equation (S1), A_SQ = Vos x GBW x T/2 with the 3-sigma offset 0.63 mV, plus the spike shape
    of one chopping period from the ccia run at the corner's temperature: the equilibrium takes
    Rps x Ctot, 1.3 ms at ff_hot and 0.4 s or more elsewhere, so no run of this bench reaches it
-   (design review R11); the ripple_eq bench's 8 ms transistor run at ff_hot is the check of the
-   equation (it prints ota_sq_mvpp, the square wave that this bench's a_sq_mvpp bounds);
+   (design review R11); the ripple_eq bench's transistor run at ff_hot, 3.5 ms on the approach to
+   the equilibrium from above, is the check of the equation (it prints ota_sq_mvpp, the square
+   wave that this bench's a_sq_mvpp bounds);
 3. writes the parameters (params.txt) and runs model/chopthermo.sv in Icarus through
    model/tb_model.sv over -40 to 125 C in 5 C steps;
 4. prints inl_c (nonlinearity after the two-point trim at -40 and 125 C, scripts/measure.py),
@@ -75,8 +78,9 @@ def main():
     print("ripple_uvpp = %.6g" % (ripple * 1e6))
     print("vout_mv = %.6g" % (vout[k] * 1e3))
     print("error_pct = %.6g" % (100 * (vout[k] / ideal(corner_temp) - 1)))
-    for name in ("dvbe_d2_uv", "dvbe_mv", "gain", "voff_mv", "gbw_khz", "fc_khz", "beta", "vos_mv", "a_sq_mvpp",
-                 "spike_mvpp", "p1_hz", "p2_hz", "p3_hz", "rout_kohm"):
+    for name in ("dvbe_d2_uv", "dvbe_mv", "gain", "voff_mv", "ccia_settle_uv", "ccia_settle_ratio",
+                 "gbw_khz", "fc_khz", "beta", "vos_mv", "a_sq_mvpp", "spike_mvpp", "p1_hz",
+                 "p2_hz", "p3_hz", "rout_kohm"):
         print("%s = %.6g" % (name, figs[name]))
 
 

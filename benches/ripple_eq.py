@@ -7,7 +7,7 @@ signoff runs it once per corner (signoff/chopthermo.toml, bench ripple_eq) with 
 1. finds, in ota_core's subcircuit of that netlist, every MOS whose gate is gp and whose source
    or drain is cs: the pair's gp side, one device on the schematic, several once drawn;
 2. runs benches/ripple_eq_vos.sp with an alter line for each, and prints the offset applied;
-3. runs benches/ripple_eq.sp, the whole channel for 8 ms, with the same alter lines.
+3. runs benches/ripple_eq.sp, the whole channel for 3.5 ms, with the same alter lines.
 Each deck's marker line '* @pair_shift PATH' becomes the alter lines for the instance PATH.
 It exits non-zero when no pair device is found, when ngspice reports an error or stops short,
 or when a figure is missing: a run that cannot be judged prints no figure.
@@ -105,8 +105,8 @@ def main():
     vos = run_deck("benches/ripple_eq_vos.sp", devices, header, netlist, folder, "vos")
     rip = run_deck("benches/ripple_eq.sp", devices, header, netlist, folder, "ripple")
     need = {"vos": ["vos_base_mv", "vos_shift_mv", "applied_vos_mv"],
-            "ripple": ["out_ripple_uvpp", "out_ripple_uvpp_7ms", "ripple_growth_pct",
-                       "ota_sq_mvpp", "gp_gn_avg_uv"]}
+            "ripple": ["out_ripple_uvpp", "out_ripple_uvpp_early", "ripple_growth_pct",
+                       "out_drift_uv", "ota_sq_mvpp", "ota_sq_growth_pct", "gp_gn_avg_uv"]}
     for name, vals in (("vos", vos), ("ripple", rip)):
         missing = [k for k in need[name] if k not in vals]
         if missing:

@@ -34,8 +34,8 @@ First review (R1 to R9)
    * - R2
      - chopped-domain DC said to drift to A0 Vos
      - bench ``channel`` runs 2.12 ms after release at every corner and prints
-       ``ripple_growth_pct``; bench ``ripple_eq`` runs 8 ms at ff_hot to the pseudo-resistor
-       equilibrium (S1)
+       ``ripple_growth_pct``; bench ``ripple_eq`` runs 3.5 ms at ff_hot on the approach to the
+       pseudo-resistor equilibrium from above (S1; design note 58)
      - run
    * - R3
      - the input pair's capacitance left out of the feedback factor
@@ -98,7 +98,7 @@ Second review (S1 to S5)
        reached only after Rps x Ctot
      - shown by dev_ripple_eq ff_hot (Cc 8 pF: 140 uVpp at 6 ms, still rising, against 90);
        fixed with Cc 24 pF a side (GBW 185 to 277 kHz); the row ripple_equilibrium (bench
-       ``ripple_eq``, 8 ms at ff_hot) holds it, with every gp-side pair device shifted (R13)
+       ``ripple_eq``, 3.5 ms at ff_hot on the approach from above, design note 58) holds it, with every gp-side pair device shifted (R13)
      - fixed; the model takes the OTA output's square wave at this equilibrium from the equation
        at every corner (the model bench's a_sq_mvpp; the datasheet, The model)
    * - S2
@@ -151,9 +151,9 @@ Third review (R10 to R14)
      - the equilibrium ripple cannot be reached at three of the four corners
      - the model bench takes the equilibrium's square wave by the second review's equation,
        Vos x GBW x T/2 with GBW = fc / beta from its own closed-loop run, plus the spike shape of
-       one period from its ccia run, at every corner; the ripple_eq bench's 8 ms transistor run at
-       ff_hot checks it (square wave 18.9 mVpp there against the equation's 27.4 mVpp: the
-       equation bounds it)
+       one period from its ccia run, at every corner; the ripple_eq bench's transistor run at
+       ff_hot checks it (square wave 18.85 mVpp at 8 ms and 19.4 mVpp at 3.5 ms, design note 58,
+       against the equation's 27.4 mVpp: the equation bounds it)
      - run
    * - R12
      - standard cells in every channel-type run break CI's 30 minutes

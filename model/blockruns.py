@@ -23,6 +23,7 @@ TPER = 50e-6        # chopping period of the benches' clock (benches/include/for
 CLKDEL = 15e-6      # first rising clk edge in model/runs/ccia.sp: p1 starts at 15 us + k x 50 us
 DVBE_D2_MAX_UV = 1.0  # the core sweep's largest second difference in 1 C steps, uV: 0.3 uV
 #                       where smooth; the wrong solution of design note 55 gave 125 uV
+SETTLE_FLOOR_V = 3e-6  # a single-period step of the ccia run's average below this is settled
 VOS_3SIGMA = 0.63e-3  # the OTA's 3-sigma chopped offset, V: above the simulated 0.59 mV
 #                       (design note 26), the same shift that the ripple_eq bench applies
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|^error:|Timestep too small|simulation\(s\) aborted|"
@@ -141,20 +142,48 @@ def core_run(folder, header, netlist):
     return t, dvbe, d2_uv
 
 
+def settled_average(t, vota):
+    """The chop average that the ccia run settles to, and what was taken out (design note 56).
+
+    The run's chop average still falls after the release: the lpf, charging from zero through
+    its 1.1 MOhm first leg, loads the OTA (the same run without the lpf is settled within 8 uV
+    of 1.08 V by 215 us). Its single-period averages y1, y2, y3 ending at 215, 265 and 315 us
+    approach the settled value as one decay, ratio r = (y3 - y2)/(y2 - y1) of about 0.6 a period,
+    so Aitken's extrapolation y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) takes out about 70 % of
+    the 110 to 210 uV left over 200 to 350 us (runs of 1.5 ms at ss_cold). A step under 3 uV is
+    settled (y3 kept); a ratio outside 0 to 0.9 is no single decay and raises BlockRunError."""
+    avg = measure.chop_average(t, vota, TPER, t_end=350e-6, periods=3)
+    y = [measure.chop_average(t, vota, TPER, t_end=CLKDEL + k * TPER, periods=1)
+         for k in (4, 5, 6)]
+    d1, d2 = y[1] - y[0], y[2] - y[1]
+    if abs(d2) < SETTLE_FLOOR_V:
+        return y[2], y[2] - avg, 0.0
+    r = d2 / d1 if d1 != 0 else float("inf")
+    if not 0.0 < r < 0.9:
+        raise BlockRunError("the ccia run's chop average does not settle as one decay: "
+                            "single-period averages %.6g, %.6g, %.6g V (ratio %.3g)"
+                            % (y[0], y[1], y[2], r))
+    v = y[2] - d2 * d2 / (d2 - d1)
+    return v, v - avg, r
+
+
 def ccia_run(folder, header, netlist, temp, swapped):
-    """The chop-averaged OTA output (V) over the three whole periods 200 to 350 us, and the
-    OTA output of the last whole period that starts at a rising clk edge (265 to 315 us)."""
+    """The chop-averaged OTA output (V), settled by settled_average from the single periods
+    ending at 215, 265 and 315 us, with what that took out of the three whole periods 200 to
+    350 us, and the OTA output of the last whole period that starts at a rising clk edge (265 to
+    315 us)."""
     name = "ccia_%s_%s" % (("m%g" % -temp) if temp < 0 else ("%g" % temp),
                            "swapped" if swapped else "straight")
     figs, run_dir = run_deck("model/runs/ccia.sp", folder, name, header, netlist, temp=temp,
                              inputs=("vbe8", "vbe1") if swapped else ("vbe1", "vbe8"))
     t, vota = wrdata_pairs(os.path.join(run_dir, "vota.txt"), 1)
-    avg = measure.chop_average(t, vota, TPER, t_end=350e-6, periods=3)
+    avg, taken, ratio = settled_average(t, vota)
     t0 = CLKDEL + 5 * TPER
     period = (t, vota, t0)
     if "vin_avg" not in figs:
         raise BlockRunError("%s printed no vin_avg" % name)
-    return {"vota_avg": avg, "vin_avg": figs["vin_avg"], "period": period}
+    return {"vota_avg": avg, "settle_v": taken, "settle_ratio": ratio, "vin_avg": figs["vin_avg"],
+            "period": period}
 
 
 def lpf_run(folder, header, netlist):
@@ -313,7 +342,11 @@ def block_parameters(folder, header, netlist, temps, corner_temp, with_gbw=True,
          "voff_v": voff_v, "p1_hz": [poles[0]], "p2_hz": [poles[1]], "p3_hz": [poles[2]],
          "rout": [rout], "t_chop_ns": [TPER * 1e9], "spike_v": spikes}
     figs = {"p1_hz": poles[0], "p2_hz": poles[1], "p3_hz": poles[2], "rout_kohm": rout / 1e3,
-            "spike_mvpp": (max(spikes) - min(spikes)) * 1e3, "dvbe_d2_uv": d2_uv}
+            "spike_mvpp": (max(spikes) - min(spikes)) * 1e3, "dvbe_d2_uv": d2_uv,
+            "ccia_settle_uv": max(abs(res[(t, sw)]["settle_v"]) for t in temps
+                                  for sw in (False, True)) * 1e6,
+            "ccia_settle_ratio": max(res[(t, sw)]["settle_ratio"] for t in temps
+                                     for sw in (False, True))}
     k = temps.index(corner_temp)
     figs["gain"] = g_v[k]
     figs["voff_mv"] = voff_v[k] * 1e3

@@ -33,7 +33,8 @@ SHOWN = {
     "agreement": ["model_mv", "transistor_mv", "diff_mv", "gain", "voff_mv", "dvbe_mv"],
     "gain": ["gain", "ratio", "error_pct"],
     "stability": ["pm_deg", "cmfb_pm_deg", "beta", "a0_db", "fc_hz"],
-    "ripple_eq": ["pair_devices", "applied_vos_mv", "out_ripple_uvpp", "out_ripple_uvpp_7ms", "ripple_growth_pct", "ota_sq_mvpp",
+    "ripple_eq": ["pair_devices", "applied_vos_mv", "out_ripple_uvpp", "out_ripple_uvpp_early",
+                  "ripple_growth_pct", "out_drift_uv", "ota_sq_mvpp", "ota_sq_growth_pct",
                   "gp_gn_avg_uv"],
     "startup": ["settle_us", "iref_ua", "dvbe_mv", "vbe1_mv", "idd_ua"],
 }

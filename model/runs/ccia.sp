@@ -5,9 +5,10 @@ model block run: the ccia with its real core, chop-averaged output at one temper
 * 11 us at every corner, bench startup). benches/model.py sets the temperature and the inputs at
 * the marker lines: straight (CHin's inp on vbe1) or swapped (inp on vbe8), so that the chop-
 * averaged OTA output gives gain and intercept with the core loading the input (second review
-* S4, design review R8). It writes vota.txt (outp - outn against time) for the chop average
-* over 200 to 350 us (three whole periods, 170 to 320 us after the release; the average still
-* falls by about 0.01 % a period there, design note 42) and the spike shape (265 to 315 us).
+* S4, design review R8). It writes vota.txt (outp - outn against time) for the chop average and
+* the spike shape (265 to 315 us). The average still falls after the release as the lpf charges
+* (about 0.01 % a period over 200 to 350 us, design note 42): model/blockruns.py extrapolates
+* the single periods ending at 215, 265 and 315 us to the settled value (design note 56).
 .include blocks/ccia.sp
 .include benches/include/force.inc
 .include benches/include/options.inc

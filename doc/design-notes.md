@@ -477,6 +477,33 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    dvbe_table_smooth holds the figure at every corner. The same bench after the fix: g_v 9.7806,
    9.7783, 9.7772 (flat within 0.035 % end to end), inl_c 0.149 C, dvbe_d2_uv 0.295 uV. So the
    ccia's gain does not bend at ff and 1.08 V; the 'sag' of design review D2 was this table.
+56. **The model stood 0.13 to 0.32 mV above the channel: the ccia runs were not settled.** The
+   agreement bench at tt (`signoff sim signoff/chopthermo.toml agreement --corner tt`, drawn cells
+   extracted, commit 1734053) printed diff_mv +0.134, +0.192, +0.323 at -40, 27, 125 C (limit
+   0.36, aim 0.15). The ccia block runs (model/runs/ccia.sp) take the chop average over 200 to
+   350 us; the same decks run to 1.5 ms at ss_cold fall by 0.026 % of the gain from that window
+   to the end at all three temperatures (single-period steps with a ratio of about 0.6, then
+   0.74, a period), and the same deck with the lpf replaced by 1 GOhm is settled within 8 uV of
+   1.08 V by 215 us: the lpf, charging from zero through its first leg, loads the OTA. Tries:
+   1. A fit of the single-period averages with the lpf's own three poles (from the lpf run at the
+      corner's temperature): off by 1 to 36 % of the settling, as the poles at the run's
+      temperature differ and the fast terms are not the lpf's alone. Dropped.
+   2. The lpf started at its final state (.ic on its nodes): the run then settled to another
+      chop average altogether (gain 0.11 % higher, intercept 0.078 against 0.013 mV at ss_cold,
+      27 C): with the supply at zero at the .ic, the start-up differs, and at ss the charge on
+      gp, gn stays where the start-up left it (Rps above 1e12 Ohm). A block run must start as
+      the channel starts. Dropped.
+   3. Aitken's extrapolation of the single-period averages ending at 215, 265 and 315 us (the
+      run keeps its length): at ss_cold it leaves 30 to 54 uV of the 110 to 210 uV (about a quarter).
+   Fix: 3, in model/blockruns.py (settled_average): a step under 3 uV is taken as settled; a
+   ratio outside 0 to 0.9 fails the bench; the model and agreement benches print what it took
+   (ccia_settle_uv, largest of the runs) and the largest ratio. After it (`signoff sim ...
+   agreement --corner tt`): diff_mv +0.079, +0.116, +0.223 mV; model bench at the five corners:
+   ccia_settle_uv 77 to 154 uV, ratio 0.57 to 0.61, inl_c 0.049 (tt), 0.186 (ss_cold), 0.183
+   (ss_hot), 0.162 (ff_hot, ff_cold), 0.153 at ff and 1.08 V (0.149 before). The aim of 0.15 mV
+   is met at -40 and 27 C, not at 125 C; what is left there is not separated (the extrapolation's
+   quarter is about 0.06 mV; the intercept at 125 C drifts as the pseudo-resistors leak, and the
+   channel averages 2.2 ms later than the block run).
 57. **The ripple missed at ff_cold; the lpf's resistors 1.14 times longer, ready 44 periods.**
    With ff_cold in the lock, the model bench there (`signoff sim signoff/chopthermo.toml model
    --corner ff_cold`, drawn cells extracted, commit 4fbf9aa's lpf) printed ripple_uvpp 92.0 uVpp
@@ -499,3 +526,59 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    SETTLE is now 44 periods (2.2 ms, 8.7 time constants at ss_hot, about 0.08 C), and the
    channel decks average after ready at 2.49 ms (tstop 2.7 ms, the hold case 3.45 ms). The
    output resistance rises from 22 to 25 MOhm differential.
+58. **CI time: the equilibrium run on the approach, 3.5 ms in place of 8.** The first sign-off
+   with five corners (`signoff run signoff/chopthermo.toml` on commit 1734053, other runs beside
+   it) took 1684 s in its spec phase: ripple_eq, one thread for about 750 s, began 900 s in,
+   after every locked row's runs, and ended the phase. Two tries to shorten it:
+   1. A stretched clock (chop held in p2, p1, p2 for fitted times, then free) on the assumption
+      that the pseudo-resistors' charge S follows one state, m = a + c S, so that a fit of two
+      windows gives the stretch that lands on the equilibrium. The first fit at ff_hot gave c > 0:
+      the stretch moved the average of gp - gn towards the equilibrium while S moved away from
+      it, so the charge is not the only slow state and the fit has no ground. Dropped.
+   2. The deck as it was, 8 ms, with the ripple, the OTA's square wave and the average of gp - gn
+      printed over the two periods before each 0.5 ms mark (run at ff_hot on commit 1734053 with
+      that print added). The square wave falls without turning: 26.7, 23.5, 21.7, 20.6, 20.0,
+      19.6, 19.4 mVpp at 0.5 to 3.5 ms, 18.9 at 5 ms, 18.85 at 8 ms; gp - gn goes from +56 to
+      -134 uV at 3.5 ms and -143 uV at 8 ms; the filter output's ripple, once the filter has
+      settled from reset (2 ms), falls from 31.4 uVpp at 2.5 ms to 30.5 at 3.5 ms, 29.9 at 5 ms
+      and 29.8 at 8 ms. So the equilibrium is approached from above, and the ripple at 3.5 ms
+      bounds the equilibrium's, 2.3 % high.
+   Fix: benches/ripple_eq.sp ends at 3.5 ms and holds the figure over 3.4 to 3.5 ms; it prints the
+   ripple's and the square wave's change over the last 1 ms and gives no figure when either grew
+   (an approach from below would make the figure a lower bound), and it prints the 0.5 ms marks in
+   its log. At ff_hot (`signoff sim signoff/chopthermo.toml ripple_eq --corner ff_hot`, drawn
+   cells extracted): out_ripple_uvpp 30.5, ripple_growth_pct -3.1, ota_sq_growth_pct -2.7,
+   out_drift_uv -0.3; about 260 s of one core in place of about 750. The project's rows now put
+   the longest single runs first (signoff/chopthermo.toml), so the run starts with the first of
+   them.
+59. **What bends the ccia's gain at slow process and 1.08 V: CHin's on-resistance.** The model's
+   gain table at ss_cold (ss, 1.08 V, wcs) reads 9.7418, 9.7339, 9.7404 at -40, 27, 125 C over
+   200 to 350 us (a dip of 0.073 % at 27 C; settled 1.5 ms runs dip the same), where ss at
+   1.32 V rises by 0.05 % and ff is flat (note 55). Fifteen variants of the six ccia block runs
+   at ss_cold's models (copies of model/runs/ccia.sp with the extracted cells, 350 us, not
+   committed) gave, as dip at 27 C against the mean of the ends and span over the three:
+   baseline -0.073 % (span 0.080 %); ideal vbe1, vbe8 sources in place of the core -0.108 %
+   (the core's 13 kOhm dilutes the term, so the core's loading is not the cause); CHin as ideal
+   100 Ohm switches -0.029 %; CHfb ideal -0.061 %; ideal switches carrying the real gate's
+   small-signal on-resistance at each passed level -0.071 % (within 0.007 % of the baseline at
+   every temperature, so at this size the effect is the on-resistance, not charge injection);
+   the same deck at 1.20 V -0.049 %, at 1.32 V -0.019 %. The chopper's gate (3u/6u, L 0.13u)
+   has its largest on-resistance at a passed level near 0.55 V at 1.08 V: the two inputs' gates
+   sum to 3.9, 9.05, 4.8 kOhm at -40, 27, 125 C (vbe1 and vbe8 are 0.74/0.70 V cold, 0.65/0.60 V
+   at 27 C, 0.51/0.44 V hot), and each chop edge charges Cin through them and the core, an area
+   lost from the chop average of about 1e-7 of gain an Ohm. CHfb, which passes vdd/2 at the same
+   peak (27.5 kOhm cold), adds a smaller term of the other sign. Tries at a mend, each the six
+   runs at 1.08 V: the chopper cell at twice the width (6u/12u, both choppers; the extracted cell
+   scaled, its wiring kept) dip -0.043 %, span 0.045 %, largest deviation from the mean 0.029 %
+   (0.019 % at 1.32 V); at four times the width -0.086 % (CHin alone at 4x -0.091 %; the nog's
+   drivers 4x as well changed nothing): worse, not explained (the wide, weakly conducting gates'
+   charge and junction capacitance on the Cin side are a guess, no run separated them). The 2x
+   cell meets the +-0.03 % budget read as the deviation from the mean, not as a span; it costs
+   twice the phases' load (the nog's edges), 0.11 mV more output offset at 125 C, and an unknown
+   share in the offset under mismatch, and it is a drawn cell to redraw and extract. Not adopted
+   in this issue: the rows hold (nonlinearity 0.186 C at ss_cold against 0.3), the stretch row
+   (0.15 C) misses at ss_cold, ss_hot, ff_hot and ff_cold (0.153 to 0.186 C). Open, with the
+   measure that removes the cause rather than halving it: a CHin whose conductance does not
+   follow the passed level (a bootstrapped NMOS switch), sized small given the 4x result; or the
+   term's own scale, f Cin (chopping at 10 kHz or a smaller array, at the cost of ripple or noise).
+   Not run: other corners than ss at 1.08, 1.20 and 1.32 V, mismatch, a drawn 2x cell.
