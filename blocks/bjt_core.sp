@@ -8,8 +8,8 @@ XMA2 vbe1 vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit (1 uA) for vbe1
 
 * ---- npn13G2, diode connected, every unit its own instance: the kit draws each instance's area
 * ---- on its own (sigma 10 %, whatever its Nx; m copies share one draw), and the sink's current
-* ---- follows its own units' area against the Q8 units' mean (as eight Nx=4 devices, Q8 left
-* ---- 0.34 C in place of 0.22 C over mismatch: design note 51). Q1 four units, Q8 32, the sink
+* ---- follows its own units' area against the Q8 units' mean (eight Nx=4 devices would give
+* ---- Q8 eight draws, not 32: design note 51). Q1 four units, Q8 32, the sink
 * ---- four; array: Q1 and the sink units in the centre, Q8 around them, a ring of dummies
 XQ1A vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 1 of 4 at 0.5 uA: VBE 0.74 V (-40 C) .. 0.51 V (125 C); the pair four-fold for the sink's matching (design note 51)
 XQ1B vbe1 vbe1 vss vss npn13G2 selft=0  ; Q1 unit 2 of 4

@@ -16,7 +16,7 @@ import re
 import sys
 
 DEFAULT = (69, 7)
-W = 6.93  # unit side, um: 1.5 fF/um2 x 48.0 um2 + 40 aF/um x 27.7 um = 73.2 fF; 7 units = 0.51 pF
+W = 6.93  # unit side, um: 1.5 fF/um2 x 48.0 um2 + 40 aF/um x 27.7 um = 73.1 fF; 7 units = 0.51 pF
 UNIT_FF = 1.5 * W * W + 0.04 * 4 * W
 RATIO_INC = os.path.join("benches", "include", "ratio.inc")
 

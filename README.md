@@ -50,7 +50,8 @@ most of them.
   1 uA at 27 C, with a start-up that acts only while the loop sits at zero.
 - **bjt_core**: PTAT PMOS mirrors (2 uA a side, L = 8 um) into diode-connected npn13G2, four
   units on vbe1 and 32 on vbe8, each its own instance. The kit's npn13G2 has nf = 1.018 and a
-  temperature coefficient of nf (tnf = 1.5e-4/K) that bends dVBE by 1.5 % per 100 K; a sink of
+  temperature coefficient of nf (tnf = 1.5e-4/K) that bends dVBE by 2.8 % from -40 to 125 C
+  (doc/blocks.md); a sink of
   four units on vbe1, driven from a tap at (1 - 1/10) of vbe8, takes a share of the current
   that grows as exp(-VBE8/(10 nf VT)) and cancels the bend, set a little past the core's own
   flattest point so that it also takes out the ccia gain's bow (design note 51;
@@ -66,14 +67,16 @@ most of them.
   with both sides' 12.9 kOhm: about 1.06 % at 20 kHz by the datasheet's chopping-frequency run;
   the plan's 0.5 % counted one side).
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
-  then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 185 to
-  277 kHz over the four first corners, low enough that the offset's ripple at the
-  pseudo-resistor equilibrium stays small, second review S1), resistive-sense CMFB to vdd/2
+  then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 189 to
+  300 kHz over the five corners by the model bench's closed-loop run, low enough that the
+  offset's ripple at the pseudo-resistor equilibrium stays small, second review S1),
+  resistive-sense CMFB to vdd/2
   (ota_cms), gp and gn biased by PMOS pseudo-resistors.
-- **lpf**: rppd and cap_cmim ladder, three poles, |H(20 kHz)| = 1.3e-3 at tt.
+- **lpf**: rppd and cap_cmim ladder, three poles (1.12, 2.93, 8.55 MOhm a leg),
+  |H(20 kHz)| = 0.874e-3 at tt (benches/dev/dev_lpf.sp, schematic; design note 57).
 - **chop_seq** (rtl/chop_seq.sv): passes clk to the nog as chop (held at hold_ph while hold is
   high); releases the analog part 4 periods after rst_n rises, at a falling clk edge (the first
-  phase is a whole p2), rst_bias one period before rst_ana; raises ready 40 periods after the
+  phase is a whole p2), rst_bias one period before rst_ana; raises ready 44 periods after the
   analog release, drops it at once while hold is high and reruns the whole reset sequence when
   hold falls.
 
@@ -96,8 +99,8 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 | rst_n | input | vdd | low: reset (choppers open, array at zero charge); chop_seq releases the analog part 4 periods after it rises, rst_bias one period before rst_ana, at a falling clk edge |
 | hold | input | vdd | high: the choppers stand still in phase hold_ph and ready falls; when it falls the whole reset sequence runs again |
 | hold_ph | input | vdd | the phase held (1: p1, 0: p2) |
-| ready | output | vdd | high 40 periods (2.0 ms) after the analog release; low in reset and while hold is high |
-| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 22 MOhm differential output impedance |
+| ready | output | vdd | high 44 periods (2.2 ms) after the analog release; low in reset and while hold is high |
+| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 25 MOhm differential output impedance (tt, the model bench's lpf run) |
 
 ## Results
 

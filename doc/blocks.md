@@ -60,9 +60,9 @@ VSD,sat about 0.1 V; L = 8 um gives VA >= 18 V there, so the VSD difference betw
 Layout intent (common centroid; the core is a schematic cell, not drawn yet):
   PMOS: A B B A (A = vbe1 side, B = vbe8 side), dummies at both ends, gates on vbp;
   npn:  40 units in a 5 x 8 array inside a ring of dummies: the four Q1 and the four sink
-        units (XQXA..D) on the centre rows, the 32 Q8 units around them (as eight Nx=4
-        devices, Q8's spread moved the sink's share enough to leave 0.34 C over mismatch in
-        place of 0.22 C: design note 51);
+        units (XQXA..D) on the centre rows, the 32 Q8 units around them, each its own
+        instance (eight Nx=4 devices would give Q8 eight area draws, not 32; the kit's sigma
+        falls with the count of instances, not with Nx: design note 51);
   divider: 10 identical folded rppd units side by side, XRT in the middle of the row.
 
 Curvature correction: the kit's npn13G2 has tnf = 1.5e-4/K, so dVBE = nf(T) (kT/q) ln(8 I1/I8)
