@@ -4,10 +4,10 @@
 .include benches/include/dut_ana.inc
 * ---- parameters
 * trel: rst_n's release at 80 us (drives nothing here: the sequence comes from the bench, as
-* chop_seq gives it); ready rises settle = 44 periods after the last analog release (chop_seq's
+* chop_seq gives it); ready rises settle = 46 periods after the last analog release (chop_seq's
 * SETTLE, rtl/chop_seq.sv), and the figures are averages over the four whole chopping periods
 * after it
-.param trel=80u settle=44
+.param trel=80u settle=46
 .csparam tstop={tstop}
 .csparam tper={tper}
 .csparam t_ready={tra2 < tstop ? tra2 + settle*tper : tra + settle*tper}

@@ -5,7 +5,7 @@
 *   rst_n    active-low reset (asynchronous assert, released by chop_seq after 4 periods)
 *   hold     high: the choppers stand still in phase hold_ph and ready falls; when it falls the
 *            whole reset sequence runs again and ready is counted again (second review S2)
-*   ready    high once the output has settled (44 periods after the analog release)
+*   ready    high once the output has settled (46 periods after the analog release)
 * No sign-off deck instantiates this level yet: with the logic's 848 standard-cell MOS the channel
 * stopped at clock edges and ran too slowly for CI (design note 45, signoff/pending); the decks
 * run chopthermo_ana with chop_seq's sequence from the bench (benches/include/dut_ana.inc).

@@ -22,11 +22,11 @@ module chop_seq #(
   // rst_ana stays high for 4 rising edges of clk after rst_n rises (200 us at 20 kHz, past the
   // PTAT reference's 50 us start-up bound); two of the four are the release synchroniser
   parameter int RST_PERIODS = 4,
-  // ready 44 periods (2.2 ms) after rst_ana falls: the filter's slowest time constant is about
-  // 254 us at ss_hot (benches/dev/dev_lpf.sp, the lpf of design note 57), and 2.2 ms is 8.7 of
-  // them, about 0.08 C of the 125 C output's step; 34 periods left 0.35 C with the first lpf
-  // (design note 44), 40 would leave about 0.18 C with this one
-  parameter int SETTLE = 44
+  // ready 46 periods (2.3 ms) after rst_ana falls: the filter's step from zero to the 125 C
+  // output stays within 0.1 C from 2.27 ms at ss_hot, its slowest corner (benches/dev/
+  // dev_ds_zout.sp, the lpf of design note 57; design note 60); 44 periods left 0.13 C there,
+  // 34 left 0.35 C with the first lpf (design note 44). 4 + 46 periods from rst_n is 2.5 ms
+  parameter int SETTLE = 46
 ) (
   input  logic clk,
   input  logic rst_n,    // asynchronous assert, release synchronised here

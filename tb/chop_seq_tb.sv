@@ -8,7 +8,7 @@
 module chop_seq_tb;
   localparam realtime T = 50000.0;        // clk: 20 kHz from the host
   localparam int RST_PERIODS = 4;         // the specified counts
-  localparam int SETTLE = 44;
+  localparam int SETTLE = 46;
   localparam realtime EPS = 0.001;        // 1 ps: equal times in a zero-delay run
 
   logic clk = 1'b0, rst_n, hold = 1'b0, hold_ph = 1'b0;

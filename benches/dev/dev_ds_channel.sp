@@ -1,14 +1,20 @@
 dev_ds_channel: the channel transfer against supply and chopping frequency (datasheet)
-* Dev bench for the datasheet's sensitivities. The channel as blocks/chopthermo.sp wires it
-* today (the top level's reset inverters, ptat_ref, bjt_core, nog, ccia, lpf and the wire-load
-* estimates), built here from the blocks so that a change of the top level does not move it; each
-* output loaded by the next stage (2 pF). Sources as benches/include/force.inc, with the clock
-* period taken from fch:
+* Dev bench for the datasheet's sensitivities. The analog channel built here from the blocks
+* (reset inverters from rst_n, ptat_ref, bjt_core, nog, ccia, lpf and the wire-load estimates of
+* blocks/chopthermo_ana.sp), so that a change of the top level does not move it; each output
+* loaded by the next stage (2 pF). Sources as benches/include/force.inc, with the clock period
+* taken from fch:
 *   supply:    signoff sim build/dev.toml dev_ds_channel --corner tt --at vdd=1.08,1.2,1.32
 *   frequency: signoff sim build/dev.toml dev_ds_channel --corner tt --at fch=16k,20k,25k
-* rst_n is released at 80 us in the middle of a p1 half period at every fch (clkdel below).
-* Prints, averaged over the whole chopping periods that fit in the last 200 us of a 2.2 ms run
-* (2.0 to 2.2 ms at 20 kHz, as the channel bench):
+* rst_n is released at 80 us in the middle of a p1 half period at every fch (clkdel below), and
+* the inverters release rst_bias and rst_ana together with it (chop_seq releases rst_bias one
+* period before rst_ana, at a falling clk edge: benches/include/dut_ana.inc; not modelled here).
+* The run stops at 2.7 ms. chop_seq would raise ready 46 periods after the release: at 20 kHz
+* 2.3 ms (2.38 ms here), so the window below, 2.42 to 2.62 ms after the release, follows ready,
+* as the channel bench's does; at 16 kHz ready would come 2.88 ms after the release, after this
+* run's end (the window is then set by time, not by ready's count).
+* Prints, averaged over the whole chopping periods that fit in the last 200 us of the run
+* (2.5 to 2.7 ms at 20 kHz):
 *   vout_mv    chop-averaged differential filter output
 *   ideal_mv   10 (kT/q) ln 8 at the run's temperature
 *   error_pct  100 (vout / ideal - 1)
@@ -23,12 +29,13 @@ dev_ds_channel: the channel transfer against supply and chopping frequency (data
 * .param wins). clkdel puts the first rise so that rst_n's release at trel falls mid-p1.
 .param fch=20k
 .param tper={1/fch}
-.param trel=80u tstop=2.2m
+.param trel=80u tstop=2.7m
+.csparam tstop={tstop}
 .param clkdel={trel-tper/4-tper*floor((trel-tper/2)/tper)}
 .param tavg={tper*floor(200u/tper+1e-6)}
 Btav tav 0 V={tavg}   ; the averaging window as a voltage for the control section (bench only)
-* ---- DUT: chopthermo's contents, block by block
-XMRP rst  rst_n vdd vdd sg13_lv_pmos w=1u   l=0.13u  ; the top level's reset inverters
+* ---- DUT: chopthermo_ana's contents, block by block
+XMRP rst  rst_n vdd vdd sg13_lv_pmos w=1u   l=0.13u  ; reset inverters from rst_n, in place of chop_seq's rst_ana and rst_bias
 XMRN rst  rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMBP rstb rst   vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XMBN rstb rst   vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -37,7 +44,7 @@ XCORE vdd vss vbp vbe1 vbe8 bjt_core
 XNOG  vdd vss clk rst p1 p1b p2 p2b nog
 XAMP  vdd vss vbe1 vbe8 outp outn p1 p1b p2 p2b rst rstb rst ibias ccia
 XLPF  outp outn voutp voutn vss lpf
-Cw_vbe1 vbe1 vss 20f  ; wire-load estimates as in blocks/chopthermo.sp
+Cw_vbe1 vbe1 vss 20f  ; wire-load estimates as in blocks/chopthermo_ana.sp
 Cw_vbe8 vbe8 vss 20f
 Cw_p1  p1  vss 20f
 Cw_p1b p1b vss 20f
@@ -54,19 +61,19 @@ Cl_n voutn vss 2p
 .save v(voutp) v(voutn) i(vdd) v(tk) v(tav)
 * ---- control
 .control
-tran 100n 2.2m 0 1u
+tran 100n $&tstop 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
-if time[length(time)-1] < 2.2m*0.999
-  echo "error: the transient stopped before 2.2m; no figures"
+if time[length(time)-1] < tstop*0.999
+  echo "error: the transient stopped before tstop; no figures"
   quit 1
 end
 let vout = v(voutp) - v(voutn)
 let idd = -i(vdd)
 let tw = v(tav)[0]
-let tb = 2.2e-3 - tw
-meas tran vout_avg avg vout from=$&tb to=2.2m
-meas tran idd_avg avg idd from=$&tb to=2.2m
-meas tran tk_avg avg v(tk) from=$&tb to=2.2m
+let tb = tstop - tw
+meas tran vout_avg avg vout from=$&tb to=$&tstop
+meas tran idd_avg avg idd from=$&tb to=$&tstop
+meas tran tk_avg avg v(tk) from=$&tb to=$&tstop
 let vout_mv = vout_avg*1000
 let ideal_mv = 10*1.380649e-23*(tk_avg+273.15)/1.602176634e-19*ln(8)*1000
 let error_pct = 100*(vout_mv/ideal_mv - 1)

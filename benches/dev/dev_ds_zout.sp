@@ -1,8 +1,8 @@
 dev_ds_zout: output impedance of the filter as the channel drives it, and the loads it allows (datasheet)
 * Dev bench (schematic: lpf is not drawn). The lpf driven from the OTA's outputs, each a source
 * through 3 kOhm (the OTA's open-loop output impedance, an upper bound for the closed loop; it is
-* under 0.03 % of the filter's 11.2 MOhm a leg). Run at each corner:
-*   signoff sim build/dev.toml dev_ds_zout --corner tt,ss_cold,ss_hot,ff_hot
+* under 0.03 % of the filter's 12.6 MOhm a leg: 1.12 + 2.93 + 8.55 MOhm). Run at each corner:
+*   signoff sim build/dev.toml dev_ds_zout --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
 * Prints:
 *   zd_dc_mohm, zd_1k_kohm  |Zout| differential (outp to outn) at 1 Hz and 1 kHz, no load
 *   zd_1k_deg               its phase at 1 kHz
@@ -14,7 +14,12 @@ dev_ds_zout: output impedance of the filter as the channel drives it, and the lo
 *   h20k_cxN     |H(20 kHz)| / |H(0)|, for the ripple (extra capacitance only lowers it)
 *   ts100_us_cxN time to stay within 179 uV (0.1 C) of the final value
 *   ts50_us_cxN  time to stay within 89.5 uV (0.05 C)
-*   err1p7_uv_cxN error left 1.7 ms after the step (ready's first count; it is 2.0 ms now)
+*   err1p7_uv_cxN error left 1.7 ms after the step (ready's first count, 34 periods at 20 kHz;
+*                kept for comparison with earlier runs)
+*   err2p2_uv_cxN error left 2.2 ms after the step (44 periods at 20 kHz, the count of design
+*                note 57)
+*   err2p3_uv_cxN error left 2.3 ms after the step (ready's count now: 46 periods at 20 kHz,
+*                chop_seq's SETTLE, rtl/chop_seq.sv; design note 60)
 * ---- options
 .options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
 * ---- parameters
@@ -91,12 +96,18 @@ foreach cxv 0 500 1000 2000 5000 10000 20000
   meas tran t50 when er=89.5e-6 fall=last
   meas tran t100 when er=179e-6 fall=last
   meas tran e17 find er at=1.71m
+  meas tran e22 find er at=2.21m
+  meas tran e23 find er at=2.31m
   let ts50 = (t50 - 10e-6)*1e6
   let ts100 = (t100 - 10e-6)*1e6
   let e17u = e17*1e6
   echo "ts50_us_cx$cxv = $&ts50"
   echo "ts100_us_cx$cxv = $&ts100"
+  let e22u = e22*1e6
   echo "err1p7_uv_cx$cxv = $&e17u"
+  echo "err2p2_uv_cx$cxv = $&e22u"
+  let e23u = e23*1e6
+  echo "err2p3_uv_cx$cxv = $&e23u"
 end
 .endc
 .end

@@ -9,7 +9,7 @@ XNL ibn ibn 0 0 sg13_lv_nmos w=2u l=2u  ; the ota's bias input stand-in
 BTC tc 0 V=temper  ; run temperature in C
 .options method=gear reltol=1e-4
 .control
-save v(tc) i(VMI) @q.xcore.xqx.qnpn13g2[ic] v(xcore.ctap) v(vbe1) v(vbe8) v(vbp) v(ibn) @n.xref.xp3.nsg13_lv_pmos[vds] @n.xref.xp3.nsg13_lv_pmos[vdss] @n.xref.xp4.nsg13_lv_pmos[vds] @n.xref.xp4.nsg13_lv_pmos[vdss] @n.xref.xp5.nsg13_lv_pmos[vds] @n.xref.xp5.nsg13_lv_pmos[vdss] @n.xref.xn1.nsg13_lv_nmos[vds] @n.xref.xn1.nsg13_lv_nmos[vdss] @n.xref.xn2a.nsg13_lv_nmos[vds] @n.xref.xn2a.nsg13_lv_nmos[vdss] @n.xcore.xma1.nsg13_lv_pmos[vds] @n.xcore.xma1.nsg13_lv_pmos[vdss] @n.xcore.xmb1.nsg13_lv_pmos[vds] @n.xcore.xmb1.nsg13_lv_pmos[vdss]
+save v(tc) i(VMI) @q.xcore.xqxa.qnpn13g2[ic] @q.xcore.xqxb.qnpn13g2[ic] @q.xcore.xqxc.qnpn13g2[ic] @q.xcore.xqxd.qnpn13g2[ic] v(xcore.ctap) v(vbe1) v(vbe8) v(vbp) v(ibn) @n.xref.xp3.nsg13_lv_pmos[vds] @n.xref.xp3.nsg13_lv_pmos[vdss] @n.xref.xp4.nsg13_lv_pmos[vds] @n.xref.xp4.nsg13_lv_pmos[vdss] @n.xref.xp5.nsg13_lv_pmos[vds] @n.xref.xp5.nsg13_lv_pmos[vdss] @n.xref.xn1.nsg13_lv_nmos[vds] @n.xref.xn1.nsg13_lv_nmos[vdss] @n.xref.xn2a.nsg13_lv_nmos[vds] @n.xref.xn2a.nsg13_lv_nmos[vdss] @n.xcore.xma1.nsg13_lv_pmos[vds] @n.xcore.xma1.nsg13_lv_pmos[vdss] @n.xcore.xmb1.nsg13_lv_pmos[vds] @n.xcore.xmb1.nsg13_lv_pmos[vdss]
 dc temp -40 125 1
 let np=length(v(tc))
 let tk=v(tc)+273.15
@@ -20,7 +20,8 @@ let iu=i(VMI)*1e6
 let tr=-40+(dv-dv[0])/(dv[np-1]-dv[0])*165
 let inl_2pt_c=vecmax(abs(tr-v(tc)))
 let rr=dv/pl
-let fx=@q.xcore.xqx.qnpn13g2[ic]/(2*i(VMI))*100
+* the sink is four units (XQXA..D, design note 51): its current is their sum
+let fx=(@q.xcore.xqxa.qnpn13g2[ic]+@q.xcore.xqxb.qnpn13g2[ic]+@q.xcore.xqxc.qnpn13g2[ic]+@q.xcore.xqxd.qnpn13g2[ic])/(2*i(VMI))*100
 let ix_frac_m40_pct=fx[0]
 let ix_frac_27_pct=fx[67]
 let ix_frac_125_pct=fx[np-1]

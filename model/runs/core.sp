@@ -18,7 +18,10 @@ Cw_vbe8 vbe8 0 20f
 .options reltol=1e-6 gmin=1e-10
 * reltol 1e-6: dVBE is the difference of two 0.7 V nodes; at 1e-5 (7 uV a node) the ff_hot sweep
 * kept a 12 uV step between -30 and -25 C, 0.6 C in the trimmed error (design note 53)
-.nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
+* the pair's nodes near their cold values as well: at the crossing x_sf the first point's
+* operating point at -42 C failed (gmin and source stepping, then the transient op) without
+* them; with them every corner's table is the same within 0.03 uV (design note 60)
+.nodeset v(vbp)={vdd-0.44} v(ibias)=0.28 v(vbe1)=0.74 v(vbe8)=0.69
 .control
 dc temp -42 125 1
 let dvbe = v(vbe1) - v(vbe8)

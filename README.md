@@ -64,7 +64,7 @@ most of them.
   sources. p1 high is straight, p2 crossed.
 - **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, each its own instance: the drawn
   ratio 9.857 is 10 / 1.0255 plus the input loading of the core's impedance (4 f Cin (re1 + re8),
-  with both sides' 12.9 kOhm: about 1.06 % at 20 kHz by the datasheet's chopping-frequency run;
+  with both sides' 12.9 kOhm: about 1.03 % at 20 kHz by the datasheet's chopping-frequency run;
   the plan's 0.5 % counted one side).
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
   then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 189 to
@@ -76,7 +76,7 @@ most of them.
   |H(20 kHz)| = 0.874e-3 at tt (benches/dev/dev_lpf.sp, schematic; design note 57).
 - **chop_seq** (rtl/chop_seq.sv): passes clk to the nog as chop (held at hold_ph while hold is
   high); releases the analog part 4 periods after rst_n rises, at a falling clk edge (the first
-  phase is a whole p2), rst_bias one period before rst_ana; raises ready 44 periods after the
+  phase is a whole p2), rst_bias one period before rst_ana; raises ready 46 periods after the
   analog release, drops it at once while hold is high and reruns the whole reset sequence when
   hold falls.
 
@@ -99,7 +99,7 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 | rst_n | input | vdd | low: reset (choppers open, array at zero charge); chop_seq releases the analog part 4 periods after it rises, rst_bias one period before rst_ana, at a falling clk edge |
 | hold | input | vdd | high: the choppers stand still in phase hold_ph and ready falls; when it falls the whole reset sequence runs again |
 | hold_ph | input | vdd | the phase held (1: p1, 0: p2) |
-| ready | output | vdd | high 44 periods (2.2 ms) after the analog release; low in reset and while hold is high |
+| ready | output | vdd | high 46 periods (2.3 ms) after the analog release; low in reset and while hold is high |
 | voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 25 MOhm differential output impedance (tt, the model bench's lpf run) |
 
 ## Results
@@ -162,7 +162,7 @@ model bench's CSV files; `make dev B=dev_nog C=tt` one
 of the blocks' development decks. `make layout` builds build/gds/CELL.gds of each drawn cell from
 layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on them;
 `make pictures` writes doc/layout/CELL.png; `make crossings` runs each block's shortest bench at
-the six crossings of the specification's ranges (outside CI, about five minutes on 8 cores) and
+the crossings of the specification's ranges, the model bench first (outside CI, about 20 minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
 A clean clone's `.ci/run` on 8 cores (commit 44762df, empty HOME, bare PATH) took 1733 s in

@@ -161,8 +161,8 @@ Cin = 69 units = 5.05 pF a side, Cfb = 7 units = 0.51 pF a side: beta = Cfb / (C
   >= 1/17 with Cp the input pair's capacitance (the extracted array adds 96 fF between gp and gn,
   about 3 % off beta: design note 34).
 Ratio: the core gives 1.0255 (kT/q) ln 8 at 27 C, tt (bjt_core above), so 10 / 1.0255 = 9.751;
-  the chopped Cin loads the core by 4 f Cin (re1 + re8), about 1.06 % at 20 kHz (the datasheet's
-  chopping-frequency run), which asks about 9.85. 69:7 is the whole-unit count chosen among
+  the chopped Cin loads the core by 4 f Cin (re1 + re8), about 1.03 % at 20 kHz (the datasheet's
+  chopping-frequency run, extrapolated to zero frequency), which asks about 9.85. 69:7 is the whole-unit count chosen among
   59:6, 69:7, 79:8 and 128:13 (design review R4); the gain row is judged against 69/7.
 Top plates (PLUS) on gp, gn: the virtual grounds see the quiet top plate; the bottom plates'
   substrate parasitic hangs on the driven nets xp, xn, fp, fn, where it does not enter beta.
@@ -183,8 +183,8 @@ the pair, the sinks and the top sources are all chopped. p1 high: straight, p2 h
 Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
 Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
 with an rppd nulling resistor in series (Rz 30 kOhm, about 1.3/gm2 with gm2 45 uS at tt: the
-Miller zero moved into the left half plane). Cc = 24 pF a side holds GBW to 185 to 277 kHz over
-the four first corners, so the offset ripple at the pseudo-resistor equilibrium stays within
+Miller zero moved into the left half plane). Cc = 24 pF a side holds GBW to 189 to 300 kHz over
+the five corners (the model bench's closed-loop run), so the offset ripple at the pseudo-resistor equilibrium stays within
 the ripple limit (second review S1; bench ripple_eq; below).
 CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
 divider -> PMOS diode mirrored into a controlled part of the input-pair tail. The tail is common
@@ -236,14 +236,15 @@ Ripple budget: |H(20 kHz)| <= 2.5e-3 at ff_hot (rppd and cap_cmim at bcs, 125 C)
   |H(20k)| ~ 1 / (w^3 R1 R2 R3 C1 C2 C3), so the product of the section time constants
   sets it: about (71 us)^3 at tt, since at ff_hot each R C falls by about 0.82.
 Impedance rises section by section (R x2.6, x2.9; C /3, /3.3) so the sections load each other
-  little and the slowest pole stays near 0.9 kHz (tau about 180 us, 12 tau about 2.2 ms at tt),
-  not the 0.4 kHz of three equal sections of the same area.
+  little and the slowest pole stays near 0.8 kHz (tau about 210 us at tt), not the 0.4 kHz of
+  three equal sections of the same area.
 Area (estimate): rppd w=0.5u at a pitch of w+0.18u plus heads, about 0.37 um2 per square:
-  2 x 11.2 MOhm = 86,000 squares = 32,200 um2; cap_cmim 53.8 pF at 1.5 fF/um2 = 35,800 um2;
-  about 0.068 mm2 side by side (the MIM may be stacked over the poly resistors in layout).
-  0.06 mm2 is reachable only with tau about 220 us ; the 0.068 mm2 version is the one built.
-Schematic figures (benches/dev/dev_lpf.sp): tt f3dB 773 Hz, |H(20k)| 1.30e-3, tau_slow 182 us;
-  ff_hot |H(20k)| 2.18e-3 (limit 2.5e-3), tau 153 us; ss_hot tau 222 us (12 tau = 2.7 ms).
+  2 x 12.6 MOhm (1.12 + 2.93 + 8.55 MOhm a leg, each rppd 1.14 times its first length: design
+  note 57) = about 97,000 squares = 35,900 um2; cap_cmim 53.8 pF at 1.5 fF/um2 = 35,800 um2;
+  about 0.072 mm2 side by side (the MIM may be stacked over the poly resistors in layout).
+Schematic figures (benches/dev/dev_lpf.sp, design note 57): tt f3dB 675 Hz, |H(20k)| 0.874e-3,
+  tau_slow 209 us; ss_hot tau 254 us. The filter's step from zero to the 125 C output stays
+  within 0.1 C from 2.27 ms at ss_hot (benches/dev/dev_ds_zout.sp), which sets ready's count.
 Each differential capacitor is split into two halves with opposite top plates (PLUS on p,
   PLUS on n) so both legs see the same bottom-plate parasitic (no CM-to-DM conversion).
 rppd bn on vss.  Sizes: leff = (b+1) l + 0.727u b at w = 0.5u; R = 260 ohm/sq * leff / 0.506u.
@@ -257,13 +258,15 @@ Synthesisable SystemVerilog (rtl/chop_seq.sv). Its outputs drive chopthermo_ana:
             high; its source switches only where it cannot cut a phase short;
   rst_bias  the ota's gp, gn ties; falls one clock period before rst_ana (second review S5);
   rst_ana   the nog's phases, CHin's and CHfb's reset ties and the ota's reset state;
-  ready     high once the output has settled; dropped at once by hold itself.
+  ready     high once the output is within 0.1 C of its final value after the release (the
+            filter's step at every corner); dropped at once by hold itself.
 RST_PERIODS = 4: rst_ana stays high for 4 rising clk edges after rst_n rises (200 us at 20 kHz,
   past the reference's 50 us start-up bound); two of them are the release synchroniser.
 rst_bias and rst_ana are registered on the falling clk edge, so the analog release comes at a
   falling edge and the first phase after it is a whole p2.
-SETTLE = 40: ready 40 periods (2.0 ms) after rst_ana falls, set by the filter's slowest time
-  constant at the ss corners (design note 44).
+SETTLE = 46: ready 46 periods (2.3 ms) after rst_ana falls, set by the filter's step response
+  at ss_hot, its slowest corner: within 0.1 C from 2.27 ms (design notes 44, 57, 60); 2.5 ms
+  from rst_n rising.
 hold and hold_ph pass two-flop synchronisers; when hold falls the whole reset sequence runs
   again before ready is counted anew (second review S2). Every flop has the asynchronous
   active-low reset rst_n.

@@ -68,7 +68,9 @@ deck holds them.
   sources, then a Miller-compensated common-source stage on each side (Cc 24 pF a side),
   resistive-sense CMFB to vdd/2 (ota_cms), gp and gn biased by PMOS pseudo-resistors and tied to
   their bias while rst_bias is high.
-- **lpf**: rppd and cap_cmim ladder, three poles, 11.2 MOhm a leg, |H(20 kHz)| = 1.3e-3 at tt.
+- **lpf**: rppd and cap_cmim ladder, three poles, 12.6 MOhm a leg (1.12, 2.93 and 8.55 MOhm),
+  |H(20 kHz)| = 0.874e-3 at tt (benches/dev/dev_lpf.sp and dev_ds_zout, schematic; design
+  note 57).
 - **chop_seq**: the sequencing logic, rtl/chop_seq.sv (synthesisable SystemVerilog): the
   phases' clock chop, the reset order (rst_bias one clock period before rst_ana) and ready. It
   is judged in Icarus on the RTL and on the synthesised netlist and taken through the kit's
@@ -93,8 +95,8 @@ lpf (about 0.07 mm2 of rppd and cap_cmim, estimate) are not drawn yet.
 | rst_n | input | vdd | active-low reset: while low every phase is off, CHin and CHfb tie their outputs to their inputs (zero differential charge on the array), gp and gn sit at their bias. Release it after the supply and the reference have settled (the reference settles within 50 us of the end of a 10 us supply ramp: specification table) |
 | hold | input | vdd | high: the choppers stop in phase hold_ph; ready drops. When hold falls the whole reset sequence runs again |
 | hold_ph | input | vdd | the phase held while hold is high (1: p1, straight; 0: p2, crossed) |
-| ready | output | vdd | high once the output has settled: 40 clk periods (2.0 ms) after the analog release, which comes 4 periods after rst_n rises; low in reset and while hold is high (see Start-up and ready) |
-| voutp, voutn | output | analog | differential output, 10 (kT/q) ln 8 = 1.792 mV/C; common mode vdd/2; output impedance 22 MOhm differential (see Output impedance and loading); specified with 2 pF per output to vss |
+| ready | output | vdd | high 46 clk periods (2.3 ms) after the analog release, which comes 4 periods after rst_n rises: by the filter's step response the output is then within 0.1 C of its final value at every simulated corner (0.09 C at ss_hot, 125 C); low in reset and while hold is high (see Start-up and ready) |
+| voutp, voutn | output | analog | differential output, 10 (kT/q) ln 8 = 1.792 mV/C; common mode vdd/2; output impedance 25 MOhm differential at tt, 28 MOhm at ss_hot (see Output impedance and loading); specified with 2 pF per output to vss |
 
 While held (hold high), the output moves by the OTA's offset over the feedback factor (design
 review R9): the hold case of the channel bench (`channel_hold tt`, choppers held in p2 for six
@@ -120,7 +122,7 @@ channel are an open item: signoff/pending, design note 45).
 | temperature | -40 to 125 C | |
 | clk | 20 kHz, 50 % duty | the transfer moves with the frequency (below); edges from a 1 kOhm source with 5 ns edges in every bench |
 | load on each output | 2 pF to vss, high-impedance (MOS gate) | see Output impedance and loading for what more a next stage may add |
-| corners simulated | tt (1.2 V, 27 C); ss, 1.08 V, -40 C, wcs passives; ss, 1.08 V, 125 C, wcs; ff, 1.32 V, 125 C, bcs | the sign-off's corners; the crossings of these ranges are in doc/crossings.md |
+| corners simulated | tt (1.2 V, 27 C); ss, 1.08 V, -40 C, wcs passives; ss, 1.08 V, 125 C, wcs; ff, 1.32 V, 125 C, bcs; ff, 1.32 V, -40 C, bcs | the sign-off's corners; the crossings of these ranges are in doc/crossings.md |
 
 ## Transfer
 
@@ -132,12 +134,13 @@ channel are an open item: signoff/pending, design note 45).
 | 27 C | 537.85 mV |
 | 125 C | 713.45 mV |
 
-The chop-averaged output is the filter output averaged over whole chopping periods. The 1:8 pair
-gives dVBE = 1.0245 (kT/q) ln 8 at 27 C (tt, schematic, dev_ref_temp in doc/blocks.md): the kit's npn13G2 has
-nf = 1.018, and the curvature correction in bjt_core adds its own share. The drawn ratio
-Cin/Cfb = 69/7 = 9.857 sets the product back to 10 (kT/q) ln 8 at tt and 27 C (see What changed
-from the 65 nm CCIA). The transfer's error against the ideal line, at typical and at every
-corner, is in the specification table.
+The chop-averaged output is the filter output averaged over whole chopping periods. The bipolar
+core, unloaded, gives dVBE = 1.0255 (kT/q) ln 8 at 27 C (tt, schematic: r27_0, the shipped core,
+of benches/dev/dev_core_sink.sp; doc/blocks.md): the kit's npn13G2 has nf = 1.018, and the
+curvature correction in bjt_core adds its own share. The drawn ratio Cin/Cfb = 69/7 = 9.857
+sets the product back to 10 (kT/q) ln 8 at tt and 27 C (see What changed from the 65 nm CCIA).
+The transfer's error against the ideal line, at typical and at every corner, is in the
+specification table.
 
 **Two-point trim.** Read the output at two known temperatures T1 and T2 (the design assumes the
 ends, -40 C and 125 C), then
@@ -235,18 +238,20 @@ doc/results.md lists their figures.
 ## Sensitivity to the supply
 
 Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at vdd=1.08,1.2,1.32` (commit
-44762df; tag: drawn cells extracted, ptat_ref, bjt_core, nog and lpf
-schematic). The channel at tt, 27 C, from a 10 us supply ramp, rst_n released at 80 us, the
-output averaged over 2.0 to 2.2 ms (four whole periods).
+f3a76fa with the deck as changed here; tag: drawn cells extracted, ptat_ref, bjt_core, nog and
+lpf schematic). The channel at tt, 27 C, from a 10 us supply ramp, rst_n released at 80 us
+(rst_bias and rst_ana together, from inverters on rst_n in place of chop_seq), the output
+averaged over 2.5 to 2.7 ms (four whole periods, 2.42 to 2.62 ms after the release: after
+ready's 46 periods, as in the channel bench).
 
 | vdd | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
 |---|---|---|---|
-| 1.08 V | 538.702 mV | +0.159 % | 20.23 uA |
-| 1.20 V | 538.845 mV | +0.186 % | 21.16 uA |
-| 1.32 V | 538.959 mV | +0.207 % | 22.04 uA |
+| 1.08 V | 538.707 mV | +0.160 % | 20.23 uA |
+| 1.20 V | 538.850 mV | +0.187 % | 21.16 uA |
+| 1.32 V | 538.964 mV | +0.208 % | 22.05 uA |
 
 Supply sensitivity of the transfer: +1.07 mV/V, or +0.60 C/V at 1.792 mV/C (end points; the two
-halves give 1.19 and 0.95 mV/V). Over the whole supply range the output moves by 0.26 mV
+halves give 1.20 and 0.95 mV/V). Over the whole supply range the output moves by 0.26 mV
 (0.14 C). With the core before design note 51 the same deck gave +0.62 mV/V (commit f3fd143).
 The run does not separate the paths, so it does not say which one grew; the bipolar core's
 mirrors, whose VSD is vdd - VBE, are the one the design budgets (VT / VA, L = 8 um).
@@ -254,55 +259,58 @@ mirrors, whose VSD is vdd - VBE, are the one the design budgets (VT / VA, L = 8 
 ## Sensitivity to the chopping frequency
 
 Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at fch=16k,25k` and the 20 kHz
-run above (commit 44762df; tag: drawn cells extracted, ptat_ref,
+run above (commit f3a76fa with the deck as changed here; tag: drawn cells extracted, ptat_ref,
 bjt_core, nog and lpf schematic). The same deck with the clock period 1/fch, rst_n released in
 the middle of a p1 half period, the output averaged over the whole periods in the last 200 us
-(three at 16 kHz, four at 20 kHz, five at 25 kHz).
+before 2.7 ms (three at 16 kHz, four at 20 kHz, five at 25 kHz). The window is set by time, not
+by ready's count: at 16 kHz ready's 46 periods would end 2.88 ms after the release, after the
+run; the filter's settling (Start-up and ready) does not depend on fch.
 
 | fch | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
 |---|---|---|---|
-| 16 kHz | 539.970 mV | +0.395 % | 21.16 uA |
-| 20 kHz | 538.845 mV | +0.186 % | 21.16 uA |
-| 25 kHz | 537.441 mV | -0.075 % | 21.16 uA |
+| 16 kHz | 539.975 mV | +0.396 % | 21.16 uA |
+| 20 kHz | 538.850 mV | +0.187 % | 21.16 uA |
+| 25 kHz | 537.445 mV | -0.074 % | 21.16 uA |
 
 Chopping-frequency sensitivity of the transfer at tt, 27 C: -0.281 mV/kHz, or -0.157 C/kHz
 (-0.052 % of the output per kHz), the same on both intervals (-1.125 mV from 16 to 20 kHz,
--1.404 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
+-1.405 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
 capacitors: each half period Cin is recharged through the core's source resistance, an average
 loss of 4 f Cin (re1 + re8), with re = VT / 2 uA = 12.9 kOhm on each side: 4 x 5.05 pF x 25.9 kOhm
-= 0.052 % per kHz. Extrapolated to zero frequency the output would be 1.04 % higher; the drawn
-ratio takes that loss in at 20 kHz. A clock held within 1 % of 20 kHz keeps the transfer within
-0.06 mV (0.03 C). The duty cycle was not varied.
+= 0.052 % per kHz. Extrapolated to zero frequency the output would be 544.47 mV, 1.04 % higher
+(the loss at 20 kHz is 1.03 % of that); the drawn ratio takes that loss in at 20 kHz. A clock held
+within 1 % of 20 kHz keeps the transfer within 0.06 mV (0.03 C). The duty cycle was not varied.
 
 ## Output impedance and loading
 
-Run: `signoff sim build/dev.toml dev_ds_zout --corner tt,ss_cold,ss_hot,ff_hot` (commit f3fd143
-with the datasheet's decks; tag: schematic, as the lpf is not drawn). The lpf driven as the
-channel drives it, from each OTA output through 3 kOhm (the OTA's open-loop output impedance; the
-closed loop's is lower, and either is under 0.03 % of the filter's).
+Run: `signoff sim build/dev.toml dev_ds_zout --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` (commit
+f3a76fa with the deck as changed here; tag: schematic, as the lpf is not drawn). The lpf driven
+as the channel drives it, from each OTA output through 3 kOhm (the OTA's open-loop output
+impedance; the closed loop's is lower, and either is under 0.03 % of the filter's).
 
 | corner | \|Zout\| differential, 1 Hz | \|Zout\| differential, 1 kHz (phase) | one output to vss, 1 Hz | \|H(20 kHz)\| with 2 pF loads |
 |---|---|---|---|---|
-| tt | 22.1 MOhm | 16.8 MOhm (-34 deg) | 11.1 MOhm | 1.30e-3 |
-| ss_cold | 24.1 MOhm | 17.1 MOhm (-38 deg) | 12.1 MOhm | 0.79e-3 |
-| ss_hot | 24.9 MOhm | 17.4 MOhm (-38 deg) | 12.4 MOhm | 0.72e-3 |
-| ff_hot | 20.3 MOhm | 16.4 MOhm (-30 deg) | 10.2 MOhm | 2.18e-3 |
+| tt | 25.2 MOhm | 18.1 MOhm (-37 deg) | 12.6 MOhm | 0.874e-3 |
+| ss_cold | 27.5 MOhm | 18.3 MOhm (-40 deg) | 13.7 MOhm | 0.529e-3 |
+| ss_hot | 28.3 MOhm | 18.6 MOhm (-41 deg) | 14.1 MOhm | 0.483e-3 |
+| ff_hot | 23.2 MOhm | 17.8 MOhm (-33 deg) | 11.6 MOhm | 1.47e-3 |
+| ff_cold | 22.5 MOhm | 17.5 MOhm (-33 deg) | 11.2 MOhm | 1.61e-3 |
 
-The output is the filter's last resistor: 11.2 MOhm a leg at tt, so the next stage must be a
-high-impedance input.
+At low frequency the output is the filter's series resistance, 12.6 MOhm a leg at tt (1.12 +
+2.93 + 8.55 MOhm), so the next stage must be a high-impedance input.
 
 **Resistive load.** A resistance RL from each output to vss divides the output by
-Zse / (Zse + RL), Zse the one-output impedance above (12.4 MOhm at ss_hot, the largest):
+Zse / (Zse + RL), Zse the one-output impedance above (14.1 MOhm at ss_hot, the largest):
 
 | gain error | RL from each output to vss, at least | R across the outputs, at least |
 |---|---|---|
-| 0.1 % | 12.4 GOhm | 24.8 GOhm |
-| 0.01 % | 124 GOhm | 249 GOhm |
+| 0.1 % | 14.1 GOhm | 28.3 GOhm |
+| 0.01 % | 141 GOhm | 283 GOhm |
 
 Untrimmed, a gain error e moves the reading by e x T, T in kelvin (0.1 % is 0.4 K at 125 C); the
 two-point trim removes it as long as the load holds still. A switched-capacitor input that
 samples with Cs at fs draws like a resistor of 1 / (fs Cs): for 0.1 % at ss_hot, fs Cs must stay
-under 8e-11 S (1 pF sampled at 80 Hz). A delta-sigma converter behind this front end needs a
+under 7e-11 S (1 pF sampled at 70 Hz). A delta-sigma converter behind this front end needs a
 buffer or an input of that order.
 
 **Capacitive load.** Extra capacitance on each output (beside the 2 pF of the specified load)
@@ -310,72 +318,92 @@ only lowers the ripple (the last pole moves down) but slows the settling after r
 filter's response to the largest output step (0 to 713.5 mV, the output at 125 C) with cx more
 on each output:
 
-| corner | cx | \|H(20 kHz)\| | time to stay within 179 uV (0.1 C) | within 89.5 uV (0.05 C) | error 1.7 ms after the step |
+| corner | cx | \|H(20 kHz)\| | time to stay within 179 uV (0.1 C) | within 89.5 uV (0.05 C) | error 2.3 ms after the step (ready) |
 |---|---|---|---|---|---|
-| tt | 0 | 1.30e-3 | 1624 us | 1750 us | 118 uV (0.07 C) |
-| tt | 1 pF | 1.18e-3 | 1695 us | 1827 us | 174 uV (0.10 C) |
-| tt | 2 pF | 1.09e-3 | 1768 us | 1906 us | 252 uV (0.14 C) |
-| tt | 5 pF | 0.87e-3 | 2000 us | 2157 us | 676 uV (0.38 C) |
-| ss_cold | 0 | 0.79e-3 | 1922 us | 2071 us | 501 uV (0.28 C) |
-| ss_hot | 0 | 0.72e-3 | 1981 us | 2135 us | 634 uV (0.35 C) |
-| ss_hot | 2 pF | 0.61e-3 | 2142 us | 2309 us | 1122 uV (0.63 C) |
-| ff_hot | 0 | 2.18e-3 | 1363 us | 1469 us | 20 uV (0.01 C) |
-| ff_hot | 2 pF | 1.80e-3 | 1497 us | 1614 us | 54 uV (0.03 C) |
-| ff_hot | 5 pF | 1.43e-3 | 1713 us | 1848 us | 192 uV (0.11 C) |
+| tt | 0 | 0.874e-3 | 1859 us | 2004 us | 22 uV (0.01 C) |
+| tt | 1 pF | 0.797e-3 | 1941 us | 2092 us | 34 uV (0.02 C) |
+| tt | 2 pF | 0.733e-3 | 2024 us | 2182 us | 53 uV (0.03 C) |
+| tt | 5 pF | 0.589e-3 | 2289 us | 2468 us | 172 uV (0.10 C) |
+| ss_cold | 0 | 0.529e-3 | 2200 us | 2371 us | 119 uV (0.07 C) |
+| ss_hot | 0 | 0.483e-3 | 2268 us | 2444 us | 158 uV (0.09 C) |
+| ss_hot | 2 pF | 0.409e-3 | 2451 us | 2642 us | 309 uV (0.17 C) |
+| ff_hot | 0 | 1.47e-3 | 1561 us | 1683 us | 3 uV (0.00 C) |
+| ff_hot | 2 pF | 1.22e-3 | 1715 us | 1849 us | 9 uV (0.00 C) |
+| ff_hot | 5 pF | 0.969e-3 | 1961 us | 2115 us | 39 uV (0.02 C) |
+| ff_cold | 0 | 1.61e-3 | 1515 us | 1633 us | 2 uV (0.00 C) |
+| ff_cold | 2 pF | 1.33e-3 | 1664 us | 1793 us | 6 uV (0.00 C) |
+| ff_cold | 5 pF | 1.06e-3 | 1903 us | 2052 us | 28 uV (0.02 C) |
 
-(ss_cold is at -40 C, where the step is 418 mV: the error there scales by 0.59, 0.16 C at
-1.7 ms.) Against ready's count of 2.0 ms after the analog release (40 periods), to 0.1 C: at tt about
-5 pF more per output, at ff_hot more than 5 pF, and at the ss corners none beyond the specified
-2 pF (ss_hot reaches 0.1 C at 1981 us); the first count, 1.7 ms, left 0.16 C (ss_cold, -40 C) to
-0.35 C (ss_hot, 125 C) (see Start-up and ready). For the ripple, any extra capacitance helps; a
-next stage with less than the 2 pF a side raises |H(20 kHz)| by up to the last section's share
-(about 27 % with no load at all, from 9.4 to 7.4 pF in the half circuit: an estimate, not run).
+The error column is from the same deck's figure err2p3_uv_cxN, added for ready's count of 46
+periods (`signoff sim build/dev.toml dev_ds_zout --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, on
+commit f3a76fa with the deck as committed next; the other columns are the same in both runs).
+(ss_cold and ff_cold are at -40 C, where the step is 418 mV: the errors there scale by 0.586, so
+ss_cold leaves 70 uV, 0.04 C, at 2.3 ms.) Against ready's count of 2.3 ms after the analog
+release (46 periods), to 0.1 C: at tt about 5 pF more per output (the 5 pF row stays within
+0.1 C from 2289 us), at ff_hot about 9 pF (between the 5 pF row and the deck's 10 pF run, 2398
+us), at ff_cold 10 pF and more (its 10 pF run leaves 198 uV, 116 uV scaled), at ss_cold about
+2.5 pF (at -40 C: 140 uV with 2 pF, 350 uV with 5 pF, scaled), and at ss_hot a few tenths of a
+picofarad: with the specified 2 pF alone it is 0.09 C from its final value at ready, and with
+0.5 pF more it reaches 0.1 C at 2312 us, 12 us after ready (see Start-up and ready). For the
+ripple, any extra capacitance helps; a next stage with less than the 2 pF a side raises
+|H(20 kHz)| by up to the last section's share (about 27 % with no load at all, from 9.4 to
+7.4 pF in the half circuit: an estimate, not run).
 
 ## Start-up and ready
 
 After the supply ramp the PTAT reference settles within 50 us (specification table, bench
 startup). rst_n low holds the array at zero differential charge; 4 clk periods after rst_n rises
 chop_seq releases the analog blocks (the ota's gp, gn ties one period before the choppers, second
-review S5), and 40 periods (2.0 ms at 20 kHz) after that release it raises ready. The loop's
-crossover is near 16 kHz, so after the release the output follows the filter's step response
-(table above), which is about a hundred times slower. A channel run agrees: at ss_hot the filter
-output's average still moved by 44, 35 and 28 uV from one period to the next from 2.0 ms on
-(benches/dev/dev_channel_tail.sp at ss_hot, schematic, doc/design-notes.md note 24), where the
-filter run's error at 1.98 ms after the step (179 uV) and its 222 us time constant give about
-45 uV for the first of those periods (an estimate from the two runs, not a third run).
+review S5), and 46 periods (2.3 ms at 20 kHz) after that release it raises ready: 2.5 ms after
+rst_n rises. The loop's crossover is near 16 kHz, so after the release the output follows the
+filter's step response (table above), which is about a hundred times slower. With the filter
+before design note 57 a channel run agreed with the filter run of that time (benches/dev/
+dev_channel_tail.sp at ss_hot, schematic, design note 24: the filter output's average still
+moved by 44, 35 and 28 uV from one period to the next from 2.0 ms on, where that filter's step
+response gave about 45 uV for the first of those periods); that channel run was not repeated
+with the present filter.
 
-ready's count was 34 periods in chop_seq's first cut: that covered 0.1 C at tt and ff_hot but
-not the ss corners, where the filter's slowest time constant is about 220 us (dev_lpf,
-schematic; the model bench's fit gives the lowest pole at 0.72 kHz at ss_hot). It is 40 periods
-now (design note 44): 0.1 C at ss_hot by the table above (1981 us), with about 0.045 C left by
-the time constant.
+ready's count was 34 periods in chop_seq's first cut, 40 after design note 44 and 44 with the
+lpf of design note 57, whose resistors grew 1.14 times (slowest time constant 209 us at tt and
+254 us at ss_hot, dev_lpf, schematic); 44 periods left 0.13 C at ss_hot by the filter run above,
+so it is 46 now (design note 60). By that run (dev_ds_zout, the 0 to 713.5 mV step of 125 C,
+2 pF per output; the loop's own settling after the release, tens of microseconds, is not in
+it), 2.3 ms after the step the error is 22 uV (0.01 C) at tt, 3 and 2 uV at ff_hot and ff_cold,
+70 uV (0.04 C) at ss_cold for its 418 mV step, and 158 uV (0.09 C) at ss_hot, which stays within
+0.1 C from 2268 us (45.4 periods) and within 0.05 C from 2444 us. So ready comes after the
+output is within 0.1 C of its final value after a full step from reset at every corner, with
+32 us to spare at ss_hot.
 
 ## Noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the chopped
 channel's noise is an estimate from .noise with the choppers held in p1 (rst low, every phase
 static), not a simulation of the chopped circuit. Run: dev_noise at each corner (commit
-44762df; tag: chopper, cap_array, ota_core and ota_cms extracted,
-ptat_ref, bjt_core and lpf schematic). The real reference and bipolar core drive CHin; the loop
-closes through CHfb; the lpf and the 2 pF loads follow. A held chopper leaves its switches fully
-on at VDS = 0; CHin's devices alone (sg13_lv_nmos 3u and sg13_lv_pmos 6u, L = 0.13u) gave a
-positive channel noise there, 6.9 nV/rtHz each, of the order of 4kT R_on (a scratch run at tt,
-not kept).
+f3a76fa; tag: chopper, cap_array, ota_core and ota_cms extracted, ptat_ref, bjt_core and lpf
+schematic; the phases come from held sources, so there is no nog). The real reference and
+bipolar core drive CHin; the loop closes through CHfb; the lpf and the 2 pF loads follow. A held
+chopper leaves its switches fully on at VDS = 0; CHin's devices alone (sg13_lv_nmos 3u and
+sg13_lv_pmos 6u, L = 0.13u) gave a positive channel noise there, 6.9 nV/rtHz each, of the order
+of 4kT R_on (a scratch run at tt, not kept, not repeated).
 
-| quantity | tt | ss_cold | ss_hot | ff_hot | note |
-|---|---|---|---|---|---|
-| closed-loop gain, held, at 200 Hz / 20 kHz | 9.85 / 6.09 | 9.86 / 5.92 | 9.85 / 5.32 | 9.77 / 6.47 | the loop's crossover is near 16 kHz |
-| input-referred density at 1 kHz | 196 nV/rtHz | 131 | 218 | 815 | unchopped: the OTA's 1/f and the held loop's low-frequency noise are in it |
-| input-referred density at 20 kHz | 69.6 nV/rtHz | 59.4 | 84.3 | 90.2 | chopping moves the amplifier's noise around the chopping frequency to baseband: this stands for the amplifier's baseband density in the chopped channel |
-| the bipolar core's own dVBE density at 10 Hz / 1 kHz / 20 kHz | 273 / 35.0 / 22.8 nV/rtHz | 254 / 32.7 / 21.5 | 352 / 45.4 / 29.8 | 306 / 39.0 / 25.2 | chopped with the signal, so it stays at baseband, its 1/f included |
-| the filter's noise bandwidth | 968 Hz | 817 | 792 | 1154 | integral of \|H(f)/H(0)\|^2 |
-| amplifier's part at the filter output | 20.2 uV rms | 15.6 | 21.9 | 28.8 | the 20 kHz density less the core's there (in power), x the gain at 200 Hz, over the noise bandwidth |
-| core's part at the filter output | 22.9 uV rms | 20.9 | 28.8 | 25.9 | its density x the gain through the filter, 1 Hz to 1 MHz |
-| the filter's own noise at its output | 28.6 uV rms | 24.3 | 31.8 | 34.2 | its resistors, 1 Hz to 1 MHz (about kT/C of the last section) |
-| **output noise, chopped estimate** | **41.8 uV rms (23 mC)** | **35.6 (20 mC)** | **48.1 (27 mC)** | **51.6 (29 mC)** | the three in power, 1 Hz to 1 MHz |
-| output noise of the held (unchopped) loop | 1.62 mV rms | 0.88 | 1.74 | 8.64 | for contrast only: the OTA's 1/f and the pseudo-resistors' noise at low frequency, which chopping moves away |
+| quantity | tt | ss_cold | ss_hot | ff_hot | ff_cold | note |
+|---|---|---|---|---|---|---|
+| closed-loop gain, held, at 200 Hz / 20 kHz | 9.85 / 6.10 | 9.86 / 5.93 | 9.85 / 5.33 | 9.77 / 6.48 | 9.85 / 6.77 | the loop's crossover is near 16 kHz |
+| input-referred density at 1 kHz | 196 nV/rtHz | 131 | 218 | 815 | 239 | unchopped: the OTA's 1/f and the held loop's low-frequency noise are in it |
+| input-referred density at 20 kHz | 69.6 nV/rtHz | 59.4 | 84.3 | 90.2 | 60.2 | chopping moves the amplifier's noise around the chopping frequency to baseband: this stands for the amplifier's baseband density in the chopped channel |
+| the bipolar core's own dVBE density at 10 Hz / 1 kHz / 20 kHz | 273 / 35.0 / 22.8 nV/rtHz | 254 / 32.7 / 21.5 | 352 / 45.4 / 29.8 | 306 / 39.0 / 25.2 | 215 / 27.6 / 18.0 | chopped with the signal, so it stays at baseband, its 1/f included |
+| the filter's noise bandwidth | 845 Hz | 714 | 692 | 1007 | 1039 | integral of \|H(f)/H(0)\|^2 |
+| amplifier's part at the filter output | 18.9 uV rms | 14.6 | 20.4 | 26.9 | 18.2 | the 20 kHz density less the core's there (in power), x the gain at 200 Hz, over the noise bandwidth |
+| core's part at the filter output | 22.5 uV rms | 20.5 | 28.4 | 25.5 | 18.2 | its density x the gain through the filter, 1 Hz to 1 MHz |
+| the filter's own noise at its output | 28.4 uV rms | 24.2 | 31.6 | 34.0 | 26.0 | its resistors, 1 Hz to 1 MHz (about kT/C of the last section) |
+| **output noise, chopped estimate** | **40.9 uV rms (23 mC)** | **34.9 (20 mC)** | **47.2 (26 mC)** | **50.3 (28 mC)** | **36.6 (20 mC)** | the three in power, 1 Hz to 1 MHz |
+| output noise of the held (unchopped) loop | 1.62 mV rms | 0.88 | 1.74 | 8.64 | 2.20 | for contrast only: the OTA's 1/f and the pseudo-resistors' noise at low frequency, which chopping moves away |
 
-Runs: `signoff sim build/dev.toml dev_noise --corner tt` and `--corner ss_cold,ss_hot,ff_hot`.
+Run: `signoff sim build/dev.toml dev_noise --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`. Against
+the run before the lpf's change (commit 44762df, four corners) the noise bandwidth fell by 1/1.14
+with the poles (968 to 845 Hz at tt), the amplifier's part by its square root (20.2 to 18.9 uV),
+the core's part, mostly its 1/f below the poles, by 2 % (22.9 to 22.5 uV), and the filter's own
+noise, set by its capacitors, barely moved (28.6 to 28.4 uV).
 
 The chopper moves the amplifier's offset and 1/f noise to the odd harmonics of the chopping
 frequency and leaves the signal at baseband ("Chopper stabilization", course notes, title
@@ -394,12 +422,15 @@ The signal path is the capacitively-coupled chopper instrumentation amplifier ca
    to their inputs, gp and gn sit at their bias: zero differential charge at release, design
    review R1), and the pseudo-resistors bleed it afterwards.
 2. **A passive low-pass in place of the ripple-reduction loop.** Temperature moves slowly, so the
-   band can be a few hundred hertz: a three-pole rppd and cap_cmim ladder, |H(20 kHz)| = 1.3e-3 at
-   tt, 2.2e-3 at ff_hot, takes out the chopping ripple with no loop to keep stable. Its cost is
-   the output impedance (22 MOhm) and a settling of about 2 ms (Output impedance and loading).
-   The ripple that is left at the pseudo-resistor equilibrium, the OTA offset times its GBW times
-   T/2 (second review S1), is held down by the OTA's Miller capacitors (24 pF a side, GBW 185 to
-   277 kHz).
+   band can be a few hundred hertz: a three-pole rppd and cap_cmim ladder, |H(20 kHz)| =
+   0.874e-3 at tt, 1.47e-3 at ff_hot and 1.61e-3 at ff_cold (dev_ds_zout, schematic), takes out
+   the chopping ripple with no loop to keep stable. Its cost is the output impedance (25 MOhm
+   differential at tt, 28 MOhm at ss_hot) and a settling of about 2.3 ms, ready's count (Output
+   impedance and loading; Start-up and ready). The ripple that is left at the pseudo-resistor
+   equilibrium, the OTA offset times its GBW times T/2 (second review S1), is held down by the
+   OTA's Miller capacitors (24 pF a side, GBW 189 to 300 kHz over the five corners: the model
+   bench's closed-loop run, `signoff sim signoff/chopthermo.toml model --corner
+   tt,ss_cold,ss_hot,ff_hot,ff_cold` on commit 253803f, drawn cells extracted).
 3. **A transmission-gate input chopper.** The specification expected the inputs at 0.7 to 0.95 V,
    where the PMOS half conducts. The kit's npn13G2 at 2 uA sits lower (about 0.77 V at -40 C,
    0.67 V at 27 C, 0.56 V at 125 C), so CHin works at 0.45 to 0.8 V, around mid-supply, where
@@ -409,13 +440,15 @@ The signal path is the capacitively-coupled chopper instrumentation amplifier ca
 4. **The drawn ratio 69/7 = 9.857, not 10.** The kit's npn13G2 has nf = 1.018, and its
    temperature coefficient of nf bends dVBE by 2.8 % over the range; the curvature correction in
    bjt_core takes the bend out (set a little past flat, against the ccia's gain bow: Transfer,
-   above), and the unloaded pair then gives 1.0245 (kT/q) ln 8 at 27 C (tt,
-   schematic, doc/blocks.md). 10 / 1.0245 = 9.761; the drawn ratio is 1.0 % above that, which
-   makes up the gain lost between the core and the output, mostly the core's loading by the
-   chopped Cin, 4 f Cin (re1 + re8): about 1.06 % at 20 kHz by the chopping-frequency run above.
-   The product 1.0245 x 9.857 x (1 - 0.0106) = 9.99 against the 10.00 the channel gives at tt,
-   27 C leaves about +0.1 % to the other terms (the loop's finite gain, the array's parasitics),
-   an inference from runs of different tags, not a run of its own. In whole units of 73 fF, 69:7 is the count that puts the
+   above), and the unloaded core then gives 1.0255 (kT/q) ln 8 at 27 C (tt, schematic:
+   benches/dev/dev_core_sink.sp, doc/blocks.md). 10 / 1.0255 = 9.751; the drawn ratio is 1.1 %
+   above that, which makes up the gain lost between the core and the output, mostly the core's
+   loading by the chopped Cin, 4 f Cin (re1 + re8): about 1.03 % at 20 kHz by the
+   chopping-frequency run above (0.281 mV/kHz x 20 kHz of the 544.47 mV extrapolated to zero
+   frequency). The product 1.0255 x 9.857 x (1 - 0.0103) = 10.004 against the 10.019 the channel
+   gives at tt, 27 C (+0.187 %, the supply run above) leaves about +0.15 % to the other terms
+   (the loop's finite gain, the array's parasitics), an inference from runs of different tags,
+   not a run of its own. In whole units of 73 fF, 69:7 is the count that puts the
    transfer at tt and 27 C on 10 (kT/q) ln 8 (design review R4). The gain row of the
    specification is judged against 69/7.
 

@@ -582,3 +582,24 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    follow the passed level (a bootstrapped NMOS switch), sized small given the 4x result; or the
    term's own scale, f Cin (chopping at 10 kHz or a smaller array, at the cost of ripple or noise).
    Not run: other corners than ss at 1.08, 1.20 and 1.32 V, mismatch, a drawn 2x cell.
+60. **ready came before the output was within 0.1 C at ss_hot; two runs that could not start.**
+   - ready: design note 57 put 44 periods at about 0.08 C at ss_hot from the slowest time
+     constant alone. The filter's step itself (`signoff sim build/dev.toml dev_ds_zout --corner
+     tt,ss_cold,ss_hot,ff_hot,ff_cold`, schematic lpf, 0 to 713.5 mV, 2 pF a side, on commit
+     f3a76fa) stays within 0.1 C only from 2268 us at ss_hot, and 2.2 ms after the step leaves
+     233 uV (0.13 C): the three-pole ladder's step starts later than one pole's. Fix: SETTLE 46
+     (rtl/chop_seq.sv, tb/chop_seq_tb.sv; `make logic` 0 failures, 0 unknowns): 2.3 ms, 158 uV
+     (0.09 C) at ss_hot, 32 us to spare, and 4 + 46 periods from rst_n is 2.5 ms, the wake-up
+     budget of the power-down to come (architecture, last section). The channel decks follow
+     (benches/channel.inc settle 46; ready at 2.59 ms, tstop 2.8 ms; the hold case 3.34 and
+     3.55 ms). dev_ds_zout prints the error at 2.3 ms as well (err2p3_uv_cxN).
+   - `make crossings` with the model bench (run of 2026-12-25 06:31 on commit 253803f): the
+     model bench at x_sf (sf, 1.2 V, 27 C) printed no figure: the core run's first point, -42 C,
+     found no operating point (gmin and source stepping failed, then the transient op: 'trouble
+     with xcore.xq1a'); started at -40, -41 or -43 C the same deck ran. Fix: model/runs/core.sp's
+     .nodeset also holds vbe1 and vbe8 near their cold values (0.74, 0.69 V); the core run then
+     converges at x_sf and at the five corners, with tables within 0.03 uV of before and the
+     same largest second differences.
+   - In the same run dev_ref_temp printed its figures but ngspice reported errors at every
+     crossing: the deck still read the sink's current from one device, xqx, which design note 51
+     made four (xqxa to xqxd). Fix: the deck sums the four.
