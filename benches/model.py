@@ -54,7 +54,10 @@ def ideal(T):
 def main():
     header, netlist, folder, corner_temp = br.signoff_env("model")
     try:
-        p, figs = br.block_parameters(folder, header, netlist, TEMPS, corner_temp, workers=4)
+        # all nine block runs at once (core, lpf, gbw, six ccia runs): where cores are free, as
+        # when the faults phase runs two model benches at a time, the bench is as long as its
+        # longest run; each ngspice run keeps one thread
+        p, figs = br.block_parameters(folder, header, netlist, TEMPS, corner_temp, workers=9)
         params = os.path.join(folder, "params.txt")
         br.write_params(params, p)
         runs = br.run_model(folder, params, os.path.join(folder, "model_sweep.txt"), corner_temp)

@@ -269,7 +269,9 @@ issues, and are not in signoff/pending, which lists the parts of the specificati
    * - D4
      - the model sits above the channel, more so when hot
      - project rows agreement_cold and agreement_hot (the agreement bench at tt, -40 C and
-       125 C), beside the locked agreement row at 27 C (design note 56)
+       125 C), beside the locked agreement row at 27 C; the ccia block runs' chop average has
+       the lpf's charging extrapolated out, and the benches print what was taken
+       (``ccia_settle_uv``; design note 56)
      - run
    * - D5
      - the runs start in row order, so ripple_eq ends the spec phase

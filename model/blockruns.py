@@ -150,9 +150,11 @@ def settled_average(t, vota):
     of 1.08 V by 215 us). Its single-period averages y1, y2, y3 ending at 215, 265 and 315 us
     approach the settled value as one decay, ratio r = (y3 - y2)/(y2 - y1) of about 0.6 a period,
     so Aitken's extrapolation y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) takes out about 70 % of
-    the 110 to 210 uV left over 200 to 350 us (runs of 1.5 ms at ss_cold). A step under 3 uV is
+    the 110 to 210 uV that the three whole periods 200 to 350 us left (runs of 1.5 ms at
+    ss_cold). What it takes is printed against the three whole periods 165 to 315 us, the run's
+    last (model/runs/ccia.sp ends at 320 us). A step under 3 uV is
     settled (y3 kept); a ratio outside 0 to 0.9 is no single decay and raises BlockRunError."""
-    avg = measure.chop_average(t, vota, TPER, t_end=350e-6, periods=3)
+    avg = measure.chop_average(t, vota, TPER, t_end=CLKDEL + 6 * TPER, periods=3)
     y = [measure.chop_average(t, vota, TPER, t_end=CLKDEL + k * TPER, periods=1)
          for k in (4, 5, 6)]
     d1, d2 = y[1] - y[0], y[2] - y[1]
@@ -169,8 +171,8 @@ def settled_average(t, vota):
 
 def ccia_run(folder, header, netlist, temp, swapped):
     """The chop-averaged OTA output (V), settled by settled_average from the single periods
-    ending at 215, 265 and 315 us, with what that took out of the three whole periods 200 to
-    350 us, and the OTA output of the last whole period that starts at a rising clk edge (265 to
+    ending at 215, 265 and 315 us, with what that took out of the three whole periods 165 to
+    315 us, and the OTA output of the last whole period that starts at a rising clk edge (265 to
     315 us)."""
     name = "ccia_%s_%s" % (("m%g" % -temp) if temp < 0 else ("%g" % temp),
                            "swapped" if swapped else "straight")

@@ -7,8 +7,9 @@ model block run: the ccia with its real core, chop-averaged output at one temper
 * averaged OTA output gives gain and intercept with the core loading the input (second review
 * S4, design review R8). It writes vota.txt (outp - outn against time) for the chop average and
 * the spike shape (265 to 315 us). The average still falls after the release as the lpf charges
-* (about 0.01 % a period over 200 to 350 us, design note 42): model/blockruns.py extrapolates
-* the single periods ending at 215, 265 and 315 us to the settled value (design note 56).
+* (about 0.01 % a period, design note 42): model/blockruns.py extrapolates the single periods
+* ending at 215, 265 and 315 us to the settled value (design note 56), so the run ends at 320 us
+* (it ran to 350 us for a three-period average before that).
 .include blocks/ccia.sp
 .include benches/include/force.inc
 .include benches/include/options.inc
@@ -32,14 +33,14 @@ Cw_op outp vss 10f
 Cw_on outn vss 10f
 .save v(outp) v(outn) v(vbe1) v(vbe8)
 .control
-tran 100n 350u 0 1u
-if time[length(time)-1] < 350u*0.999
-  echo "error: the transient stopped before 350u"
+tran 100n 320u 0 1u
+if time[length(time)-1] < 320u*0.999
+  echo "error: the transient stopped before 320u"
   quit 1
 end
 let vota = v(outp) - v(outn)
 let vin = v(vbe1) - v(vbe8)
-meas tran vin_avg avg vin from=200u to=350u
+meas tran vin_avg avg vin from=165u to=315u
 wrdata vota.txt vota
 .endc
 .end

@@ -550,7 +550,14 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    cells extracted): out_ripple_uvpp 30.5, ripple_growth_pct -3.1, ota_sq_growth_pct -2.7,
    out_drift_uv -0.3; about 260 s of one core in place of about 750. The project's rows now put
    the longest single runs first (signoff/chopthermo.toml), so the run starts with the first of
-   them.
+   them. The clean clone's CI on commit 1458c22 (five corners) then took 1442 s in make test:
+   chopthermo 1392 s, spec 1132 s, faults 259 s; in the faults phase the curvature fault's five
+   model benches ran two at a time, each with four block runs at once. Two more cuts, with the
+   same figures: the ccia block runs end at 320 us in place of 350 (the extrapolation of note 56
+   reads periods up to 315 us; `signoff sim signoff/chopthermo.toml model --corner tt` gives
+   inl_c, gain, ripple as before, ccia_settle_uv now against 165 to 315 us), and the model bench
+   starts its nine block runs at once (70 s for two model benches side by side at tt, 224 CPU-s
+   each, against about 266).
 59. **What bends the ccia's gain at slow process and 1.08 V: CHin's on-resistance.** The model's
    gain table at ss_cold (ss, 1.08 V, wcs) reads 9.7418, 9.7339, 9.7404 at -40, 27, 125 C over
    200 to 350 us (a dip of 0.073 % at 27 C; settled 1.5 ms runs dip the same), where ss at
