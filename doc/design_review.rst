@@ -52,8 +52,9 @@ First review (R1 to R9)
      - the ripple filter was budgeted on a sine at typical
      - the model bench fits three poles to the lpf's response with its corner passives and the
        next stage's 2 pF at every corner (p1_hz, p2_hz, p3_hz) and takes the ripple through them
-       (sign-off run of commit 44762df: lowest pole 0.87 kHz tt, 0.74 kHz ss_cold, 0.72 kHz
-       ss_hot, 1.04 kHz ff_hot; ripple 73.6 uVpp at ff_hot, model on extracted OTA runs)
+       (sign-off run of commit 1458c22: lowest pole 0.76 kHz tt, 0.65 kHz ss_cold, 0.63 kHz
+       ss_hot, 0.91 kHz ff_hot, 0.94 kHz ff_cold; ripple 62.5 uVpp at ff_cold, model on extracted
+       OTA runs)
      - run
    * - R6
      - 3 mV of output-swing margin at ss_hot
@@ -69,16 +70,16 @@ First review (R1 to R9)
      - the agreement limit was below what the model left out
      - the agreement bench: the channel deck and the model from its own block runs at tt (gain
        and intercept with the core loading the input); the model prints the parameters it took
-       (sign-off run of commit 44762df: +0.187 mV, model 539.04 mV against 538.85 mV, drawn
-       cells extracted)
+       (sign-off run of commit 1458c22: +0.110 mV, model 538.96 mV against 538.85 mV, drawn
+       cells extracted; +0.074 mV at -40 C and +0.215 mV at 125 C, design note 56)
      - run
    * - R9
      - hold or a stopped clock leaves ready high on a wrong output
      - chop_seq drops ready at once while hold is high and counts it again after the rerun
        reset sequence; the logic bench checks ready low in hold, hold in either phase and a clock
        stopped for 5 periods (logic.failures); bench ``channel_hold`` prints the OTA output's
-       shift while the choppers stand still (``channel_hold tt``: 3.66 mV in the sign-off run of
-       commit 44762df, about 2.0 C at the output once filtered; the datasheet says so)
+       shift while the choppers stand still (``channel_hold tt``: 3.68 mV in the sign-off run of
+       commit 1458c22, about 2.1 C at the output once filtered; the datasheet says so)
      - run (the logic in Icarus; the channel with chop_seq's sequence from the bench, design
        note 45)
 
@@ -106,7 +107,7 @@ Second review (S1 to S5)
      - chop_seq runs the whole reset sequence again when hold falls, then the settling count
        (logic bench); bench ``channel_hold`` holds the choppers for six periods, reruns the
        sequence and judges the transfer after ready (row transfer_after_hold: ``channel_hold
-       tt`` +0.188 %, sign-off run of commit 44762df)
+       tt`` +0.187 %, sign-off run of commit 1458c22)
      - run (the channel with chop_seq's sequence from the bench, design note 45)
    * - S3
      - offset, gain and phase margin judged on schematics, though bound to extracted transistors
@@ -119,9 +120,10 @@ Second review (S1 to S5)
      - the nonlinearity row leaves out the amplifier's change with temperature
      - the model bench runs the ccia with the real core at -40, 27 and 125 C at each corner,
        inputs straight and swapped, and the model takes gain and intercept as tables against
-       temperature (sign-off run of commit 44762df: nonlinearity 0.051 C at tt, 0.187 C at
-       ss_cold and ss_hot, 0.158 C at ff_hot; the gain dips by about 0.08 % in the middle of
-       the range and the core is set to bow against it, design note 51)
+       temperature (sign-off run of commit 1458c22: nonlinearity 0.049 C at tt, 0.186 C at
+       ss_cold, 0.183 C at ss_hot, 0.162 C at ff_hot and ff_cold; at slow process and 1.08 V
+       the gain dips by about 0.07 % in the middle of the range, CHin's on-resistance, design
+       note 59, and the core is set to bow against it, design note 51)
      - run
    * - S5
      - one rst signal cannot release the bias switches before the plates

@@ -104,49 +104,52 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 
 ## Results
 
-Figures from the clean clone's `.ci/run` on commit 44762df (`signoff run
-signoff/chopthermo.toml`, 2026-12-25 00:54; doc/results.md lists every run and figure; the
-datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row the four
-drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts (capacitance
-only); the reference, the bipolar core, the phase generator and the filter are schematic, so the
-status column of doc/results.md says "met on the schematic". The model rows are the real-number
-model's, with parameters from block runs on the same netlists.
+Figures from the clean clone's `.ci/run` on commit 1458c22 (`signoff run
+signoff/chopthermo.toml`, 2026-12-25 07:15, five corners; doc/results.md lists every run and
+figure; the datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row
+the four drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts
+(capacitance only); the reference, the bipolar core, the phase generator and the filter are
+schematic, so the status column of doc/results.md says "met on the schematic". The model rows
+are the real-number model's, with parameters from block runs on the same netlists.
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.293 % | tt, 125 C (+0.187 % at 27 C, +0.032 % at -40 C) | drawn cells extracted |
-| transfer at every corner | within +-2 % | +0.422 % | ff_hot | drawn cells extracted |
-| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | +0.188 % | tt | drawn cells extracted |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.291 % | tt, 125 C (+0.186 % at 27 C, +0.031 % at -40 C) | drawn cells extracted |
+| transfer at every corner | within +-2 % | +0.420 % | ff_hot | drawn cells extracted |
+| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | +0.187 % | tt | drawn cells extracted |
 | supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the logic's own current not in it) | drawn cells extracted |
 | input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 33.7 uV | tt, 30 fixed-seed samples (stretch missed: design note 54) | drawn cells extracted |
-| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.766 % | ss_hot (-0.660 % over 30 mismatch samples) | drawn cells extracted |
-| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.3 over 5 mismatch samples) | drawn cells extracted |
-| CMFB phase margin | at least 55 deg | 77.4 deg | ff_hot (77.7 over 5 mismatch samples) | drawn cells extracted |
-| PTAT reference settling after a 10 us ramp | at most 50 us | 1.15 us | tt | schematic (ota_core extracted as the load) |
-| ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 73.6 uVpp | ff_hot | model (transistor run at the equilibrium: 44.0 uVpp, project row) |
-| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.187 C | ss_cold (0.051 C tt; stretch missed at ss_cold, ss_hot and ff_hot) | model |
-| model against the extracted channel | within +-0.36 mV | +0.187 mV | tt, 27 C | model and drawn cells extracted |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.763 % | ss_hot (-0.658 % over 30 mismatch samples) | drawn cells extracted |
+| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.4 over 5 mismatch samples) | drawn cells extracted |
+| CMFB phase margin | at least 55 deg | 76.0 deg | ff_cold (77.7 over 5 mismatch samples) | drawn cells extracted |
+| PTAT reference settling after a 10 us ramp | at most 50 us | 1.63 us | ff_cold | schematic (ota_core extracted as the load) |
+| ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 62.5 uVpp | ff_cold | model (transistor run at ff_hot on the approach to the equilibrium: 30.5 uVpp, project row) |
+| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.186 C | ss_cold (0.049 C tt, 0.153 C at ff and 1.08 V; stretch missed but at tt: design note 59) | model |
+| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.215 mV | tt, 125 C (+0.110 mV at 27 C, +0.074 mV at -40 C) | model and drawn cells extracted |
+| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.478 uV | ss_cold | schematic core |
 | logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
-| flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.118 ns, 0 | slow and fast corners | stock OpenROAD flow |
+| flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.125 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
 Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI) the channel's
-nonlinearity stays within the row: |mean| + 3 sigma 0.221 C, schematic, run of commit d70eabe (design note 51, the datasheet).
-The drawn cells in their own configurations, extracted, worst of four corners
+nonlinearity stays within the row: |mean| + 3 sigma 0.220 C, schematic core through the ccia's
+tables of `make bench B=model C=tt`, both on commit e505c6b (0.221 C on commit d70eabe, design
+note 51; the datasheet).
+The drawn cells in their own configurations, extracted, worst of five corners
 (the same CI run):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|
 | chopper | on-resistance of one gate, 0.15 to 1.0 V | at most 37 kOhm | 29.06 kOhm | ss_cold | 12.5 x 22.9 um |
-| cap_array | Cin/Cfb against 69/7 as each virtual ground sees it | within +-0.3 % | +0.050 % | ff_hot | 95.4 x 186.9 um |
-| ota_core | open-loop DC gain | at least 86 dB | 92.85 dB | ff_hot (103.56 dB best) | 481.9 x 285.9 um |
+| cap_array | Cin/Cfb against 69/7 as each virtual ground sees it | within +-0.3 % | +0.050 % | ff_cold | 95.4 x 186.9 um |
+| ota_core | open-loop DC gain | at least 86 dB | 92.85 dB | ff_hot (104.65 dB best) | 481.9 x 285.9 um |
 | ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
 
 Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. The crossings of
-the specification's ranges (doc/crossings.md, run of 2026-12-24 15:45 on commit 1fafdc0,
-outside CI, before the model and the logic) gave every block's shortest bench its figures.
-The four planted faults are caught: CHfb's phases swapped (gain row), the curvature sink's tap
-from the wrong end of its divider (the model's nonlinearity row, 1.45 C at ss_cold), rst_bias released
-with rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS).
+the specification's ranges (doc/crossings.md, outside CI; the page names its run) give every
+block's shortest bench and the model bench their figures. The four planted faults are caught:
+CHfb's phases swapped (gain row, -99.2 % at ff_hot), the curvature sink's tap from the wrong
+end of its divider (the model's nonlinearity row, 1.44 C at ss_cold), rst_bias released with
+rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS).
 
 ## Use
 
@@ -165,9 +168,10 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the crossings of the specification's ranges, the model bench first (outside CI, about 20 minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
-A clean clone's `.ci/run` on 8 cores (commit 44762df, empty HOME, bare PATH) took 1733 s in
-`make test` (1738 s in all): cap_array 10 s, chopper 8 s, chopthermo 1667 s (spec 1451 s, faults
-216 s), ota_cms 13 s, ota_core 9 s; within CI's 30 minutes with little to spare (design notes 50, 52).
+A clean clone's `.ci/run` on 8 cores (commit 1458c22, empty HOME, bare PATH, five corners) took
+1442 s in `make test`: cap_array 7 s, chopper 6 s, chopthermo 1392 s (spec 1132 s, faults
+259 s), ota_cms 11 s, ota_core 7 s; within the 1,500 s that the project allows it (design notes
+50, 52, 58).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each
