@@ -68,10 +68,10 @@ most of them.
   the plan's 0.5 % counted one side).
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
   then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 189 to
-  300 kHz over the five corners by the model bench's closed-loop run, low enough that the
-  offset's ripple at the pseudo-resistor equilibrium stays small, second review S1),
-  resistive-sense CMFB to vdd/2
-  (ota_cms), gp and gn biased by PMOS pseudo-resistors.
+  300 kHz over the five corners by the model bench's closed-loop run in the sign-off run of
+  commit 1458c22, low enough that the offset's ripple at the pseudo-resistor equilibrium stays
+  small, second review S1), resistive-sense CMFB to vdd/2 (ota_cms), gp and gn biased by PMOS
+  pseudo-resistors.
 - **lpf**: rppd and cap_cmim ladder, three poles (1.12, 2.93, 8.55 MOhm a leg),
   |H(20 kHz)| = 0.874e-3 at tt (benches/dev/dev_lpf.sp, schematic; design note 57).
 - **chop_seq** (rtl/chop_seq.sv): passes clk to the nog as chop (held at hold_ph while hold is
@@ -100,7 +100,7 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 | hold | input | vdd | high: the choppers stand still in phase hold_ph and ready falls; when it falls the whole reset sequence runs again |
 | hold_ph | input | vdd | the phase held (1: p1, 0: p2) |
 | ready | output | vdd | high 46 periods (2.3 ms) after the analog release; low in reset and while hold is high |
-| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 25 MOhm differential output impedance (tt, the model bench's lpf run) |
+| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 25 MOhm differential output impedance (tt: the model bench's lpf run, sign-off run of commit 1458c22) |
 
 ## Results
 
