@@ -170,8 +170,9 @@ writes doc/crossings.md; `make results` writes doc/results.md from the last sign
 committed state. `.ci/run` installs what it uses and calls `make test`.
 A clean clone's `.ci/run` on 8 cores (commit 1458c22, empty HOME, bare PATH, five corners) took
 1442 s in `make test`: cap_array 7 s, chopper 6 s, chopthermo 1392 s (spec 1132 s, faults
-259 s), ota_cms 11 s, ota_core 7 s; within the 1,500 s that the project allows it (design notes
-50, 52, 58).
+259 s), ota_cms 11 s, ota_core 7 s; on commit 832809d, with the model bench's shorter ccia runs,
+1345 s (chopthermo 1294 s: spec 1069 s, faults 225 s); within the 1,500 s that the project allows
+it (design notes 50, 52, 58).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each

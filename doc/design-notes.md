@@ -557,7 +557,8 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    reads periods up to 315 us; `signoff sim signoff/chopthermo.toml model --corner tt` gives
    inl_c, gain, ripple as before, ccia_settle_uv now against 165 to 315 us), and the model bench
    starts its nine block runs at once (70 s for two model benches side by side at tt, 224 CPU-s
-   each, against about 266).
+   each, against about 266). The clean clone's CI on commit 832809d: make test 1345 s,
+   chopthermo 1294 s (spec 1069 s, faults 225 s).
 59. **What bends the ccia's gain at slow process and 1.08 V: CHin's on-resistance.** The model's
    gain table at ss_cold (ss, 1.08 V, wcs) reads 9.7418, 9.7339, 9.7404 at -40, 27, 125 C over
    200 to 350 us (a dip of 0.073 % at 27 C; settled 1.5 ms runs dip the same), where ss at
