@@ -240,7 +240,7 @@ Review of the landed design and of the work beyond the specification (D1 to D6, 
 The ids are those of that review; its D1 to D6 are a list of their own, apart from the
 drawn-core round's D1 to D8 above. R15 to R19 read the plan's steps beyond the specification
 (power-down, the macro, the extracted core), which are not built yet: they are *open*, for later
-issues, and are not in signoff/pending, which lists the parts of the specification.
+work, and are not in signoff/pending, which lists the parts of the specification.
 
 .. list-table::
    :header-rows: 1

@@ -21,6 +21,8 @@ import measure  # noqa: E402  (scripts/measure.py)
 
 TPER = 50e-6        # chopping period of the benches' clock (benches/include/force.inc)
 CLKDEL = 15e-6      # first rising clk edge in model/runs/ccia.sp: p1 starts at 15 us + k x 50 us
+CORE_T_FIRST, CORE_T_LAST = -42.0, 125.0  # model/runs/core.sp's sweep in 1 C steps ...
+CORE_LEAD_IN = 2    # ... whose first two points are dropped (the table starts at -40 C)
 DVBE_D2_MAX_UV = 1.0  # the core sweep's largest second difference in 1 C steps, uV: 0.3 uV
 #                       where smooth; the wrong solution of design note 55 gave 125 uV
 SETTLE_FLOOR_V = 3e-6  # a single-period step of the ccia run's average below this is settled
@@ -131,9 +133,11 @@ def core_run(folder, header, netlist):
     somewhere (design note 55): it raises BlockRunError, so it never becomes a nonlinearity."""
     run_deck("model/runs/core.sp", folder, "core", header, netlist)
     t, dvbe = wrdata_pairs(os.path.join(folder, "core", "dvbe.txt"), 1)
-    if len(t) != 168 or any(abs(x - (-42.0 + k)) > 1e-6 for k, x in enumerate(t)):
-        raise BlockRunError("core sweep is not -42 to 125 C in 1 C steps (%d points)" % len(t))
-    t, dvbe = t[2:], dvbe[2:]  # the two lead-in points (model/runs/core.sp)
+    n = int(CORE_T_LAST - CORE_T_FIRST) + 1
+    if len(t) != n or any(abs(x - (CORE_T_FIRST + k)) > 1e-6 for k, x in enumerate(t)):
+        raise BlockRunError("core sweep is not %g to %g C in 1 C steps (%d points)"
+                            % (CORE_T_FIRST, CORE_T_LAST, len(t)))
+    t, dvbe = t[CORE_LEAD_IN:], dvbe[CORE_LEAD_IN:]
     d2_uv = max(abs(dvbe[k + 1] - 2 * dvbe[k] + dvbe[k - 1]) for k in range(1, len(t) - 1)) * 1e6
     if not d2_uv <= DVBE_D2_MAX_UV:
         raise BlockRunError("the core's dVBE sweep is not smooth: largest second difference "

@@ -458,7 +458,7 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    This reading was not proved by a run with the core's draws held; no attempt was made on the
    stretch row, which gates nothing.
 
-## The whole specified range (issue 12: ff_cold, the supply's low end at fast)
+## The whole specified range (ff_cold, the supply's low end at fast)
 55. **The model's dVBE table sat on another DC solution at ff and 1.08 V.** The model bench at
    ff_hot with vdd 1.08 V (`signoff sim signoff/chopthermo.toml model --corner ff_hot --at
    vdd=1.08`, drawn cells extracted, core schematic, on commit 4fbf9aa) printed inl_c 0.527 C
@@ -584,7 +584,7 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    cell meets the +-0.03 % budget read as the deviation from the mean, not as a span; it costs
    twice the phases' load (the nog's edges), 0.11 mV more output offset at 125 C, and an unknown
    share in the offset under mismatch, and it is a drawn cell to redraw and extract. Not adopted
-   in this issue: the rows hold (nonlinearity 0.186 C at ss_cold against 0.3), the stretch row
+   here: the rows hold (nonlinearity 0.186 C at ss_cold against 0.3), the stretch row
    (0.15 C) misses at ss_cold, ss_hot, ff_hot and ff_cold (0.153 to 0.186 C). Open, with the
    measure that removes the cause rather than halving it: a CHin whose conductance does not
    follow the passed level (a bootstrapped NMOS switch), sized small given the 4x result; or the
