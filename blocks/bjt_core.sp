@@ -48,22 +48,41 @@ XQ8_30 vbe8 vbe8 vss vss npn13G2 selft=0  ; Q8 unit 30 of 32
 XQ8_31 vbe8 vbe8 vss vss npn13G2 selft=0  ; Q8 unit 31 of 32
 XQ8_32 vbe8 vbe8 vss vss npn13G2 selft=0  ; Q8 unit 32 of 32
 
-* ---- curvature correction: Arrhenius sink from vbe1, tap at (1 - 1/10) VBE8 ----
-* unit resistor: rppd w=0.5u l=45u b=71 (72 legs of 45 um): 6480 sq, 1.69 MOhm, about 49 um x 47 um folded
-XQXA vbe1 ctap vss vss npn13G2 selft=0  ; sink unit 1 of 4, against Q8's emitters (I8/32 each): Ix/I8u = exp(-VBE8/(10 nf VT)); four units: sigma of the sink 5 %
+* ---- curvature correction: Arrhenius sink from vbe1, tap at (1 - 2/27) VBE8 ----
+* unit resistor: rppd w=0.5u l=45u b=26 (27 legs of 45 um): 2430 sq, 634 kOhm; 27 units, 17.1 MOhm.
+* a = 2/27 (design note 61): near the least of the largest nonlinearity over tt, ss, ff and ff
+* at 1.08 V once CHin no longer bends the ccia gain (a = 1/10 of note 51 over-corrected for it)
+XQXA vbe1 ctap vss vss npn13G2 selft=0  ; sink unit 1 of 4, against Q8's emitters (I8/32 each): Ix/I8u = exp(-a VBE8/(nf VT)), a = 2/27; four units: sigma of the sink 5 %
 XQXB vbe1 ctap vss vss npn13G2 selft=0  ; sink unit 2 of 4
 XQXC vbe1 ctap vss vss npn13G2 selft=0  ; sink unit 3 of 4
 XQXD vbe1 ctap vss vss npn13G2 selft=0  ; sink unit 4 of 4
-XRT  vbe8 ctap vss rppd w=0.5u l=45u b=71  ; divider top, 1 unit: a = 1/10 sets the exponent; over-corrects the core by the ccia gain's bow (design note 51)
-XRB1 ctap rb1  vss rppd w=0.5u l=45u b=71  ; divider bottom, unit 1 of 9; total 16.9 MOhm = bleed that flattens dVBE/VT
-XRB2 rb1  rb2  vss rppd w=0.5u l=45u b=71  ; bottom unit 2
-XRB3 rb2  rb3  vss rppd w=0.5u l=45u b=71  ; bottom unit 3
-XRB4 rb3  rb4  vss rppd w=0.5u l=45u b=71  ; bottom unit 4
-XRB5 rb4  rb5  vss rppd w=0.5u l=45u b=71  ; bottom unit 5
-XRB6 rb5  rb6  vss rppd w=0.5u l=45u b=71  ; bottom unit 6
-XRB7 rb6  rb7  vss rppd w=0.5u l=45u b=71  ; bottom unit 7
-XRB8 rb7  rb8  vss rppd w=0.5u l=45u b=71  ; bottom unit 8
-XRB9 rb8  vss  vss rppd w=0.5u l=45u b=71  ; bottom unit 9
+XRT1 vbe8 rt1  vss rppd w=0.5u l=45u b=26  ; divider top, unit 1 of 2: a = 2/27 sets the exponent
+XRT2 rt1  ctap vss rppd w=0.5u l=45u b=26  ; divider top, unit 2 of 2
+XRB1 ctap rb1  vss rppd w=0.5u l=45u b=26  ; divider bottom, unit 1 of 25; total 17.1 MOhm = bleed that flattens dVBE/VT
+XRB2 rb1  rb2  vss rppd w=0.5u l=45u b=26  ; bottom unit 2
+XRB3 rb2  rb3  vss rppd w=0.5u l=45u b=26  ; bottom unit 3
+XRB4 rb3  rb4  vss rppd w=0.5u l=45u b=26  ; bottom unit 4
+XRB5 rb4  rb5  vss rppd w=0.5u l=45u b=26  ; bottom unit 5
+XRB6 rb5  rb6  vss rppd w=0.5u l=45u b=26  ; bottom unit 6
+XRB7 rb6  rb7  vss rppd w=0.5u l=45u b=26  ; bottom unit 7
+XRB8 rb7  rb8  vss rppd w=0.5u l=45u b=26  ; bottom unit 8
+XRB9 rb8  rb9  vss rppd w=0.5u l=45u b=26  ; bottom unit 9
+XRB10 rb9  rb10 vss rppd w=0.5u l=45u b=26  ; bottom unit 10
+XRB11 rb10 rb11 vss rppd w=0.5u l=45u b=26  ; bottom unit 11
+XRB12 rb11 rb12 vss rppd w=0.5u l=45u b=26  ; bottom unit 12
+XRB13 rb12 rb13 vss rppd w=0.5u l=45u b=26  ; bottom unit 13
+XRB14 rb13 rb14 vss rppd w=0.5u l=45u b=26  ; bottom unit 14
+XRB15 rb14 rb15 vss rppd w=0.5u l=45u b=26  ; bottom unit 15
+XRB16 rb15 rb16 vss rppd w=0.5u l=45u b=26  ; bottom unit 16
+XRB17 rb16 rb17 vss rppd w=0.5u l=45u b=26  ; bottom unit 17
+XRB18 rb17 rb18 vss rppd w=0.5u l=45u b=26  ; bottom unit 18
+XRB19 rb18 rb19 vss rppd w=0.5u l=45u b=26  ; bottom unit 19
+XRB20 rb19 rb20 vss rppd w=0.5u l=45u b=26  ; bottom unit 20
+XRB21 rb20 rb21 vss rppd w=0.5u l=45u b=26  ; bottom unit 21
+XRB22 rb21 rb22 vss rppd w=0.5u l=45u b=26  ; bottom unit 22
+XRB23 rb22 rb23 vss rppd w=0.5u l=45u b=26  ; bottom unit 23
+XRB24 rb23 rb24 vss rppd w=0.5u l=45u b=26  ; bottom unit 24
+XRB25 rb24 vss  vss rppd w=0.5u l=45u b=26  ; bottom unit 25
 
 * ---- wire-load estimates ----
 CW1 vbe1 vss 10f  ; wire-load estimate, removed when drawn (route to CHin)

@@ -1,9 +1,9 @@
 * ccia: CHin, cap_array, CHfb and the ota (levels above the cells; decks include this file)
 * ccia_net leaves the loop open at CHfb's inputs (fbinp, fbinn) for the stability bench.
 .subckt ccia_net vss vdd vinp vinn fbinp fbinn gp gn p1 p1b p2 p2b rst rstb
-XCHin vinp vinn xp xn p1 p1b p2 p2b rst rstb vdd vss chopper
+XCHin vinp vinn xp xn p1 p1b p2 p2b rst rstb vinp vinn vss chopper  ; wells on their own inputs: no body effect (design note 61)
 XCARR xp xn fp fn gp gn vss cap_array
-XCHfb fbinp fbinn fp fn p1 p1b p2 p2b rst rstb vdd vss chopper
+XCHfb fbinp fbinn fp fn p1 p1b p2 p2b rst rstb vdd vdd vss chopper  ; wells at vdd: fp, fn swing 0.7 V apart
 * wire-load estimates between the blocks, removed when drawn
 Cw_xp xp vss 10f  ; wire-load estimate: CHin to Cin, about 40 um of Metal2
 Cw_xn xn vss 10f  ; wire-load estimate: CHin to Cin, about 40 um of Metal2

@@ -19,9 +19,9 @@ VIN inp 0 0.6
 VINN inn 0 {vdd/2}
 IDRAW outp 0 10u   ; 10 uA drawn out of outp: flows inp -> outp through the gate
 * ---- DUT (outn floats on the open crossed gate's far side: loaded by 1 GOhm to mid-supply)
-XDUT inp inn outp outn p1 p1b p2 p2b rst rstb vdd 0 chopper
+XDUT inp inn outp outn p1 p1b p2 p2b rst rstb vdd vdd 0 chopper
 RLN outn inn 1g
-XDUT2 inp inn outp2 outn2 p1 p1b p2 p2b rst rstb vdd 0 chopper
+XDUT2 inp inn outp2 outn2 p1 p1b p2 p2b rst rstb vdd vdd 0 chopper
 IDRAW2 outp2 0 0.1u  ; small-signal copy: 0.1 uA
 RLN2 outn2 inn 1g
 * ---- control

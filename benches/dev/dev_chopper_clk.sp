@@ -24,10 +24,10 @@ VBIP binp 0 {vdd/2+0.02}
 VBIN binn 0 {vdd/2-0.02}
 * ---- DUT: nog and two choppers (the second stands for CHfb's load on the phases)
 XNOG vdd 0 clk rst p1 p1b p2 p2b nog
-XCHA ainp ainn aoutp aoutn p1 p1b p2 p2b rst rstb vddc 0 chopper
+XCHA ainp ainn aoutp aoutn p1 p1b p2 p2b rst rstb ainp ainn 0 chopper
 CAP aoutp cm 5p
 CAN aoutn cm 5p
-XCHB binp binn boutp boutn p1 p1b p2 p2b rst rstb vddc 0 chopper
+XCHB binp binn boutp boutn p1 p1b p2 p2b rst rstb vddc vddc 0 chopper
 RBLP boutp mid 100k
 RBLN boutn mid 100k
 CBLP boutp mid 1p

@@ -5,9 +5,8 @@ dev_core_sink: copies of bjt_core with a curvature sink of ns units, divider of 
 * (one mismatch draw each, so this deck is for the nominal shape only; blocks/bjt_core.sp
 * draws every unit as its own instance), and a divider of one folded rppd for the top (nt legs)
 * and one for the bottom (nbl legs), legs of 45 um. nxs, nx1, nx8 scale the sink's, Q1's and
-* one Q8 unit's area (Nx) for sensitivities; Nx = 1e-4 on the sink removes it. The copies below
-* are the shipped core (nq = ns = 4, 72 + 648 legs: 10 units of 72), units of 66 and 78
-* legs, the a = 1/15 of attempt 2, the single-unit core before note 51 and the sink removed.
+* one Q8 unit's area (Nx) for sensitivities; Nx = 1e-4 on the sink removes it. The copies are
+* listed below with what each tries.
 * An operating point at 12 temperatures (-40 to 125 C, 15 C apart). Prints for each copy k:
 *   inl_k    max |temperature read - temperature| after the two-point trim at -40 and 125 C, C
 *   r27_k    dVBE / ((kT/q) ln 8) at 27 C (the drawn gain corrects this ratio)
@@ -29,17 +28,25 @@ XQX  vbe1 ctap vss vss npn13G2 selft=0 m={ns} Nx={nxs}
 XRT  vbe8 ctap vss rppd w=0.5u l=45u b={nt-1}
 XRB  ctap vss  vss rppd w=0.5u l=45u b={nbl-1}
 .ends
-* copies: k, ns, nq, nt, nbl
+* copies: k, ns, nq, nt, nbl. The shipped core (a = 1/10, 10 units of 72 legs) and the
+* candidates of design note 61's recentring, at about the same divider total (one resistor for
+* the top, one for the bottom): a = 1/11 to 1/15; 1/13.25, 2/27, 1/13.75 and 3/41 between;
+* 2/27 with 4 % less bleed (units of 28 legs)
 XC0 vdd 0 vbp p0 n0 corex ns=4 nq=4 nt=72 nbl=648
-XC1 vdd 0 vbp p1 n1 corex ns=4 nq=4 nt=66 nbl=594
-XC2 vdd 0 vbp p2 n2 corex ns=4 nq=4 nt=78 nbl=702
-XC3 vdd 0 vbp p3 n3 corex ns=4 nq=4 nt=54 nbl=756
-XC4 vdd 0 vbp p4 n4 corex ns=1 nq=1 nt=34 nbl=476
-XC5 vdd 0 vbp p5 n5 corex ns=4 nq=4 nt=72 nbl=648 nxs=1e-4
+XC1 vdd 0 vbp p1 n1 corex ns=4 nq=4 nt=66 nbl=660
+XC2 vdd 0 vbp p2 n2 corex ns=4 nq=4 nt=60 nbl=660
+XC3 vdd 0 vbp p3 n3 corex ns=4 nq=4 nt=56 nbl=672
+XC4 vdd 0 vbp p4 n4 corex ns=4 nq=4 nt=52 nbl=676
+XC5 vdd 0 vbp p5 n5 corex ns=4 nq=4 nt=54 nbl=756
+XC6 vdd 0 vbp p6 n6 corex ns=4 nq=4 nt=55 nbl=674
+XC7 vdd 0 vbp p7 n7 corex ns=4 nq=4 nt=54 nbl=675
+XC8 vdd 0 vbp p8 n8 corex ns=4 nq=4 nt=53 nbl=676
+XC9 vdd 0 vbp p9 n9 corex ns=4 nq=4 nt=54 nbl=684
+XC10 vdd 0 vbp p10 n10 corex ns=4 nq=4 nt=56 nbl=700
 .options reltol=1e-6 gmin=1e-10  ; as the model's core run (design note 53)
 .nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
 .control
-let nc = 6
+let nc = 11
 let temps = vector(12)*15 - 40
 let acc = vector(12*nc)
 let i = 0

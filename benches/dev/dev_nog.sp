@@ -24,10 +24,10 @@ RFN fns inn2 2k
 * ---- DUT
 XDUT vdd 0 clk rst p1 p1b p2 p2b nog
 * ---- loads: CHin, CHfb, the OTA's output chopper
-XCHIN inp1 inn1 xp xn p1 p1b p2 p2b rst rstb vddc 0 chopper
+XCHIN inp1 inn1 xp xn p1 p1b p2 p2b rst rstb inp1 inn1 0 chopper
 CXP xp cm 5p
 CXN xn cm 5p
-XCHFB inp2 inn2 fp fn p1 p1b p2 p2b rst rstb vddc 0 chopper
+XCHFB inp2 inn2 fp fn p1 p1b p2 p2b rst rstb vddc vddc 0 chopper
 CFP fp cm 0.5p
 CFN fn cm 0.5p
 XO1N cm p1 cm 0 sg13_lv_nmos w=1u l=0.4u

@@ -130,6 +130,17 @@ One cell for both: four transmission gates (straight on p1: inp->outp, inn->outn
   inp->outn, inn->outp) and two reset ties, each gate sg13_lv_nmos 3u and sg13_lv_pmos 6u at the
   minimum L = 0.13u (the reference cell): PMOS twice the NMOS width, least R_on for the least
   channel charge.
+Ports: inp inn outp outn p1 p1b p2 p2b rst rstb nwp nwn vss. The PMOS halves sit in two n-wells:
+  nwp under the four gates that pass inp (both reset ties among them), nwn under the two that
+  pass inn. CHin ties nwp to vinp and nwn to vinn, so no PMOS of CHin has a body effect; CHfb
+  ties both to vdd, since its outputs swing up to 0.7 V against each other and a drain would
+  forward-bias into a well held at the other input (design note 61). (The architecture's port
+  list gives this cell vdd in place of nwp and nwn.)
+Why the wells: at slow process and 1.08 V the core's levels (0.74/0.70 V cold, 0.65/0.60 V at
+  27 C, 0.51/0.44 V hot) cross the gate's weak region near mid-supply, and each chop edge charges
+  Cin through the gate and the core, so the gain lost follows the two gates' R_on (about 1e-7 of
+  gain an Ohm, design note 59). With the wells at vdd the pair sums 3.9/9.1/4.8 kOhm at
+  -40/27/125 C, a dip of 0.073 % at 27 C; with each well on its input, 2.6/4.5/3.5 kOhm.
 Settling budget (CHin): (R_on + 13 kOhm) x 5 pF < 250 ns over 0.15 to 1.0 V at every corner,
   13 kOhm being the core's source resistance (re = VT / 2 uA a side) and 5 pF Cin: R_on < 37 kOhm.
 Worst place: ss_cold (1.08 V, -40 C) at mid-supply, where both halves sit below threshold. There
