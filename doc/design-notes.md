@@ -611,3 +611,60 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    - In the same run dev_ref_temp printed its figures but ngspice reported errors at every
      crossing: the deck still read the sink's current from one device, xqx, which design note 51
      made four (xqxa to xqxd). Fix: the deck sums the four.
+61. **CHin's PMOS wells on their own inputs, and the core recentred (design note 59's mend).**
+   - Cause, again (note 59): at slow process and 1.08 V the gate's R_on peaks near 0.55 V, and
+     the core's levels cross that peak at 27 C. Both halves are weak there, and the PMOS half is
+     weaker still for its body effect: its n-well sat at vdd, 0.4 to 0.6 V above the level it
+     passes. A DC deck of one gate (3u/6u, ss, 1.08 V; scratch deck, not committed) gives the
+     two inputs' gates as a sum 3.9, 9.1, 4.8 kOhm at -40, 27, 125 C with the well at vdd and
+     2.6, 4.5, 3.5 kOhm with the well on the passed input: the peak falls from 4.7 kOhm above
+     the ends' mean to 1.5 kOhm.
+   - Fix: the chopper's PMOS halves sit in two n-wells, nwp under the gates that pass inp and
+     nwn under those that pass inn; CHin ties them to vinp and vinn, CHfb to vdd (its outputs
+     swing 0.7 V apart, so a drain would forward-bias into a well held at the other input). The
+     cell's ports become inp inn outp outn p1 p1b p2 p2b rst rstb nwp nwn vss (vdd goes; the
+     architecture's port list still names it). layout/chopper.py orders the columns S4 | S1 R1
+     R2 S3 | S2 so that each well is one run of columns, 3.4 um pitch across a well edge (NW.b1,
+     1.8 um between wells of different nets); the wells' ties stop 0.7 um short of an edge that
+     faces another well, as the tie PCell's nBuLay must stand 3.2 um from another net's (NBL.c)
+     and 2.2 um from its NWell (NBL.d): the first draw failed those two rules. `signoff run
+     signoff/chopper.toml`: DRC, LVS and extraction pass; worst small-signal R_on 29.06 kOhm at
+     ss_cold with the wells at vdd (the row, as CHfb) and 9.03 kOhm wired as CHin
+     (ron_in_ss_max_kohm); 15.3 x 23.6 um (12.5 x 22.9 before).
+   - Tries, the six ccia block runs at ss_cold (note 59's scratch set, 200 to 350 us), as dip
+     at 27 C, span and largest deviation from the mean: baseline -0.073, 0.080, 0.049 %; wells
+     on the inputs -0.038, 0.050, 0.025 %; the same at twice the width (CHin only) -0.025,
+     0.041, 0.024 % (not taken: twice the phases' load for 0.001 %); CHin ideal -0.029, 0.036,
+     0.019 %, so little of the R_on term is left.
+   - The model bench's gain tables (`signoff sim signoff/chopthermo.toml model --corner C`,
+     drawn cells extracted; before: the clean clone's CI on 04daf9f), -40, 27, 125 C, as largest
+     deviation from the mean: tt 0.013 -> 0.017 %, ss 0.049 -> 0.032 %, ff 0.016 -> 0.022 %, ff
+     at 1.08 V 0.020 -> 0.023 % (after: with the recentred core below, whose source impedance
+     enters the gain; with the core of note 51, ss gave 0.025 %). The dip at 27 C at ss fell
+     from -0.073 to -0.038 %. What is left at ss is mostly a tilt (9.7404, 9.7348, 9.7367), the
+     CHfb term of note 59 (its gate passes vdd/2, at the peak, 27.5 kOhm cold), which the
+     two-point trim takes out; the budget's +-0.03 % is missed there by 0.002 % (signoff/pending,
+     ccia_gain_flat). The ccia's intercept at 125 C fell from about 0.21 to 0.09 mV (tt, ss) and
+     from 0.18 to 0.06 mV (ff).
+   - The core, recentred: with the gain's dip halved, note 51's a = 1/10 over-corrects. The
+     model bench with the new chopper and the old core: nonlinearity tt 0.101, ss_cold 0.079,
+     ff_hot 0.198, ff at 1.08 V 0.198 C. Candidates from benches/dev/dev_core_sink.sp at each
+     corner put through those tables (scratch script; it reproduced the model bench's figures
+     within 0.007 C): a = 1/11 to 1/15 and between; the least of the largest was near a = 1/13.6.
+     Three tries with the model bench at tt, ss_cold, ff_hot and ff at 1.08 V:
+     1. a = 2/27 (27 units of 27 legs, two on top): 0.063, 0.142, 0.153, 0.149 C (kept);
+     2. a = 3/41 (25 units and a piece of 9 legs below): 0.057, 0.150, 0.147, 0.144 C;
+     3. a = 54/736 (a piece of 7 legs): 0.058 and 0.148 C at tt and ss_cold; at ff_hot the core
+        run's 1 C sweep refused its table (largest second difference 151 uV at -40 C; 1.1 uV at
+        ff and 1.08 V): from -39 C upwards the sweep continued on a second DC solution, 0.15 mV
+        of dVBE above the operating points at -40, 27 and 125 C, in which every rppd of the
+        divider leaks about 0.1 nA into its substrate terminal (the divider's steps grow from
+        21 to 23 mV up the string). The same ratio in two resistors did the same (117 uV); 2/27
+        and the old divider swept smoothly from the same deck, and at 1e-11 or 1e-12 of gmin
+        (not used: the clocked benches run the npn13G2 at 1e-10, benches/include/options.inc)
+        so did 54/736. The table's check (note 55) refused it, as it should.
+     a = 2/27 keeps equal units. dVBE / ((kT/q) ln 8) at 27 C, tt falls from 1.0255 to 1.0202,
+     so the transfer moves by about -0.5 % (the model bench at tt: error_pct -0.30 %, the
+     drawn ratio left as it is). The nonlinearity stretch (0.15 C) is missed at ff_hot by
+     0.003 C after these three tries (signoff/pending); the row, 0.3 C, holds with 0.15 C to
+     spare at every corner. `make core-mismatch` was not rerun for this core.
