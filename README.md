@@ -52,20 +52,24 @@ most of them.
   units on vbe1 and 32 on vbe8, each its own instance. The kit's npn13G2 has nf = 1.018 and a
   temperature coefficient of nf (tnf = 1.5e-4/K) that bends dVBE by 2.8 % from -40 to 125 C
   (doc/blocks.md); a sink of
-  four units on vbe1, driven from a tap at (1 - 1/10) of vbe8, takes a share of the current
-  that grows as exp(-VBE8/(10 nf VT)) and cancels the bend, set a little past the core's own
-  flattest point so that it also takes out the ccia gain's bow (design note 51;
-  dVBE / ((kT/q) ln 8) = 1.0255 at 27 C, tt). The divider (10 units of 1.69 MOhm rppd, the tap
-  one unit below vbe8) also draws a CTAT bleed from vbe8 that takes out the remaining tilt.
+  four units on vbe1, driven from a tap at (1 - 2/27) of vbe8, takes a share of the current
+  that grows as exp(-2 VBE8/(27 nf VT)) and cancels the bend, set past the core's own flattest
+  point so that it also takes out the ccia gain's dip at the ss corners (design notes 51, 61;
+  dVBE / ((kT/q) ln 8) = 1.0202 at 27 C, tt). The divider (27 units of 634 kOhm rppd, the tap
+  two units below vbe8) also draws a CTAT bleed from vbe8 that takes out the remaining tilt.
 - **nog, chopper**: a NOR-latch non-overlapping generator (14 ns dead time at tt) turns chop
   into p1, p1b, p2, p2b and drives three choppers on the same phases: CHin (the core's pair onto
   Cin), CHfb (the OTA's outputs onto Cfb), both transmission gates (W = 3u/6u, L = 0.13u) with a
   reset tie of both outputs to the input, and the ota's own output chopper at the cascode
-  sources. p1 high is straight, p2 crossed.
+  sources. p1 high is straight, p2 crossed. The chopper's PMOS halves sit in two n-wells (ports
+  nwp, nwn): CHin ties each to the input its gates pass, so they have no body effect and their
+  on-resistance no longer peaks at 27 C at slow process and 1.08 V (design note 61); CHfb ties
+  both to vdd.
 - **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, each its own instance: the drawn
-  ratio 9.857 is 10 / 1.0255 plus the input loading of the core's impedance (4 f Cin (re1 + re8),
-  with both sides' 12.9 kOhm: about 1.03 % at 20 kHz by the datasheet's chopping-frequency run;
-  the plan's 0.5 % counted one side).
+  ratio 9.857 was set as 10 / 1.0255 plus the input loading of the core's impedance (4 f Cin
+  (re1 + re8), with both sides' 12.9 kOhm: about 1.03 % at 20 kHz by the datasheet's
+  chopping-frequency run; the plan's 0.5 % counted one side); the core recentred in design
+  note 61 gives 1.0202, which moves the transfer by about -0.5 %.
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
   then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 189 to
   300 kHz over the five corners by the model bench's closed-loop run in the sign-off run of

@@ -49,7 +49,7 @@ draw):
   vbe8: thirty-two npn13G2 (Nx=1) at 62.5 nA each.
 dVBE = vbe1 - vbe8 = nf (kT/q) ln 8 for the bare pair: (kT/q) ln 8 is 53.8 mV at 27 C and
 179 uV/C, and nf = 1.018 makes it 54.7 mV; with the sink and the divider's bleed (below) the core
-gives 1.0255 (kT/q) ln 8 at 27 C, tt (dev_core_sink). (Until design note 51 the pair was one unit
+gives 1.0202 (kT/q) ln 8 at 27 C, tt (dev_core_sink). (Until design note 51 the pair was one unit
 against eight, at four times these densities; the four-fold array is there for the curvature
 sink's matching, below.)
 
@@ -63,7 +63,8 @@ Layout intent (common centroid; the core is a schematic cell, not drawn yet):
         units (XQXA..D) on the centre rows, the 32 Q8 units around them, each its own
         instance (eight Nx=4 devices would give Q8 eight area draws, not 32; the kit's sigma
         falls with the count of instances, not with Nx: design note 51);
-  divider: 10 identical folded rppd units side by side, XRT in the middle of the row.
+  divider: 27 identical folded rppd units side by side, the two top units (XRT1, XRT2) in the
+        middle of the row.
 
 Curvature correction: the kit's npn13G2 has tnf = 1.5e-4/K, so dVBE = nf(T) (kT/q) ln(8 I1/I8)
 bends by +2.8 % from -40 to 125 C (1.11 C INL after a two-point trim). That is a T^2 term in dVBE;
@@ -72,25 +73,27 @@ it: VT x VBE8/(Rb I) is linear in T, so it tilts and offsets dVBE but leaves the
 check, benches/dev/dev_core_ideal.sp: ratio flat to +/-0.3 %, INL still 1.12 C).
 Here four npn13G2 units XQXA..D, collectors on vbe1, bases on a tap of a divider across vbe8,
 pull
-  Ix = 4 (I8/32) exp(-a VBE8 / (nf VT)),  a = RT/(RT+RB) = 1/10
+  Ix = 4 (I8/32) exp(-a VBE8 / (nf VT)),  a = RT/(RT+RB) = 2/27
 out of vbe1. VBE8 = Vg0' - cT makes Ix/I8 Arrhenius-like, exp(-a Vg0'/(nf VT)), and
 T ln(1 - Ix/I1) cancels the T^2 term. Only ratios enter: the sink's units against the Q8 units
 (same Is: hbt corners cancel), a from a resistor ratio of identical units (res corners cancel),
 VBE8 itself.
-a = 1/10 over-corrects the core on purpose: the ccia's closed-loop gain dips by about 0.08 %
-between the ends and the middle of the range (the model bench's tables), which alone bows the
-output by 0.1 C (tt) to 0.2 C (ss); the core is set to bow the other way. With a = 1/15 (the
-least bow of the core alone) the model's nonlinearity was 0.32 C at ss_cold and ss_hot; with
-1/10 it is about 0.19 C there and 0.05 C at tt (design note 51). The core alone therefore
-bows by 0.16 C at tt after its own trim; that figure is no longer the one to judge it by.
+a = 2/27 over-corrects the core on purpose: at the ss corners the ccia's closed-loop gain still
+dips by 0.04 % between the ends and the middle of the range (0.07 % before CHin's wells went
+onto its inputs, design note 61), which alone bows the output the other way; at tt and ff it
+does not. The exponent is the least of the largest nonlinearity over tt, ss, ff and ff at
+1.08 V (model bench: 0.063, 0.142, 0.153, 0.149 C); note 51's a = 1/10 was set against the
+larger dip, and a = 1/15, the least bow of the core alone, would leave the ss corners near
+0.2 C. The core alone therefore bows by 0.11 C at tt and 0.15 C at ff after its own trim
+(signoff/pending, core_alone_bow); that figure is not the one to judge it by.
 The divider's own current VBE8/(RT+RB), about 0.04 uA at 27 C, is a CTAT bleed that takes out
-the remaining 1/T tilt of dVBE/VT: 10 units of 1.69 MOhm (72 legs of 45 um) = 16.9 MOhm.
+the remaining 1/T tilt of dVBE/VT: 27 units of 634 kOhm (27 legs of 45 um) = 17.1 MOhm.
 Tuning: benches/dev/dev_core_sink.sp (copies of the core with the sink's units, the tap and the
 divider's length as parameters, at each corner).
-Result (dev_core_sink, schematic): dVBE/((kT/q) ln 8) = 1.0255 at 27 C, tt.
-Mismatch (make core-mismatch: 60 fixed-seed draws at tt, each trimmed on its own; design note
-51): the channel's nonlinearity with the core's mismatch and the ccia's tt tables, |mean| +
-3 sigma 0.221 C (the single-unit sink of before: 0.483 C).
+Result (dev_core_sink, schematic): dVBE/((kT/q) ln 8) = 1.0202 at 27 C, tt.
+Mismatch (make core-mismatch: 60 fixed-seed draws at tt, each trimmed on its own; design notes
+51, 61): the channel's nonlinearity with the core's mismatch and the ccia's tt tables, |mean| +
+3 sigma 0.218 C on commit 1d8d592 (the single-unit sink of before note 51: 0.483 C).
 Costs: no extra supply current (Ix and the bleed come out of the two mirror outputs); 30 more
 npn units than the core before design note 51 (one Q1, eight Q8 and one sink unit); the divider
 about 0.023 mm2 at the folded device's own pitch.
@@ -171,10 +174,13 @@ Cin/Cfb = 69/7 = 9.857 in whole units of one cap_cmim, w = l = 6.93u: 1.5 fF/um2
 Cin = 69 units = 5.05 pF a side, Cfb = 7 units = 0.51 pF a side: beta = Cfb / (Cin + Cfb + Cp)
   >= 1/17 with Cp the input pair's capacitance (the extracted array adds 96 fF between gp and gn,
   about 3 % off beta: design note 34).
-Ratio: the core gives 1.0255 (kT/q) ln 8 at 27 C, tt (bjt_core above), so 10 / 1.0255 = 9.751;
-  the chopped Cin loads the core by 4 f Cin (re1 + re8), about 1.03 % at 20 kHz (the datasheet's
-  chopping-frequency run, extrapolated to zero frequency), which asks about 9.85. 69:7 is the whole-unit count chosen among
-  59:6, 69:7, 79:8 and 128:13 (design review R4); the gain row is judged against 69/7.
+Ratio: chosen when the core gave 1.0255 (kT/q) ln 8 at 27 C, tt, so 10 / 1.0255 = 9.751; the
+  chopped Cin loads the core by 4 f Cin (re1 + re8), about 1.03 % at 20 kHz (the datasheet's
+  chopping-frequency run, extrapolated to zero frequency), which asks about 9.85. 69:7 is the
+  whole-unit count chosen among 59:6, 69:7, 79:8 and 128:13 (design review R4); the gain row is
+  judged against 69/7. The core recentred in design note 61 gives 1.0202, so the transfer sits
+  about 0.5 % lower (-0.25 to -0.43 % at tt); the array is left as drawn, the next count up
+  (79:8, 9.875) moving it by only +0.2 %.
 Top plates (PLUS) on gp, gn: the virtual grounds see the quiet top plate; the bottom plates'
   substrate parasitic hangs on the driven nets xp, xn, fp, fn, where it does not enter beta.
 Cfb from fp to gn and from fn to gp: negative feedback around the OTA.

@@ -50,17 +50,18 @@ four drawn cells are extracted wherever a deck holds them.
 - **bjt_core**: PTAT PMOS mirrors (two units, 2 uA, a side; L = 8 um) into diode-connected
   npn13G2, each unit its own instance: four units on vbe1 (0.5 uA each) and 32 on vbe8 (62.5 nA
   each), a 1:8 density ratio: dVBE = vbe1 - vbe8. A curvature sink of four npn13G2 units, their
-  collectors on vbe1 and their bases on a tap at (1 - 1/10) of vbe8, cancels the bend that the
-  kit's temperature coefficient of nf gives dVBE, set a little past the core's own flattest
-  point so that it also takes out the ccia gain's bow (design note 51). The tap's divider, 10
-  units of 1.69 MOhm rppd (16.9 MOhm) across vbe8, draws a bleed that takes out the remaining
-  tilt.
+  collectors on vbe1 and their bases on a tap at (1 - 2/27) of vbe8, cancels the bend that the
+  kit's temperature coefficient of nf gives dVBE, set past the core's own flattest point so that
+  it also takes out the ccia gain's dip at the ss corners (design notes 51, 61). The tap's
+  divider, 27 units of 634 kOhm rppd (17.1 MOhm) across vbe8, draws a bleed that takes out the
+  remaining tilt.
 - **nog**: NOR-latch non-overlapping generator: chop into p1, p1b, p2, p2b, two long-L inverters
   per phase for the dead time (schematic, benches/dev/dev_nog.sp: 13.8 ns at tt); rst_ana holds
   every phase low.
 - **CHin, CHfb**: transmission-gate choppers (W = 3u/6u, L = 0.13u), each with a reset tie of both
   outputs to its input; the ota carries a third chopper at its cascode sources. p1 high:
-  straight; p2 high: crossed.
+  straight; p2 high: crossed. The PMOS halves sit in two n-wells: CHin ties each to the input
+  its gates pass (no body effect, design note 61), CHfb ties both to vdd.
 - **cap_array**: Cin = 69 and Cfb = 7 units of 73 fF cap_cmim, each unit its own instance, top
   plates on gp and gn; common centroid with dummies.
 - **ota**: folded cascode with a PMOS input pair (400 um2 a device), chopped at its cascode

@@ -667,4 +667,7 @@ wire loads). A run is named as `BENCH CORNER`, meaning
      so the transfer moves by about -0.5 % (the model bench at tt: error_pct -0.30 %, the
      drawn ratio left as it is). The nonlinearity stretch (0.15 C) is missed at ff_hot by
      0.003 C after these three tries (signoff/pending); the row, 0.3 C, holds with 0.15 C to
-     spare at every corner. `make core-mismatch` was not rerun for this core.
+     spare at every corner. `make core-mismatch` on commit 1d8d592 (60 fixed-seed draws at tt,
+     the ccia's tables of `make bench B=model C=tt` on the same tree): the channel's
+     nonlinearity with the core's mismatch |mean| + 3 sigma 0.218 C (mean 0.098 C, sigma
+     0.040 C, worst 0.204 C; 0.220 C before), the core alone 0.308 C (mean 0.124 C).
