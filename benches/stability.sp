@@ -64,11 +64,41 @@ Lsn gnx gn 1e15
 * crossing ff, 1.32 V, -40 C, best-case passives, and with both outputs guessed at vdd/2 it failed
 * at ss, 1.08 V, -40 C, best-case passives, p2 held, parked at -0.72 V (design notes 27, 40)
 .nodeset v(outp)={vdd/2+vpark/2} v(outn)={vdd/2-vpark/2} v(vbp)={vdd-0.44} v(ibias)=0.28
+* the ota's own nodes in the guess too (bench equipment, as above), at the last operating point
+* (the control section sets each g_, a pair of halves at its mean). Each ac finds the operating
+* point from scratch: with the lines above alone, Newton failed its 500 iterations in all 24 and
+* gmin stepping took about 1,300 more, 4-5 s an ac run; with these it converges in 20-90. The
+* set matters: the first stage's nodes alone failed in every case at ss, 1.08 V, -40 C, best-case
+* passives, until the CMFB amplifier's and the bias lines' were held too; vcmi held as well (it
+* also sets gp, gn through the servo) failed at ss_hot, so it is left free, as are the servo's
+* nodes (set by sources: guessed, Newton took 6,500 iterations). The values below guess only the
+* first op (near tt; where they fail, that op steps gmin).
+.param g_o1={vdd-0.41} g_cs=0.68 g_f=0.29 g_c=0.29 g_t={vdd-0.12} g_d={vdd-0.12}
+.param g_cmd1={vdd-0.43} g_cmd2={vdd-0.43} g_cmt=0.35 g_vcn=0.47 g_vcp={vdd-0.49} g_nst=0.28
+.param g_nrcp={vdd-0.12} g_vbn2=0.18 g_vbp={vdd-0.44}
+.nodeset v(xotc.o1a)={g_o1} v(xotc.o1b)={g_o1} v(xotc.cs)={g_cs} v(xotc.fa)={g_f} v(xotc.fb)={g_f}
+.nodeset v(xotc.ca)={g_c} v(xotc.cb)={g_c} v(xotc.ta)={g_t} v(xotc.tb)={g_t} v(xotc.da)={g_d}
+.nodeset v(xotc.db)={g_d} v(xotc.cmd1)={g_cmd1} v(xotc.cmd2)={g_cmd2} v(xotc.cmt)={g_cmt}
+.nodeset v(xotc.vcn)={g_vcn} v(xotc.vcp)={g_vcp} v(xotc.nst)={g_nst} v(xotc.nrcp)={g_nrcp}
+.nodeset v(xotc.vbn2)={g_vbn2} v(xotc.vbp)={g_vbp}
 * ---- control
 .control
 set units=degrees
+* the circuit as loaded is the first case (p1 held, mid swing): its operating point is the first
+* case's guess
+op
 foreach phv 1 0
   foreach park 0 0.72 -0.72
+    * the guess from the last operating point (each case ends with its own); a pair at its mean,
+    * since the halves swap between the parked cases
+    foreach nd o1 f c t d
+      let gv = (v(xotc.{$nd}a)+v(xotc.{$nd}b))/2
+      alterparam g_$nd = $&gv
+    end
+    foreach nd cs cmd1 cmd2 cmt vcn vcp nst nrcp vbn2 vbp
+      let gv = v(xotc.$nd)
+      alterparam g_$nd = $&gv
+    end
     alterparam ph = $phv
     alterparam vpark = $park
     reset
@@ -143,6 +173,8 @@ foreach phv 1 0
     echo "fc_hz = $fc_v"
     unset pm_v cmpm_v beta_v a0_v fc_v
     destroy all
+    * the case's operating point: the next case's guess
+    op
   end
 end
 .endc

@@ -671,3 +671,24 @@ wire loads). A run is named as `BENCH CORNER`, meaning
      the ccia's tables of `make bench B=model C=tt` on the same tree): the channel's
      nonlinearity with the core's mismatch |mean| + 3 sigma 0.218 C (mean 0.098 C, sigma
      0.040 C, worst 0.204 C; 0.220 C before), the core alone 0.308 C (mean 0.124 C).
+62. **CI time: the stability bench's operating points.** The clean clone's CI on 04daf9f took
+   1731 s of make test, over the 1,500 s budget (note 58's margin did not cover a host 1.4 to
+   1.5 times slower). The stability bench (5 corners and 5 mismatch samples in the spec phase,
+   and the model bench's closed-loop run at each of its corners) ran 24 ac analyses a run, and
+   each recomputes the operating point from scratch: Newton failed its 500 iterations in all 24
+   and dynamic gmin stepping took about 1,300 more, 4 to 5 s an ac run, 120 to 150 CPU-s a run.
+   ngspice cannot carry an operating point from one ac to the next (every ac solves it again;
+   `noopac` acts on linear circuits only). Fix (benches/stability.sp): the ota's own nodes join
+   the first guess (.nodeset), set from the last operating point before each case (a pair of
+   halves at its mean, as the halves swap between the parked cases); the deck solves one op on
+   the circuit as loaded and one at the end of each case. Newton then converges in 25 to 91
+   iterations an ac; only the very first op at ss_cold still steps gmin. The set is the one that
+   converged in every run tried: the first stage's nodes alone stepped gmin in every case at the
+   crossing ss, 1.08 V, -40 C, best-case passives; vcmi held as well (it also sets gp, gn
+   through the servo) stepped gmin at ss_hot; guesses on the servo's nodes made Newton fail
+   (6,500 iterations). Runs by hand of the decks that `signoff sim` wrote, old and new side by
+   side: 126 to 153 CPU-s became 19 to 26 CPU-s at each of the five corners and tt sample 1,
+   every printed figure within 0.0001 deg and 0.005 % (the five corners with five samples each,
+   and the crossings x_ss_cold_bcs and x_ff_hot_lo by hand); `signoff sim signoff/chopthermo.toml
+   stability --corner tt,ss_cold,ss_hot,ff_cold` on the tree of commit 4606c01 with the change
+   printed the same figures as the full sign-off run before it to 1e-6.
