@@ -25,8 +25,10 @@ signoff/chopthermo.toml` in `make test`, commit 1458c22, 2026-12-25 07:15, five 
 doc/results.md lists every run). The characterisation figures below come from development decks
 (benches/dev/dev_ds_channel.sp, dev_ds_zout.sp, dev_noise.sp) run outside CI through
 `signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes), on commit f3a76fa
-with the present filter (design note 57), each section naming its run. Under `signoff sim` the
-four drawn cells are extracted wherever a deck holds them.
+with the present filter (design note 57), each section naming its run. Those runs came before
+design note 61 put CHin's PMOS wells on its inputs and moved the core's curvature tap (the
+transfer about 0.5 % lower since, the gain's dip at ss halved); they were not rerun. Under
+`signoff sim` the four drawn cells are extracted wherever a deck holds them.
 
 ## Block diagram
 
@@ -149,23 +151,23 @@ ends, -40 C and 125 C), then
 
 The residual after this trim is the nonlinearity row of the specification table (model, -40 to
 125 C; limit 0.3 C, stretch 0.15 C). The bipolar core is set to bow against the ccia: at slow
-process and 1.08 V the ccia's closed-loop gain dips by about 0.07 % in the middle of the range
-(the model bench's gain tables: CHin's transmission gates are weakest at the level they pass at
-27 C there, design note 59), and the core's curvature sink is set past the core's own flattest
-point so that the two cancel in part (design note 51, doc/blocks.md). The schematic core alone
-therefore leaves 0.16 C after its own trim at tt (benches/dev/dev_core_sink.sp). Where the gain
-does not dip (fast process, and 1.32 V) the core's bow is left: 0.162 C at ff_hot and ff_cold,
-against 0.186 C at ss_cold and 0.049 C at tt (specification table). The stretch, 0.15 C, is met
-at tt only (signoff/pending).
+process and 1.08 V the ccia's closed-loop gain still dips by about 0.04 % in the middle of the
+range (the model bench's gain tables; 0.07 % before CHin's PMOS wells went onto its inputs,
+design notes 59 and 61), and the core's curvature sink is set past the core's own flattest
+point so that the two cancel in part (design notes 51 and 61, doc/blocks.md). The schematic
+core alone therefore leaves 0.11 C after its own trim at tt and 0.15 C at ff_hot
+(benches/dev/dev_core_sink.sp). Where the gain does not dip (fast process, and 1.32 V) the
+core's bow is left: the largest nonlinearity falls at ff_hot and ff_cold, and the stretch,
+0.15 C, is met at tt, ss_cold, ss_hot and at ff with 1.08 V but missed at ff_hot and ff_cold by
+0.003 C (specification table, signoff/pending).
 
 Over mismatch: `make core-mismatch` (benches/dev/dev_core_mc.sp, 30 copies of the reference
 and the core in one deck, two fixed-seed runs, so 60 draws at tt, schematic;
 benches/dev/core_mc_summary.py puts each draw's dVBE through the ccia's gain and offset
 tables of the model bench's run at tt, `make bench B=model C=tt`) gave the channel's
-nonlinearity with the core's mismatch as |mean| + 3 sigma 0.220 C (mean 0.083 C, sigma 0.045 C,
-worst draw 0.203 C; both runs on commit e505c6b; 0.221 C on commit d70eabe, design note 51),
-within the row's 0.3 C; the core alone 0.375 C (mean 0.175 C: its nominal bow is deliberate,
-above). The ccia's own mismatch is not in these figures. With
+nonlinearity with the core's mismatch as |mean| + 3 sigma 0.218 C (mean 0.098 C, sigma 0.040 C,
+worst draw 0.204 C; both runs on commit 1d8d592, design note 61), within the row's 0.3 C; the
+core alone 0.308 C (mean 0.124 C: its nominal bow is deliberate, above). The ccia's own mismatch is not in these figures. With
 the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
@@ -448,21 +450,24 @@ The signal path is the capacitively-coupled chopper instrumentation amplifier ca
    0.67 V at 27 C, 0.56 V at 125 C), so CHin works at 0.45 to 0.8 V, around mid-supply, where
    both halves of each gate conduct weakly (design review R7). The transmission gate is still the
    right switch; it is sized for mid-supply at ss, cold: W = 3u/6u, 29 kOhm small-signal
-   on-resistance at ss_cold (its row allows 37 kOhm) and about 210 ns of settling (budget 250 ns).
+   on-resistance at ss_cold with its n-well at vdd (its row allows 37 kOhm) and about 210 ns of
+   settling (budget 250 ns). In CHin each PMOS sits in an n-well tied to the input it passes,
+   which takes away its body effect: 9.0 kOhm at ss_cold (`signoff run signoff/chopper.toml`,
+   ron_in_ss_max_kohm), and the on-resistance no longer peaks at 27 C, where it had bent the
+   ccia's gain by 0.07 % at slow process and 1.08 V (design notes 59, 61).
 4. **The drawn ratio 69/7 = 9.857, not 10.** The kit's npn13G2 has nf = 1.018, and its
    temperature coefficient of nf bends dVBE by 2.8 % over the range; the curvature correction in
-   bjt_core takes the bend out (set a little past flat, against the ccia's gain bow: Transfer,
-   above), and the unloaded core then gives 1.0255 (kT/q) ln 8 at 27 C (tt, schematic:
-   benches/dev/dev_core_sink.sp, doc/blocks.md). 10 / 1.0255 = 9.751; the drawn ratio is 1.1 %
-   above that, which makes up the gain lost between the core and the output, mostly the core's
-   loading by the chopped Cin, 4 f Cin (re1 + re8): about 1.03 % at 20 kHz by the
+   bjt_core takes the bend out (set past flat, against the ccia's gain dip: Transfer, above).
+   The ratio was set when the unloaded core gave 1.0255 (kT/q) ln 8 at 27 C (tt, schematic:
+   benches/dev/dev_core_sink.sp, doc/blocks.md): 10 / 1.0255 = 9.751, and the drawn ratio is
+   1.1 % above that, which makes up the gain lost between the core and the output, mostly the
+   core's loading by the chopped Cin, 4 f Cin (re1 + re8): about 1.03 % at 20 kHz by the
    chopping-frequency run above (0.281 mV/kHz x 20 kHz of the 544.47 mV extrapolated to zero
-   frequency). The product 1.0255 x 9.857 x (1 - 0.0103) = 10.004 against the 10.019 the channel
-   gives at tt, 27 C (+0.187 %, the supply run above) leaves about +0.15 % to the other terms
-   (the loop's finite gain, the array's parasitics), an inference from runs of different tags,
-   not a run of its own. In whole units of 73 fF, 69:7 is the count that puts the
-   transfer at tt and 27 C on 10 (kT/q) ln 8 (design review R4). The gain row of the
-   specification is judged against 69/7.
+   frequency). In whole units of 73 fF, 69:7 was the count that put the transfer at tt and
+   27 C on 10 (kT/q) ln 8 (design review R4). The core recentred in design note 61 gives 1.0202,
+   so the transfer now sits about 0.5 % low (specification table); the array is left as drawn
+   (79:8 would move it by only +0.2 %). The gain row of the specification is judged against
+   69/7.
 
 The input loading term 4 f Cin (re1 + re8) grows with the chopping frequency: that is the main path of
 the transfer's sensitivity to the clock (above).
