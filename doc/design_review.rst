@@ -313,3 +313,35 @@ work, and are not in signoff/pending, which lists the parts of the specification
      - planned: the clean clone's CI time, with the channel deck released from pd and the
        macro's configuration run beside chopthermo's
      - open (power-down and the macro not built)
+
+Cases found while mending the gain's bend (design notes 61 and 62)
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - finding
+     - test or run that covers it
+     - status
+   * - W1
+     - CHin's PMOS halves had a body effect (n-well at vdd), which made the gate's on-resistance
+       peak at the core's 27 C levels at slow process and 1.08 V and bent the ccia's gain
+     - the chopper's two n-wells, tied to CHin's inputs (CHfb's to vdd); the model bench's gain
+       tables at every corner and the nonlinearity rows; the cell's own row prints the
+       on-resistance wired as CHin beside the row's figure (design note 61)
+     - run
+   * - W2
+     - with some tap ratios (54/736) the core run's temperature sweep at ff_hot continued on a
+       second DC solution, in which every rppd of the divider leaks about 0.1 nA to its
+       substrate terminal
+     - the table's smoothness check refused it (dvbe_d2_uv 151 uV; project row
+       dvbe_table_smooth); the tap kept (2/27) sweeps smoothly at every corner (design note 61)
+     - run
+   * - W3
+     - every operating point of the stability bench fell back to gmin stepping, a large share
+       of CI's time
+     - the bench's first guess carried from the last operating point; the clean clone's CI
+       time, which ``make test`` prints (README; design note 62)
+     - run

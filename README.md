@@ -19,9 +19,11 @@ SystemVerilog, judged in Icarus by a self-checking bench around the real-number 
 parameters from block runs at each corner and is held against the extracted channel at typical.
 doc/datasheet.md is the reference manual. signoff/pending lists every open item with its reason:
 the logic's standard cells are not yet in the transistor channel (the channel decks drive the
-analog part with chop_seq's sequence from the bench; design note 45). The core's nonlinearity
-over mismatch, over the limit with the single-unit curvature sink of design note 49, is within
-it with the four-unit sink of design note 51 (`make core-mismatch`, outside CI).
+analog part with chop_seq's sequence from the bench; design note 45); the stretch figures not
+met (the nonlinearity's 0.15 C at ff_hot and ff_cold, 0.153 C; the offset's 30 uV, 30.6 uV);
+and two design budgets of the ccia and the core missed by a little (design note 61). Every row
+of the specification is met at the five corners. The core's nonlinearity over mismatch is
+within the row with the four-unit sink of design note 51 (`make core-mismatch`, outside CI).
 
 ## How it works
 
@@ -73,7 +75,7 @@ most of them.
 - **ota**: folded cascode with a PMOS pair (400 um2 per device), chopped at the cascode sources,
   then a Miller-compensated common-source stage on each side (Cc 24 pF a side: GBW 189 to
   300 kHz over the five corners by the model bench's closed-loop run in the sign-off run of
-  commit 1458c22, low enough that the offset's ripple at the pseudo-resistor equilibrium stays
+  commit 0f48c84, low enough that the offset's ripple at the pseudo-resistor equilibrium stays
   small, second review S1), resistive-sense CMFB to vdd/2 (ota_cms), gp and gn biased by PMOS
   pseudo-resistors.
 - **lpf**: rppd and cap_cmim ladder, three poles (1.12, 2.93, 8.55 MOhm a leg),
@@ -104,12 +106,12 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 | hold | input | vdd | high: the choppers stand still in phase hold_ph and ready falls; when it falls the whole reset sequence runs again |
 | hold_ph | input | vdd | the phase held (1: p1, 0: p2) |
 | ready | output | vdd | high 46 periods (2.3 ms) after the analog release; low in reset and while hold is high |
-| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 25 MOhm differential output impedance (tt: the model bench's lpf run, sign-off run of commit 1458c22) |
+| voutp, voutn | output | analog | differential 10 (kT/q) ln 8: 1.79 mV/C; load 2 pF each; 25 MOhm differential output impedance (tt: the model bench's lpf run, sign-off run of commit 0f48c84) |
 
 ## Results
 
-Figures from the clean clone's `.ci/run` on commit 1458c22 (`signoff run
-signoff/chopthermo.toml`, 2026-12-25 07:15, five corners; doc/results.md lists every run and
+Figures from the clean clone's `.ci/run` on commit 0f48c84 (`signoff run
+signoff/chopthermo.toml`, 2026-12-25 12:40, five corners; doc/results.md lists every run and
 figure; the datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row
 the four drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts
 (capacitance only); the reference, the bipolar core, the phase generator and the filter are
@@ -118,32 +120,34 @@ are the real-number model's, with parameters from block runs on the same netlist
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | +0.291 % | tt, 125 C (+0.186 % at 27 C, +0.031 % at -40 C) | drawn cells extracted |
-| transfer at every corner | within +-2 % | +0.420 % | ff_hot | drawn cells extracted |
-| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | +0.187 % | tt | drawn cells extracted |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | -0.427 % | tt, 125 C (-0.320 % at 27 C, -0.247 % at -40 C) | drawn cells extracted |
+| transfer at every corner | within +-2 % | -0.559 % | ss_hot (-0.126 % to -0.362 % at the others) | drawn cells extracted |
+| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | -0.319 % | tt | drawn cells extracted |
 | supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the logic's own current not in it) | drawn cells extracted |
-| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | 33.7 uV | tt, 30 fixed-seed samples (stretch missed: design note 54) | drawn cells extracted |
-| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.763 % | ss_hot (-0.658 % over 30 mismatch samples) | drawn cells extracted |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | -30.6 uV | tt, 30 fixed-seed samples (stretch missed by 0.6 uV) | drawn cells extracted |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.732 % | ss_hot (-0.644 % over 30 mismatch samples) | drawn cells extracted |
 | OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.4 over 5 mismatch samples) | drawn cells extracted |
 | CMFB phase margin | at least 55 deg | 76.0 deg | ff_cold (77.7 over 5 mismatch samples) | drawn cells extracted |
 | PTAT reference settling after a 10 us ramp | at most 50 us | 1.63 us | ff_cold | schematic (ota_core extracted as the load) |
 | ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 62.5 uVpp | ff_cold | model (transistor run at ff_hot on the approach to the equilibrium: 30.5 uVpp, project row) |
-| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.186 C | ss_cold (0.049 C tt, 0.153 C at ff and 1.08 V; stretch missed but at tt: design note 59) | model |
-| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.215 mV | tt, 125 C (+0.110 mV at 27 C, +0.074 mV at -40 C) | model and drawn cells extracted |
-| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.478 uV | ss_cold | schematic core |
+| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.153 C | ff_hot and ff_cold (0.063 C tt, 0.142 C ss_cold, 0.141 C ss_hot, 0.149 C at ff and 1.08 V; stretch missed at ff_hot and ff_cold: design note 61) | model |
+| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.210 mV | tt, 125 C (+0.108 mV at 27 C, +0.074 mV at -40 C) | model and drawn cells extracted |
+| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.469 uV | ss_cold | schematic core |
 | logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.125 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
 Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI) the channel's
-nonlinearity stays within the row: |mean| + 3 sigma 0.220 C, schematic core through the ccia's
-tables of `make bench B=model C=tt`, both on commit e505c6b (0.221 C on commit d70eabe, design
-note 51; the datasheet).
+nonlinearity stays within the row: |mean| + 3 sigma 0.218 C, schematic core through the ccia's
+tables of `make bench B=model C=tt`, both on commit 1d8d592 (design note 61; the datasheet).
+The ccia's closed-loop gain over -40 to 125 C (the model bench's tables) is flat within
+0.017 % of its mean at tt, 0.022 % at ff and 0.032 % at ss, against a design budget of 0.03 %
+(signoff/pending, ccia_gain_flat).
 The drawn cells in their own configurations, extracted, worst of five corners
 (the same CI run):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|
-| chopper | on-resistance of one gate, 0.15 to 1.0 V | at most 37 kOhm | 29.06 kOhm | ss_cold | 12.5 x 22.9 um |
+| chopper | on-resistance of one gate, 0.15 to 1.0 V, n-wells at vdd (as CHfb) | at most 37 kOhm | 29.06 kOhm (9.03 kOhm wired as CHin) | ss_cold | 15.3 x 23.6 um |
 | cap_array | Cin/Cfb against 69/7 as each virtual ground sees it | within +-0.3 % | +0.050 % | ff_cold | 95.4 x 186.9 um |
 | ota_core | open-loop DC gain | at least 86 dB | 92.85 dB | ff_hot (104.65 dB best) | 481.9 x 285.9 um |
 | ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
@@ -152,7 +156,7 @@ Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. Th
 the specification's ranges (doc/crossings.md, outside CI; the page names its run) give every
 block's shortest bench and the model bench their figures. The four planted faults are caught:
 CHfb's phases swapped (gain row, -99.2 % at ff_hot), the curvature sink's tap from the wrong
-end of its divider (the model's nonlinearity row, 1.44 C at ss_cold), rst_bias released with
+end of its divider (the model's nonlinearity row, 1.32 C at ss_cold), rst_bias released with
 rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS).
 
 ## Use
@@ -172,11 +176,10 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the crossings of the specification's ranges, the model bench first (outside CI, about 20 minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
-A clean clone's `.ci/run` on 8 cores (commit 1458c22, empty HOME, bare PATH, five corners) took
-1442 s in `make test`: cap_array 7 s, chopper 6 s, chopthermo 1392 s (spec 1132 s, faults
-259 s), ota_cms 11 s, ota_core 7 s; on commit 832809d, with the model bench's shorter ccia runs,
-1345 s (chopthermo 1294 s: spec 1069 s, faults 225 s); within the 1,500 s that the project allows
-it (design notes 50, 52, 58).
+A clean clone's `.ci/run` on 8 cores (commit 0f48c84, empty HOME, bare PATH, five corners) took
+1345 s in `make test`: cap_array 8 s, chopper 7 s, chopthermo 1282 s (spec 1088 s, faults
+193 s), ota_cms 12 s, ota_core 9 s; within the 1,500 s that the project allows it (design notes
+50, 52, 58, 62: the stability bench's operating points now converge from the last one).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each

@@ -201,7 +201,7 @@ Sign: p1 -> v(outp)-v(outn) = +A (v(gp)-v(gn)); p2 -> -A.
 Second stage: PMOS common source per side, NMOS load from the bias line, Miller cap (cap_cmim)
 with an rppd nulling resistor in series (Rz 30 kOhm, about 1.3/gm2 with gm2 45 uS at tt: the
 Miller zero moved into the left half plane). Cc = 24 pF a side holds GBW to 189 to 300 kHz over
-the five corners (the model bench's closed-loop run, sign-off run of commit 1458c22), so the
+the five corners (the model bench's closed-loop run, sign-off run of commit 0f48c84), so the
 offset ripple at the pseudo-resistor equilibrium stays within the ripple limit (second review
 S1; bench ripple_eq; below).
 CMFB (continuous time, to vdd/2): rppd sense (ota_cms) -> NMOS pair against an rppd vdd/2
