@@ -21,8 +21,9 @@ doc/datasheet.md is the reference manual. signoff/pending lists every open item 
 the logic's standard cells are not yet in the transistor channel (the channel decks drive the
 analog part with chop_seq's sequence from the bench; design note 45); the stretch figures not
 met (the nonlinearity's 0.15 C at ff_hot and ff_cold, 0.153 C; the offset's 30 uV, 30.6 uV);
-and two design budgets of the ccia and the core missed by a little (design note 61). Every row
-of the specification is met at the five corners. The core's nonlinearity over mismatch is
+and three design budgets (the ccia gain's flatness at ss, by 0.002 %; the core alone's bow,
+set against the ccia on purpose; the model against the channel at 125 C, 0.210 against 0.15
+mV; design notes 56, 61). Every row of the specification is met at the five corners. The core's nonlinearity over mismatch is
 within the row with the four-unit sink of design note 51 (`make core-mismatch`, outside CI).
 
 ## How it works
