@@ -21,8 +21,8 @@ import measure  # noqa: E402  (scripts/measure.py)
 
 TPER = 50e-6        # chopping period of the benches' clock (benches/include/force.inc)
 CLKDEL = 15e-6      # first rising clk edge in model/runs/ccia.sp: p1 starts at 15 us + k x 50 us
-CORE_T_FIRST, CORE_T_LAST = -42.0, 125.0  # model/runs/core.sp's sweep in 1 C steps ...
-CORE_LEAD_IN = 2    # ... whose first two points are dropped (the table starts at -40 C)
+CORE_T_FIRST, CORE_T_LAST = 127.0, -40.0  # model/runs/core.sp's sweep, downwards in 1 C steps ...
+CORE_LEAD_IN = 2    # ... whose first two points are dropped (the table ends at 125 C)
 DVBE_D2_MAX_UV = 1.0  # the core sweep's largest second difference in 1 C steps, uV: 0.3 uV
 #                       where smooth; the wrong solution of design note 55 gave 125 uV
 SETTLE_FLOOR_V = 3e-6  # a single-period step of the ccia run's average below this is settled
@@ -133,11 +133,14 @@ def core_run(folder, header, netlist):
     somewhere (design note 55): it raises BlockRunError, so it never becomes a nonlinearity."""
     run_deck("model/runs/core.sp", folder, "core", header, netlist)
     t, dvbe = wrdata_pairs(os.path.join(folder, "core", "dvbe.txt"), 1)
-    n = int(CORE_T_LAST - CORE_T_FIRST) + 1
-    if len(t) != n or any(abs(x - (CORE_T_FIRST + k)) > 1e-6 for k, x in enumerate(t)):
+    step = 1.0 if CORE_T_LAST > CORE_T_FIRST else -1.0
+    n = int(abs(CORE_T_LAST - CORE_T_FIRST)) + 1
+    if len(t) != n or any(abs(x - (CORE_T_FIRST + step * k)) > 1e-6 for k, x in enumerate(t)):
         raise BlockRunError("core sweep is not %g to %g C in 1 C steps (%d points)"
                             % (CORE_T_FIRST, CORE_T_LAST, len(t)))
     t, dvbe = t[CORE_LEAD_IN:], dvbe[CORE_LEAD_IN:]
+    if step < 0:
+        t, dvbe = t[::-1], dvbe[::-1]
     d2_uv = max(abs(dvbe[k + 1] - 2 * dvbe[k] + dvbe[k - 1]) for k in range(1, len(t) - 1)) * 1e6
     if not d2_uv <= DVBE_D2_MAX_UV:
         raise BlockRunError("the core's dVBE sweep is not smooth: largest second difference "

@@ -5,9 +5,12 @@ model block run: ptat_ref and bjt_core, dVBE over -40 to 125 C
 * vbe1 - vbe8), prints the sweep's largest second difference (dvbe_d2_uv) and refuses a table
 * that is not smooth; the model gets every fifth point (dvbe_t, dvbe_v). In 5 C steps the sweep
 * landed on another DC solution at ff, 1.08 V: 125 uV off from -25 C upwards, where the 1 C
-* sweep of the same deck is smooth to 0.3 uV (design note 55). The sweep starts two steps below
-* -40 C: its first point is the operating point's own solution, which at ss_cold sat about 1 uV
-* off the continuation (second difference 1.97 uV at -39 C); the two lead-in points are dropped.
+* sweep of the same deck is smooth to 0.3 uV (design note 55). The sweep runs downwards from two
+* steps above 125 C: its first point is the operating point's own solution, which can sit about
+* 1 uV off the continuation, so the two lead-in points are dropped. Upwards from -42 C, with the
+* divider of design note 61, the sweep continued on a second DC solution at ff_hot (0.15 mV off
+* from -39 C) and found none that held at the crossing x_sf (steps of 10 mV from -39 C); from
+* the hot end it follows the operating points at -40, 27 and 125 C at both (design note 63).
 .include blocks/ccia.sp  ; the ota (ota_core + ota_cms)
 VDD vdd 0 {vdd}
 XREF vdd 0 vbp ibias ptat_ref
@@ -18,12 +21,11 @@ Cw_vbe8 vbe8 0 20f
 .options reltol=1e-6 gmin=1e-10
 * reltol 1e-6: dVBE is the difference of two 0.7 V nodes; at 1e-5 (7 uV a node) the ff_hot sweep
 * kept a 12 uV step between -30 and -25 C, 0.6 C in the trimmed error (design note 53)
-* the pair's nodes near their cold values as well: at the crossing x_sf the first point's
-* operating point at -42 C failed (gmin and source stepping, then the transient op) without
-* them; with them every corner's table is the same within 0.03 uV (design note 60)
-.nodeset v(vbp)={vdd-0.44} v(ibias)=0.28 v(vbe1)=0.74 v(vbe8)=0.69
+* the pair's nodes guessed as well (design note 60: at the crossing x_sf an operating point at
+* -42 C failed without them), here near their values at 127 C, where the sweep starts
+.nodeset v(vbp)={vdd-0.44} v(ibias)=0.28 v(vbe1)=0.51 v(vbe8)=0.44
 .control
-dc temp -42 125 1
+dc temp 127 -40 -1
 let dvbe = v(vbe1) - v(vbe8)
 wrdata dvbe.txt dvbe
 wrdata vbe1.txt v(vbe1)

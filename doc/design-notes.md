@@ -692,3 +692,19 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    and the crossings x_ss_cold_bcs and x_ff_hot_lo by hand); `signoff sim signoff/chopthermo.toml
    stability --corner tt,ss_cold,ss_hot,ff_cold` on the tree of commit 4606c01 with the change
    printed the same figures as the full sign-off run before it to 1e-6.
+63. **The model bench at the crossing x_sf: the core run's sweep found no table.** `make
+   crossings` on commit 63f578d gave 54 of 55 runs; the model bench at x_sf (sf, 1.2 V) printed
+   no figure: the core run's temperature sweep, upwards from -42 C, jumped by about 10 mV of dVBE
+   from point to point from -39 C on (largest second difference 1.24e4 uV; 'singular matrix' at
+   the ota's sense nodes and failed gmin steps in the log), and the table's check refused it.
+   The same deck with the divider of before design note 61 swept smoothly (0.151 uV), as did
+   the new one swept downwards from 125 C (0.179 uV), whose values equal fresh operating points
+   at -40, 27 and 125 C within 1e-8 V. With note 61's other finding (the upward sweep at ff_hot
+   continuing on a second solution with the tap at 54/736), the cold end is where the
+   continuation goes astray. Fix: model/runs/core.sp sweeps downwards from 127 C, the two
+   lead-in points above 125 C dropped (model/blockruns.py turns the table round), with the
+   pair's first guess near its 127 C values. The new deck run by hand on the headers and cells
+   that the sign-off wrote for the five corners, ff_hot at 1.08 V and the five crossings at
+   both supplies (16 runs): largest second difference 0.14 to 0.21 uV everywhere, each table
+   within 0.03 uV of the upward one where that was smooth (0.47 uV at the ss corners, where
+   the upward sweep's first points carried note 55's small offset; 0.44 uV at x_fs, 1.08 V).
