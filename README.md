@@ -117,7 +117,12 @@ figure; the datasheet, doc/datasheet.md, gives them with their tags). In every c
 the four drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts
 (capacitance only); the reference, the bipolar core, the phase generator and the filter are
 schematic, so the status column of doc/results.md says "met on the schematic". The model rows
-are the real-number model's, with parameters from block runs on the same netlists.
+are the real-number model's, with parameters from block runs on the same netlists. After that
+run, design note 63 turned the model's core sweep round (downwards from 127 C); at the ss
+corners it moved the nonlinearity to 0.143 C (ss_cold) and 0.141 C (ss_hot) and the dVBE
+table's largest second difference to 0.208 uV (`signoff sim signoff/chopthermo.toml model
+--corner ss_cold`, `--corner ss_hot` on commit e738557); the other corners' tables agree within
+0.03 uV.
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|

@@ -184,7 +184,11 @@ worst corner for it):
 Limits from signoff/chopthermo.limits.toml (the specification's rows, locked) and the project's
 own rows from signoff/chopthermo.toml. Each figure comes from the whole sign-off run, which also
 names the corner or sample where the worst case fell. Rows marked stretch are printed and gate
-nothing.
+nothing. After that run, design note 63 turned the model's core sweep round (downwards from
+127 C): at the ss corners the nonlinearity became 0.143 C (ss_cold) and 0.141 C (ss_hot) and
+the dVBE table's largest second difference 0.208 uV (`signoff sim signoff/chopthermo.toml model
+--corner ss_cold`, `--corner ss_hot` on commit e738557); the other corners' tables agree within
+0.03 uV.
 
 | row | limit | figure | tag (what the row is simulated on) |
 |---|---|---|---|
