@@ -28,10 +28,11 @@ XQX  vbe1 ctap vss vss npn13G2 selft=0 m={ns} Nx={nxs}
 XRT  vbe8 ctap vss rppd w=0.5u l=45u b={nt-1}
 XRB  ctap vss  vss rppd w=0.5u l=45u b={nbl-1}
 .ends
-* copies: k, ns, nq, nt, nbl. The shipped core (a = 1/10, 10 units of 72 legs) and the
-* candidates of design note 61's recentring, at about the same divider total (one resistor for
-* the top, one for the bottom): a = 1/11 to 1/15; 1/13.25, 2/27, 1/13.75 and 3/41 between;
-* 2/27 with 4 % less bleed (units of 28 legs)
+* copies: k, ns, nq, nt, nbl. The core of design note 51 (XC0: a = 1/10, 10 units of 72 legs)
+* and the candidates of design note 61's recentring, at about the same divider total (one
+* resistor for the top, one for the bottom): a = 1/11 to 1/15; 1/13.25, 2/27 (XC7, the shipped
+* core's ratio and total), 1/13.75 and 3/41 between; 2/27 with 4 % less bleed (units of 28
+* legs); and the shipped core with its sink removed (XC11, Nx = 1e-4)
 XC0 vdd 0 vbp p0 n0 corex ns=4 nq=4 nt=72 nbl=648
 XC1 vdd 0 vbp p1 n1 corex ns=4 nq=4 nt=66 nbl=660
 XC2 vdd 0 vbp p2 n2 corex ns=4 nq=4 nt=60 nbl=660
@@ -43,10 +44,11 @@ XC7 vdd 0 vbp p7 n7 corex ns=4 nq=4 nt=54 nbl=675
 XC8 vdd 0 vbp p8 n8 corex ns=4 nq=4 nt=53 nbl=676
 XC9 vdd 0 vbp p9 n9 corex ns=4 nq=4 nt=54 nbl=684
 XC10 vdd 0 vbp p10 n10 corex ns=4 nq=4 nt=56 nbl=700
+XC11 vdd 0 vbp p11 n11 corex ns=4 nq=4 nt=54 nbl=675 nxs=1e-4
 .options reltol=1e-6 gmin=1e-10  ; as the model's core run (design note 53)
 .nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
 .control
-let nc = 11
+let nc = 12
 let temps = vector(12)*15 - 40
 let acc = vector(12*nc)
 let i = 0

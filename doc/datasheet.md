@@ -137,10 +137,11 @@ channel are an open item: signoff/pending, design note 45).
 | 125 C | 713.45 mV |
 
 The chop-averaged output is the filter output averaged over whole chopping periods. The bipolar
-core, unloaded, gives dVBE = 1.0255 (kT/q) ln 8 at 27 C (tt, schematic: r27_0, the shipped core,
-of benches/dev/dev_core_sink.sp; doc/blocks.md): the kit's npn13G2 has nf = 1.018, and the
-curvature correction in bjt_core adds its own share. The drawn ratio Cin/Cfb = 69/7 = 9.857
-sets the product back to 10 (kT/q) ln 8 at tt and 27 C (see What changed from the 65 nm CCIA).
+core, unloaded, gives dVBE = 1.020 (kT/q) ln 8 at 27 C (tt, schematic: r27_7, the shipped core's
+ratio, of benches/dev/dev_core_sink.sp; doc/blocks.md): the kit's npn13G2 has nf = 1.018, and the
+curvature correction in bjt_core adds its own share. The drawn ratio Cin/Cfb = 69/7 = 9.857 was
+set when the core gave 1.0255, so the transfer now sits about 0.5 % below 10 (kT/q) ln 8 (see
+What changed from the 65 nm CCIA).
 The transfer's error against the ideal line, at typical and at every corner, is in the
 specification table.
 
