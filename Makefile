@@ -25,7 +25,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures rules core-mismatch
+.PHONY: cosim sim test bench dev results lock check-tools signoff pending pytest clean layout crossings pictures rules core-mismatch
 
 layout: $(GDS)
 
@@ -38,11 +38,20 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 
-sim: check-tools
+sim: check-tools cosim
 	signoff sim signoff/chopthermo.toml channel --corner tt
 
-bench: check-tools
+bench: check-tools cosim
 	signoff sim signoff/chopthermo.toml $(B) --corner $(C)
+
+# chop_seq for ngspice's d_cosim (benches/include/chop_seq.inc): the RTL compiled by Icarus into
+# build/cosim/chop_seq, with a timescale that the d_cosim bridge needs (the RTL has none)
+build/cosim/chop_seq: rtl/chop_seq.sv
+	@mkdir -p build/cosim
+	printf '`timescale 1ns/1ps\n' > build/cosim/timescale.v
+	iverilog -g2012 -o $@ build/cosim/timescale.v rtl/chop_seq.sv
+
+cosim: build/cosim/chop_seq
 
 build/dev.toml: signoff/chopthermo.toml $(wildcard benches/dev/dev_*.sp)
 	@mkdir -p build
@@ -51,7 +60,7 @@ build/dev.toml: signoff/chopthermo.toml $(wildcard benches/dev/dev_*.sp)
 	  for d in benches/dev/dev_*.sp; do n=$$(basename $$d .sp); \
 	    printf '\n[[bench]]\nname = "%s"\ndeck = "%s"\nminutes = 20\n' $$n $$d; done; } > $@
 
-dev: check-tools build/dev.toml
+dev: check-tools cosim build/dev.toml
 	signoff sim build/dev.toml $(B) --corner $(C)
 
 # the tools the project needs; a missing one fails here, never later as a skipped check
@@ -119,7 +128,7 @@ plots:
 rules: layout
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 
-test: check-tools pytest pending layout rules signoff
+test: check-tools pytest pending layout rules cosim signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,29 +1,29 @@
-* Body of the channel benches (benches/channel.sp and benches/channel_hold.sp set clkdel, the
-* release and hold times and tstop before including it).
-* ---- include: the analog channel, its bench-driven sequence, sources, options and loads
-.include benches/include/dut_ana.inc
+* Body of the channel benches (benches/channel.sp and benches/channel_hold.sp set clkdel, trel,
+* the hold's times and tstop before including it).
+* ---- include: the analog channel with chop_seq inside ngspice, sources, options and loads
+.include benches/include/dut.inc
 * ---- parameters
-* trel: rst_n's release at 80 us (drives nothing here: the sequence comes from the bench, as
-* chop_seq gives it); ready rises settle = 46 periods after the last analog release (chop_seq's
-* SETTLE, rtl/chop_seq.sv), and the figures are averages over the four whole chopping periods
-* after it
-.param trel=80u settle=46
 .csparam tstop={tstop}
 .csparam tper={tper}
-.csparam t_ready={tra2 < tstop ? tra2 + settle*tper : tra + settle*tper}
-.csparam t_rel={tra2 < tstop ? tra2 : tra}
+.csparam vhalf={vdd/2}
 * ---- probe
-.save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk) v(chop)
+.save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk) v(chop) v(rst_ana) v(rst_bias) v(ready)
 * ---- control
 .control
 * tstep 100 ns: with 20 ns, ngspice stopped at a clock edge at ss_cold ('timestep too small' on
 * an npn13G2 at the breakpoint; doc/design-notes.md); the step is still capped at 1 us
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE 'A' devices (here
+* chop_seq's bridges); xtrtol keeps the analog part's time-step control as it was without them
+set xtrtol=7
 tran 100n $&tstop 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
 if time[length(time)-1] < tstop*0.999
   echo "error: the transient stopped before tstop; no figures"
   quit 1
 end
+* ready's rise (the logic's own pin, at vdd/2) and the last fall of rst_ana, from the run
+meas tran t_ready when v(ready)=$&vhalf rise=1
+meas tran t_rel when v(rst_ana)=$&vhalf fall=last
 let vout = v(voutp) - v(voutn)
 let vota = v(xdut.outp) - v(xdut.outn)
 let idd = -i(vdd)

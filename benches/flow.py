@@ -6,6 +6,11 @@ routed result judged by flow/sta.tcl, one corner at a time, with the project's c
 Prints (the lock's figures):
   setup_slack_ns  worst setup slack at the slow corner (slow_1p08V_125C)
   hold_slack_ns   worst hold slack at the fast corner (fast_1p32V_m40C)
+  logic_idd_na_typ, _slow, _fast  the logic's own supply current, nA: report_power's total
+                  (the clock running at 20 kHz, rst_n, hold and hold_ph still) over the Liberty
+                  file's supply, at the typical (1.2 V, 25 C), slow and fast corners: printed for
+                  the datasheet beside the supply row (the transistor decks run the logic in
+                  Icarus, not on transistors)
   violations      routing DRC (the router's report) + antenna nets + max slew, capacitance and
                   fanout violators at both corners + a negative setup slack at the fast corner
                   or hold slack at the slow one (one each)
@@ -25,7 +30,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
+VOLTS = {"slow": 1.08, "fast": 1.32, "typ": 1.20}  # the three Liberty files' supplies
 
 
 def die(msg):
@@ -63,6 +70,11 @@ def sta(res, corner, log_dir):
         if len(m) != 1:
             die(f"flow/sta.tcl at {corner}: no single line for {key}")
         fig[key] = float(m[0])
+    # report_power's total, W (its last column before the percentage)
+    m = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", out, re.M)
+    if len(m) != 1:
+        die(f"flow/sta.tcl at {corner}: no single Total line in report_power")
+    fig["power_w"] = float(m[0])
     # fanout violators: report_check_types lines marked VIOLATED, between the cap count and
     # the antenna check
     seg = out.split("max_cap_violations", 1)[1].split("antenna_net_violations", 1)[0]
@@ -106,6 +118,7 @@ def main():
 
     slow = sta(res, "slow", work)
     fast = sta(res, "fast", work)
+    typ = sta(res, "typ", work)
     other = int(fast["setup"] < 0) + int(slow["hold"] < 0)
     viol = (drc + int(slow["antenna"]) + sum(int(c[k]) for c in (slow, fast)
                                                for k in ("slew", "cap", "fanout")) + other)
@@ -116,6 +129,8 @@ def main():
     print(f"setup_slack_ns = {slow['setup']:.4f}")
     print(f"hold_slack_ns = {fast['hold']:.4f}")
     print(f"violations = {viol}")
+    for name, c in (("typ", typ), ("slow", slow), ("fast", fast)):
+        print(f"logic_idd_na_{name} = {c['power_w'] / VOLTS[name] * 1e9:.4f}")
 
 
 if __name__ == "__main__":

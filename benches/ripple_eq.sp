@@ -6,16 +6,18 @@ ripple_eq: filter-output ripple on the approach to the pseudo-resistor equilibri
 * Rps x Ctot, about 1.3 ms at ff_hot (Rps 1.8e8 Ohm there, dev_ota_leak; Ctot = Cin + Cfb + the
 * pair's Cgg, about 7 pF), 0.4 s and more at the other corners, so the row runs at ff_hot.
 * The run ends at 3.5 ms, on the approach from above (design note 58): in an 8 ms run of this
-* deck the OTA's square wave fell from 26.7 mV after the release to 18.85 mV at 8 ms without
-* turning, and the filter output's ripple from 31.4 uVpp at 2.5 ms through 30.5 at 3.5 ms to
-* 29.8 at 8 ms. So the figure at 3.5 ms bounds the equilibrium's from above, about 2 % high,
-* as long as both are still falling: the deck prints no figures when the square wave or the
-* ripple grew over the last 1 ms (the approach would then be from below). The filter's own
+* deck (with the release at 90 us from bench sources, before chop_seq ran in it) the OTA's
+* square wave fell from 26.7 mV after the release to 18.85 mV at 8 ms without turning, and the
+* filter output's ripple from 31.4 uVpp at 2.5 ms through 30.5 at 3.5 ms to 29.8 at 8 ms.
+* So the figure at 3.5 ms bounds the equilibrium's from above, about 2 % high, as long as both
+* are still falling: the deck prints no figures when the square wave or the ripple grew over
+* the last 1 ms (the approach would then be from below). The filter's own
 * settling from reset (its slowest pole, 0.2 ms) is over by 2 ms (out_drift_uv).
-* The analog channel as in the channel bench (supply ramp, clock and resets through their source
-* impedances, 2 pF loads), without the logic's standard cells (design review R12): the bench
-* gives rst_bias and rst_ana in chop_seq's order (benches/include/dut_ana.inc), rst_ana falling
-* 0.2 us after the clock's falling edge at 90 us, as chop_seq releases it (at the start of p2). The offset is a threshold shift of 0.63 mV on
+* The channel as in the channel bench (supply ramp, clock and rst_n through their source
+* impedances, 2 pF loads), with chop_seq inside ngspice (benches/include/dut.inc): rst_n rises at
+* 40 us, once the PTAT reference has settled (25 us after the ramp), so that chop_seq releases
+* rst_bias at 190 us and rst_ana at 240 us (a falling clk edge: the start of p2), as early as it
+* can. The offset is a threshold shift of 0.63 mV on
 * every device of the input pair's gp side (gate on gp, source on cs), above the OTA's simulated
 * 3-sigma chopped offset of 0.59 mV (doc/design-notes.md, note 26). The drawn pair is several
 * extracted devices, and a shift on one of k of them is an offset of 0.63/k mV, so this deck is
@@ -41,16 +43,19 @@ ripple_eq: filter-output ripple on the approach to the pseudo-resistor equilibri
 *   gp_gn_avg_uv       the average of gp - gn over the last two periods
 * and, as lines of the log that are not figures, each 0.5 ms: the ripple, the square wave and
 * the average of gp - gn over the two periods before (the approach, for the design notes).
-* ---- include: the analog channel, bench sources, options and loads
-.include benches/include/dut_ana.inc
-* clk rises at 15 us and falls at 40 us + k x 50 us: the release at 90.2 us starts a p2
-.param clkdel=15u trel=80u tra=90.2u trb=40.2u th0=1 th1=1.1 tra2=1.2 trb2=1.2 hph=0
+* ---- include: the channel with chop_seq inside ngspice, bench sources, options and loads
+.include benches/include/dut.inc
+* clk rises at 15 us and falls at 40 us + k x 50 us; no hold
+.param clkdel=15u trel=40u thold0=1 thold1=1.1 hph=0
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control
 .control
 * 0.63 mV on the threshold of every gp-side input-pair device (alter lines from benches/ripple_eq.py)
 * @pair_shift xdut.xamp.xota.xcore
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE 'A' devices (here
+* chop_seq's bridges); xtrtol keeps the analog part's time-step control as it was without them
+set xtrtol=7
 tran 100n 3.5m 0 1u
 if time[length(time)-1] < 3.5m*0.999
   echo "error: the transient stopped before 3.5m; no figures"

@@ -6,9 +6,10 @@
 *   hold     high: the choppers stand still in phase hold_ph and ready falls; when it falls the
 *            whole reset sequence runs again and ready is counted again (second review S2)
 *   ready    high once the output has settled (46 periods after the analog release)
-* No sign-off deck instantiates this level yet: with the logic's 848 standard-cell MOS the channel
-* stopped at clock edges and ran too slowly for CI (design note 45, signoff/pending); the decks
-* run chopthermo_ana with chop_seq's sequence from the bench (benches/include/dut_ana.inc).
+* No sign-off deck instantiates this level: the decks run chop_seq inside ngspice (its RTL in
+* Icarus through d_cosim, the kit's buffers at its outputs: benches/include/chop_seq.inc) in
+* place of XSEQ's 848 standard-cell MOS, which stopped the channel at clock edges and ran too
+* slowly for CI (design note 45).
 .subckt chopthermo vdd vss clk rst_n hold hold_ph ready voutp voutn
 XSEQ clk rst_n hold hold_ph chop rst_ana rst_bias ready vdd vss chop_seq  ; the sequencing logic: the kit's standard cells as the stock flow routed them (`make flow` writes build/flow/chop_seq.sp)
 XANA vdd vss chop rst_ana rst_bias voutp voutn chopthermo_ana

@@ -55,6 +55,26 @@ def signoff_env(bench):
     return vals[0], vals[1], vals[2], float(vals[3])
 
 
+INCLUDE = re.compile(r'(?mi)^\.include\s+"?([^"\s]+)"?\s*$')
+
+
+def inline(text, depth=0):
+    """The deck's includes of project files (relative paths under the project's root) written
+    out in place, recursively, with $ROOT as the project's root: as signoff writes a deck, so
+    that d_cosim's compiled logic (benches/include/chop_seq.inc) is found from the run folder.
+    Includes of other files (absolute, or the kit's) stay as they are."""
+    if depth > 8:
+        raise BlockRunError("includes nested more than 8 deep")
+
+    def one(m):
+        path = m.group(1)
+        full = os.path.join(ROOT, path)
+        if os.path.isabs(path) or not os.path.isfile(full):
+            return m.group(0)
+        return "* ---- %s\n%s" % (path, inline(open(full).read(), depth + 1).rstrip("\n"))
+    return INCLUDE.sub(one, text).replace("$ROOT", ROOT)
+
+
 def run_deck(template, folder, name, header, netlist, temp=None, inputs=None, subst=None):
     """Write and run one deck in folder/name/; return (its printed figures, its folder). subst
     maps lines of the deck to the lines that replace them (each must be there once)."""
@@ -74,6 +94,7 @@ def run_deck(template, folder, name, header, netlist, temp=None, inputs=None, su
         a, b = inputs
         body = body.replace("* @inputs", "VINA vina %s 0  ; meter: CHin's inp\n"
                                          "VINB vinb %s 0  ; meter: CHin's inn" % (a, b))
+    body = inline(body)
     run_dir = os.path.join(folder, name)
     os.makedirs(run_dir, exist_ok=True)
     deck = os.path.join(run_dir, "run.sp")

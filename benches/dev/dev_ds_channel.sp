@@ -8,7 +8,7 @@ dev_ds_channel: the channel transfer against supply and chopping frequency (data
 *   frequency: signoff sim build/dev.toml dev_ds_channel --corner tt --at fch=16k,20k,25k
 * rst_n is released at 80 us in the middle of a p1 half period at every fch (clkdel below), and
 * the inverters release rst_bias and rst_ana together with it (chop_seq releases rst_bias one
-* period before rst_ana, at a falling clk edge: benches/include/dut_ana.inc; not modelled here).
+* period before rst_ana, at a falling clk edge: benches/include/chop_seq.inc; not modelled here).
 * The run stops at 2.7 ms. chop_seq would raise ready 46 periods after the release: at 20 kHz
 * 2.3 ms (2.38 ms here), so the window below, 2.42 to 2.62 ms after the release, follows ready,
 * as the channel bench's does; at 16 kHz ready would come 2.88 ms after the release, after this

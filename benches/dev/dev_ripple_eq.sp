@@ -4,8 +4,8 @@ dev_ripple_eq: chopping ripple at the pseudo-resistor equilibrium, with an OTA i
 * after each chop edge average to Vos. That takes Rps x Ctot: about 1.3 ms at ff_hot (Rps 1.8e8
 * Ohm there, dev_ota_leak; Ctot = Cin + Cfb + the pair's Cgg, about 7 pF), and far longer at the
 * other corners (Rps 6e10 Ohm at tt: 0.4 s), so run it at ff_hot: make dev B=dev_ripple_eq C=ff_hot.
-* The whole chopthermo as in the channel bench, released in p1 at 80 us, run to 6 ms (4.5 Rps Ctot
-* at ff_hot). The offset is a threshold shift of one input-pair device (XP1), set with alter:
+* The whole chopthermo as in the channel bench (released in p1 at 80 us when its figures were
+* taken), run to 6 ms (4.5 Rps Ctot at ff_hot). The offset is a threshold shift of one input-pair device (XP1), set with alter:
 * vos_mv, 0.63 mV, the OTA's estimated 3-sigma input offset (doc/design-notes.md).
 * Prints, for two whole periods ending at each time T in us (300, 1000, 2000 ... 6000):
 *   ota_sq_mv_usT    the OTA output's chopped square-wave amplitude, peak to peak: twice the average
@@ -16,9 +16,11 @@ dev_ripple_eq: chopping ripple at the pseudo-resistor equilibrium, with an OTA i
 *   out_pp_uv_usT    the filter output's peak to peak (the ripple row's figure, 90 uV at most)
 *   gp_gn_avg_uv_usT the average of gp - gn: the pseudo-resistors pull it to zero, the loop to -Vos
 * ---- include: the IP, bench sources, options and loads, as the channel bench
-.include benches/include/dut_ana.inc
-* released as the IP was before the sequencing logic: rst_ana and rst_bias together at 80 us (in p1)
-.param clkdel=15u trel=80u tra=80u trb=80u th0=1 th1=1.1 tra2=1.2 trb2=1.2 hph=0
+.include benches/include/dut.inc
+* now released by chop_seq inside ngspice (benches/include/dut.inc): rst_n at 80 us, rst_bias at
+* 240 us, rst_ana at 290 us; the figures that the design notes quote from this deck came from the
+* release the IP had before the sequencing logic (rst_ana and rst_bias together at 80 us, in p1)
+.param clkdel=15u trel=80u thold0=1 thold1=1.1 hph=0
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(clk) v(vdd) v(xdut.xamp.gp) v(xdut.xamp.gn)
 * ---- control
