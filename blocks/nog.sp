@@ -46,13 +46,4 @@ XOB1N p2 u2 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; p2 driver, matched to XOA1N
 XOB1P p2 u2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; matched to XOA1P
 XOB2N p2b w2 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; p2b driver, matched to XOA2N
 XOB2P p2b w2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; matched to XOA2P
-* ---- wire-load estimates, removed when drawn
-CWP1 p1 vss 15f  ; wire-load estimate, removed when drawn (phase line to three choppers)
-CWP1B p1b vss 15f  ; wire-load estimate, removed when drawn
-CWP2 p2 vss 15f  ; wire-load estimate, removed when drawn
-CWP2B p2b vss 15f  ; wire-load estimate, removed when drawn
-CWNA na vss 1f  ; wire-load estimate, removed when drawn
-CWNB nb vss 1f  ; wire-load estimate, removed when drawn
-CWX1 x1 vss 2f  ; wire-load estimate, removed when drawn
-CWX2 x2 vss 2f  ; wire-load estimate, removed when drawn
 .ends nog
