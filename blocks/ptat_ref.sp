@@ -30,14 +30,4 @@ XS3 vn  su  vdd vdd sg13_lv_pmos w=0.5u l=4u  ; injector: several uA into vn whi
 * ---- ibias output ----
 XP5 ibias vbp vdd vdd sg13_lv_pmos w=16u l=8u  ; unit: sources 1 uA into the ota's NMOS bias diode (VSD >= 0.6 V)
 
-* ---- wire-load estimates ----
-CW1 vbp vss 20f  ; wire-load estimate, removed when drawn (long net to bjt_core and the mirrors)
-CW2 vn  vss 5f   ; wire-load estimate, removed when drawn
-CW3 vs  vss 5f   ; wire-load estimate, removed when drawn
-CW4 su  vss 2f   ; wire-load estimate, removed when drawn
-CW5 ibias vss 20f ; wire-load estimate, removed when drawn (long net to the ota)
-CW6 r1  vss 3f   ; wire-load estimate, removed when drawn
-CW7 r2  vss 3f   ; wire-load estimate, removed when drawn
-CW8 r3  vss 3f   ; wire-load estimate, removed when drawn
-
 .ends ptat_ref
