@@ -1,19 +1,20 @@
 """ptat_ref: the weak-inversion beta multiplier (blocks/ptat_ref.sp), drawn with the kit's PCells.
 Run: $PYTHON_EXE layout/ptat_ref.py build/gds/ptat_ref.gds
 
-Floor plan, bottom to top (x to the right):
-    substrate tie (vss) the full width
-    XS2, the 100 um leaker, along it
-    the PTAT rppd: XR1..XR4 as four 77 um stripes side by side, folded (joined end to end)
-    left: the NMOS pair in a ring of substrate ties | M3 trunks vs vn vbp | right: the PMOS row
+Floor plan (x to the right, y up):
+    left: the NMOS pair in a ring of substrate ties | Metal3 trunks vs vn vbp | right: the PMOS
+    row in its n-well, and under it the PTAT rppd, XR1..XR4 as four 77 um stripes side by side,
+    folded (joined end to end); along the bottom, the 100 um leaker XS2 over a substrate tie (vss)
 The NMOS pair is a 3 x 3 common centroid of unit devices, XN1 in the middle and XN2A..H around
 it, all drawn the same way round (source left); a dummy at each end of each row gives the edge
 units the same poly neighbours as the inner ones (the gate-length direction, where etch and
 stress see the neighbours; along the width the 8 um fingers need none). The PMOS units share one
 n-well: D XS1 XP3 XP4 XP5 D, XP3 and XP4 (the 1:1 mirror that sets the loop) at the centre, then
-the start-up injector XS3. Each row of devices has its gate bar (Metal1) below it and its drain
-stubs (Metal1) rising into a channel of Metal2 tracks above it; Metal3 trunks join the channels.
-Every device is drawn as the schematic writes it (unit PCells, one per instance).
+the start-up injector XS3. The four rppd pieces are in series, so only their sum counts: no
+piece is matched to another, and the stripes need no dummies. Each row of devices has its gate
+bar (Metal1) below it and its drain stubs (Metal1) rising into a channel of Metal2 tracks above
+it; Metal3 trunks join the channels. Every device is drawn as the schematic writes it (unit
+PCells, one per instance).
 """
 import os
 import sys
@@ -25,17 +26,17 @@ from draw import Cell  # noqa: E402
 NW, NL = 8.0, 4.0            # NMOS unit w, l
 PW, PL = 16.0, 8.0           # PMOS unit w, l
 PXN, PYN = 6.2, 12.4         # NMOS array pitch: 1.5 um between units, a channel of 4 tracks above each row
-XA0, YA0 = 2.4, 16.5         # NMOS array's first active
-RING = (0.0, 13.5, 35.2, 53.5)   # substrate-tie ring around the NMOS array (outer edges)
+XA0, YA0 = 2.4, 7.0          # NMOS array's first active
+RING = (0.0, 4.0, 35.2, 44.0)    # substrate-tie ring around the NMOS array (outer edges)
 XG = 33.0                    # the NMOS rows' gate vias, between the array and the ring
-TRUNK = {"vs": 36.4, "vn": 37.4, "vbp": 38.4, "su": 110.5}   # Metal3 trunks, x
+TRUNK = {"vs": 36.4, "vn": 37.4, "vbp": 38.4, "su": 119.6}   # Metal3 trunks, x
 PXP, XP0, YP = 10.4, 41.0, 15.5  # PMOS row pitch, first active, active bottom
 XS3X = 104.0                 # start-up injector XS3, in the PMOS well
-XR0, YR0, RP = 2.5, 4.5, 2.0     # rppd stripes: left end, lowest stripe, pitch (SalBlock gap 0.6)
+XR0, YR0, RP = 41.0, 4.5, 2.0    # rppd stripes: left end, lowest stripe, pitch (SalBlock gap 0.6)
 RL = 77.0                    # each piece's length (schematic l)
 YS2 = 2.0                    # XS2's active
 TRK0, TRK = 0.7, 0.6         # first track above a row's active top, track pitch
-W = 111.2                    # cell width
+W = 120.2                    # cell width
 
 # NMOS rows, bottom to top: D dummy, A one of XN2A..H (source vs, drain vbp), B XN1 (vss, vn)
 NROWS = ["DAAAD", "DABAD", "DAAAD"]
@@ -47,6 +48,7 @@ PCOLS = [("D", None, None), ("XS1", "su", 1), ("XP3", "vn", 3), ("XP4", "vbp", 2
 PTRK_END = {"ibias": 109.8, "su": TRUNK["su"], "vbp": TRUNK["vbp"], "vn": TRUNK["vn"]}
 
 c = Cell("ptat_ref")
+taps = {n: [] for n in TRUNK}                            # y of every via on each trunk
 
 
 def stack(x, y, bottom, top):
@@ -55,6 +57,11 @@ def stack(x, y, bottom, top):
     names = ["Metal1", "Metal2", "Metal3", "Metal4"]
     for m in names[names.index(bottom) + 1:names.index(top)]:
         c.box(m, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def to_trunk(net, y, bottom="Metal2"):
+    stack(TRUNK[net], y, bottom, "Metal3")
+    taps[net].append(y)
 
 
 def gate_contacts(x0, l, y_edge, up):
@@ -113,33 +120,31 @@ xt = TRUNK["vbp"]
 c.box("GatPoly", xt - 0.25, YS2 + 0.48, xt + 0.25, YS2 + 1.3)
 c.box("Cont", xt - 0.08, YS2 + 0.92, xt + 0.08, YS2 + 1.08)
 c.box("Metal1", xt - 0.18, YS2 + 0.82, xt + 0.18, YS2 + 1.18)
-stack(xt, YS2 + 1.0, "Metal1", "Metal3")
+to_trunk("vbp", YS2 + 1.0, "Metal1")
 c.box("Metal1", 2.07, 0.5, 2.23, YS2 + 0.3)               # source to the tie (vss)
 xd = 2.0 + 100.68
 c.box("Metal1", xd - 0.16, YS2, TRUNK["su"] + 0.2, YS2 + 0.3)   # drain (su) out to the su trunk
-stack(TRUNK["su"], YS2 + 0.15, "Metal1", "Metal3")
+to_trunk("su", YS2 + 0.15, "Metal1")
 
 # ---- the PTAT rppd: four pieces of w=1u l=77u, stripe k at y YR0 + k RP; XR4 (k = 0) .. XR1 (k = 3).
-# Folded: XR1 vs (right) - r1 (left) - XR2 - r2 (right) - XR3 - r3 (left) - XR4 - vss (right).
+# Folded: XR1 vs (left) - r1 (right) - XR2 - r2 (left) - XR3 - r3 (right) - XR4 - vss (left).
 res = c.pcell("rppd", w="1u", l="%gu" % RL)
 YK = [YR0 + k * RP for k in range(4)]
 for y in YK:
     c.place(res, XR0 + RL, y, rot=90)                    # body x XR0..XR0+RL, heads beyond each end
 XL, XRR = XR0 - 0.28, XR0 + RL + 0.28                    # head centres
-for a, b, x in ((3, 2, XL), (2, 1, XRR), (1, 0, XL)):
+for a, b, x in ((3, 2, XRR), (2, 1, XL), (1, 0, XRR)):
     xo = x - 0.32 if x == XL else x + 0.32
     c.box("Metal1", min(x - 0.15, xo), YK[b] + 0.02, max(x + 0.15, xo), YK[a] + 0.98)
-# vs end (XR1, right) up to the vs trunk; vss end (XR4, right) down to the tie
-YJ = 12.5
-stack(XRR, YK[3] + 0.5, "Metal1", "Metal2")
-vline("Metal2", XRR, YK[3] + 0.5, YJ)
-hline("Metal2", TRUNK["vs"], XRR, YJ)
-c.via(TRUNK["vs"], YJ, "Metal2", "Metal3")
-c.box("Metal1", XRR - 0.15, 0.5, XRR + 0.15, YK[0] + 0.5)
+# vs end (XR1, left) along Metal1 to the vs trunk; vss end (XR4, left) down to the tie
+yv = YK[3] + 0.5
+c.box("Metal1", TRUNK["vs"] - 0.15, yv - 0.15, XL + 0.15, yv + 0.15)
+to_trunk("vs", yv, "Metal1")
+c.box("Metal1", XL - 0.15, 0.5, XL + 0.15, YK[0] + 0.5)
 
 # ---- NMOS array
 nmos = c.pcell("nmos", w="%gu" % NW, l="%gu" % NL, ng="1")
-tr_y = {}                                                # (row, net) -> track y
+tr_y = {}                                                # (row, net) -> (track y, [x min, x max])
 for r, row in enumerate(NROWS):
     ya = YA0 + r * PYN
     for i, k in enumerate(row):
@@ -163,7 +168,7 @@ for r, row in enumerate(NROWS):
     c.box("Metal1", XA0 + PXN + 0.3, yg - 0.15, XG + 0.15, yg + 0.15)
     c.via(XG, yg, "Metal1", "Metal2")
     hline("Metal2", XG, TRUNK["vn"], yg)
-    c.via(TRUNK["vn"], yg, "Metal2", "Metal3")
+    to_trunk("vn", yg)
 # the channels' tracks: vs, vbp, vn to their trunks; vss (XN1's source) left to the ring
 for (r, net), (ty, (lo, hi)) in tr_y.items():
     if net == "vss":
@@ -171,7 +176,7 @@ for (r, net), (ty, (lo, hi)) in tr_y.items():
         c.via(x1 + 0.5, ty, "Metal1", "Metal2")
     else:
         hline("Metal2", lo, TRUNK[net], ty)
-        c.via(TRUNK[net], ty, "Metal2", "Metal3")
+        to_trunk(net, ty)
 
 # ---- PMOS row in one n-well (vdd), ties below and above
 pmos = c.pcell("pmos", w="%gu" % PW, l="%gu" % PL, ng="1")
@@ -203,27 +208,25 @@ stub(XS3X + 4.53, YP + 0.4, ty)
 ptrk["vn"] = (ty, XS3X + 4.53)
 gate_contacts(XS3X, 4.0, YP, up=False)
 c.box("Metal1", XS3X + 0.3, yg - 0.15, TRUNK["su"] + 0.2, yg + 0.15)
-stack(TRUNK["su"], yg, "Metal1", "Metal3")
+to_trunk("su", yg, "Metal1")
 # tracks: vn and vbp left to their trunks, su right to its trunk, ibias right to the port
 for net, (ty, xs) in ptrk.items():
     hline("Metal2", xs, PTRK_END[net], ty)
     if net != "ibias":
-        c.via(PTRK_END[net], ty, "Metal2", "Metal3")
+        to_trunk(net, ty)
 for y in (YT_BOT, YT_TOP):
     c.place(c.pcell("ntap1", w="%gu" % round(XS3X + 4.68 - XP0, 3), l="1u"), XP0, y)
     c.box("Metal1", XP0 + 0.03, y + 0.03, XS3X + 4.65, y + 0.97)
 c.box("NWell", XP0 - 1.0, YT_BOT - 0.4, XS3X + 5.7, YT_TOP + 1.4)
 
-# ---- trunks (Metal3)
-vline("Metal3", TRUNK["vs"], YJ, tr_y[(2, "vs")][0])
-vline("Metal3", TRUNK["vn"], YA0 - 0.6, YA0 + 2 * PYN - 0.6)
-vline("Metal3", TRUNK["vbp"], YS2 + 1.0, tr_y[(2, "vbp")][0])
-vline("Metal3", TRUNK["su"], YS2 + 0.15, ptrk["su"][0])
+# ---- trunks (Metal3), each from its lowest via to its highest
+for net, ys in taps.items():
+    vline("Metal3", TRUNK[net], min(ys), max(ys))
 
 # ---- port labels
 c.label("Metal1", W / 2, 0.5, "vss")
 c.label("Metal1", XP0 + 20.0, YT_TOP + 0.5, "vdd")
-c.label("Metal3", TRUNK["vbp"], YS2 + 6.0, "vbp")
+c.label("Metal3", TRUNK["vbp"], (min(taps["vbp"]) + max(taps["vbp"])) / 2, "vbp")
 c.label("Metal2", PTRK_END["ibias"], ptrk["ibias"][0], "ibias")
 
 if __name__ == "__main__":
