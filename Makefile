@@ -71,11 +71,20 @@ check-tools:
 	@test -n "$$FLOW_HOME" -a -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "missing flow: FLOW_HOME/platforms/ihp-sg13g2"; exit 1; }
 
 
+# chopthermo's run (the long one) starts first, in the background, and the cells' own
+# configurations run one after another beside it, in the cores that its last long runs leave
+# idle; its log is printed when it ends. Any run that fails fails the target.
+BIG := signoff/chopthermo.toml
 signoff: check-tools
-	@set -o pipefail; for c in $(CONFIGS); do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; t0=$$(date +%s); signoff run $$c || exit 1; \
-	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; done
+	@mkdir -p build/ci; rm -f build/ci/big.rc; \
+	( t0=$$(date +%s); signoff run $(BIG) > build/ci/big.log 2>&1; echo $$? > build/ci/big.rc; \
+	  echo "== $(BIG) took $$(( $$(date +%s) - t0 )) s" >> build/ci/big.log ) & \
+	fail=0; for c in $(CONFIGS); do \
+	  case $$c in *.limits.toml|$(BIG)) continue;; esac; \
+	  echo "== signoff run $$c"; t0=$$(date +%s); signoff run $$c || fail=1; \
+	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; done; \
+	wait; echo "== signoff run $(BIG)"; cat build/ci/big.log; \
+	test "$$(cat build/ci/big.rc 2>/dev/null)" = 0 -a $$fail = 0
 
 results:
 	python3 scripts/results.py
