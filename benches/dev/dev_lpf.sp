@@ -12,7 +12,7 @@ XF inp inn outp outn 0 lpf
 CLP outp 0 2p
 CLN outn 0 2p
 * common-mode copy: both inputs in phase (the filter is mostly differential: CM is filtered only
-* by the loads, the rppd body capacitance and the wire estimates)
+* by the loads, the rppd body capacitance and, drawn, the MIM bottom plates and wiring)
 VCP cp 0 dc {vcm} ac 1
 RCP cp cinp 3k
 RCN cp cinn 3k

@@ -708,3 +708,67 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    both supplies (16 runs): largest second difference 0.14 to 0.21 uV everywhere, each table
    within 0.03 uV of the upward one where that was smooth (0.47 uV at the ss corners, where
    the upward sweep's first points carried note 55's small offset; 0.44 uV at x_fs, 1.08 V).
+
+## The logic in the loop, and the rest of the channel drawn
+64. **chop_seq inside ngspice (design note 45's stand-in gone from the channel decks).** The
+   decks ran the channel from bench sources in chop_seq's order (benches/include/dut_ana.inc).
+   Now chop_seq's RTL runs in Icarus inside ngspice through XSPICE's d_cosim ("ivlng"; `make
+   cosim` compiles it with a timescale, which the RTL lacks): clk, rst_n, hold and hold_ph enter
+   through adc_bridge at vdd/2, and chop, rst_ana, rst_bias and ready leave through dac_bridge
+   into the kit's sg13g2_buf_2 (chop, rst_bias, ready) and sg13g2_buf_4 (rst_ana, which fans out
+   to the nog, both choppers, the ota and the rstb inverter) on transistors, each bridge's level
+   taken to the supply as it stands (benches/include/chop_seq.inc). The channel, channel_hold and
+   ripple_eq decks include it through benches/include/dut.inc, offset and gain through
+   benches/include/seq_run.inc; the agreement bench's channel run is the channel deck.
+   Three things met on the way. (a) With an XSPICE 'A' device in the circuit ngspice lowers
+   trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"): the
+   channel at tt and its three temperatures took 29.6 CPU-minutes (`signoff sim
+   signoff/chopthermo.toml channel --corner tt` on the tree of 3d06c26 without its xtrtol line), about twice
+   what it took from bench sources. Fix: `set xtrtol=7` before each transient, which keeps the
+   analog part's time-step control as it was; channel_hold then took 300 CPU-s (332 s in the
+   CI on 1d6207a). (b) The agreement bench writes its own decks (model/blockruns.py): the
+   compiled logic is found by path ($ROOT, which signoff fills in for its decks), so run_deck
+   now writes the project's includes out in place with $ROOT filled in, as signoff does; the
+   kit's cell SPICE comes from the configuration's spice.include, as the command bench's
+   sourcepath holds only the project (the first agreement run stopped on "Could not find include
+   file sg13g2_stdcell.spice"). (c) chop_seq releases the analog part no earlier than its fourth
+   rising clk edge after rst_n, 3.5 to 4.5 periods: offset and gain, which released at 80 us from
+   rst_n's inverters, now take rst_n at 40 us (the reference has settled 25 us after the ramp),
+   rst_bias falls at 190 us and rst_ana at 240 us, and every window moves by 160 us (runs of 640
+   us in place of 480); ripple_eq takes rst_n at 40 us too (release at 240 us in place of 90.2
+   us) and keeps its 3.5 ms end, whose approach from above the deck still checks. Figures at tt
+   (`signoff sim ... --corner tt`, schematic ptat_ref and bjt_core): transfer -0.2459, -0.3186,
+   -0.4264 % at -40, 27, 125 C (CI on 1d6207a: -0.2473, -0.3198, -0.4274), supply 21.162 uA
+   (21.16), the four buffers' current included; channel_hold -0.319 %, hold shift 3.68 mV (3.77);
+   agreement +0.074, +0.108, +0.210 mV (the same to 1 uV); gain error -0.568 % with nog and lpf
+   extracted (-0.576); offset -1.45 uV with no mismatch. The logic's own supply current, from
+   the flow's report_power (flow/sta.tcl; the clock at 20 kHz, rst_n, hold and hold_ph still;
+   `python3 benches/flow.py /tmp/flowtest` on 3d06c26's tree): 33.7 nA at typical (1.2 V, 25 C),
+   81.7 nA slow (1.08 V, 125 C), 48.2 nA fast (1.32 V, -40 C). Not moved to chop_seq: the model
+   bench's ccia block runs (model/runs/ccia.sp, released at 30 us in p1), which the same release
+   would lengthen from 320 us to 480 us or more, about 2,100 CPU-s over the five corners, ff at
+   1.08 V and the agreement (their 36 runs took about 103 CPU-s each in the CI on 1d6207a), and
+   whose settling extrapolation (design note 56) would have to be taken again (signoff/pending).
+65. **ptat_ref: Metal1 slots at the corners of the substrate-tie ring (M1.b, 4 errors).** The
+   ptap1 PCell's Metal1 stops 0.03 um inside its Activ, so where two ties abut at a corner of the
+   ring their Metal1 was 0.06 um apart. Fix: each tie's Metal1 drawn over its whole box, so the
+   ring is one piece of Metal1 (`signoff run signoff/ptat_ref.toml --only drc,lvs`: 0 errors,
+   LVS match). Drawn, the reference's nets carry more wiring than the estimates that went: vbp
+   115 fF (20 estimated), vn 68 (5), vs 26 (5), su 18 (2), ibias 6 (20); its DC figures moved by
+   under 0.01 % and its start-up at tt by 0.1 us (1.51 us extracted, 1.41 schematic, the cell's
+   own bench).
+66. **lpf: the schematic's rppd had the model's default ps (0.18 um); the PCell draws 0.9 um.**
+   The kit's model counts each bend as (2 weff/kappa + ps) of length, and the extraction takes
+   the drawn ps = 0.9u. Drawn with the first cut's l, each leg would have come out 1.3 % (R1),
+   1.0 % (R2) and 0.8 % (R3) longer than design note 57's, moving the poles and eating into
+   ready's 32 us margin at ss_hot (note 60). ps cannot be smaller (SalBlock and EXTBlock rules,
+   notes 36, 41). Fix: ps=0.9u on the six rppd lines and each l shortened by 0.72 b/(b+1) um
+   (54.65 to 53.95, 71.28 to 70.57, 87.92 to 87.205 um), so leff is unchanged within 0.003 %
+   (`signoff sim signoff/lpf.toml lpf --corner ss_hot --schematic`: tau 253.9 us; note 57: 254
+   us). The drawn lpf is 436.1 x 189.8 um, 0.083 mm2, some 18 % over the architecture's 0.07 mm2:
+   the rppd stripes alone take 0.069 mm2 at the narrowest pitch the PCell allows (1.4 um).
+67. **lpf bench: ngspice's pz found no usable poles.** `pz inp inn outp outn vol pol` on the lpf
+   gave 74 poles, some in the right half-plane, then stopped with "incomplete CKTunsetup()". Fix:
+   benches/cells/lpf.sp fits 1/H = 1 + a1 s + a2 s^2 + a3 s^3 from the AC run at 100 Hz, 500 Hz
+   and 1 kHz and takes the smallest root by Newton's method: at tt tau 208.2 us on the schematic,
+   against dev_lpf's transient fit of 209 us.
