@@ -5,7 +5,6 @@
 * ---- parameters
 .csparam tstop={tstop}
 .csparam tper={tper}
-.csparam vhalf={vdd/2}
 * ---- probe
 .save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) i(vdd) v(tk) v(clk) v(chop) v(rst_ana) v(rst_bias) v(ready)
 * ---- control

@@ -30,7 +30,7 @@ XLPF  outp outn voutp voutn vss lpf
 Cl_p voutp vss 2p
 Cl_n voutn vss 2p
 * ---- probe
-.save v(outp) v(outn) v(gdr)
+.save v(outp) v(outn) v(gdr) v(rst_ana)
 * ---- control
 .control
 * ngspice lowers trtol to 1 where XSPICE 'A' devices are (chop_seq's bridges); kept at 7
@@ -39,6 +39,13 @@ tran 100n 640u 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
 if time[length(time)-1] < 640u*0.999
   echo "error: the transient stopped before 640u; no figures"
+  quit 1
+end
+* chop_seq's release as the logic gave it (rst_n at 40 us: rst_ana falls at 240 us); a run in
+* which the logic did not act prints no figure
+meas tran t_rel when v(rst_ana)=$&vhalf fall=last
+if t_rel < 235u | t_rel > 245u
+  echo "error: rst_ana fell at $&t_rel s, not at 240 us as chop_seq releases it; no figures"
   quit 1
 end
 let vota = v(outp) - v(outn)

@@ -8,6 +8,8 @@ signoff runs it once per corner (signoff/chopthermo.toml, bench ripple_eq) with 
    or drain is cs: the pair's gp side, one device on the schematic, several once drawn;
 2. runs benches/ripple_eq_vos.sp with an alter line for each, and prints the offset applied;
 3. runs benches/ripple_eq.sp, the whole channel for 3.5 ms, with the same alter lines.
+The decks are written with the project's includes in place and $ROOT filled in (model/
+blockruns.py's inline), so that d_cosim finds chop_seq's compiled logic from the run folder.
 Each deck's marker line '* @pair_shift PATH' becomes the alter lines for the instance PATH.
 It exits non-zero when no pair device is found, when ngspice reports an error or stops short,
 or when a figure is missing: a run that cannot be judged prints no figure.
@@ -17,9 +19,13 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from blockruns import inline  # noqa: E402  (the project's includes written out, $ROOT filled in)
+
 SHIFT_V = 0.63e-3  # 0.63 mV: above the OTA's simulated 3-sigma chopped offset, 0.59 mV
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|^error:|Timestep too small|simulation\(s\) aborted|"
-                   r"interrupted due to error|no such command|Unable to open", re.M)
+                   r"interrupted due to error|no such command|Unable to open|"
+                   r"mismatched XSPICE/co-simulator", re.M)
 
 
 def fail(msg):
@@ -78,6 +84,7 @@ def run_deck(template, devices, header, netlist, folder, name):
     if len(marks) != 1:
         fail("%s needs one '* @pair_shift PATH' marker line" % template)
     body = re.sub(r"(?m)^\* @pair_shift (\S+)$", lambda m: alters(m.group(1), devices), body)
+    body = inline(body)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as f:
         f.write(title + "\n.include \"%s\"\n.include \"%s\"\n" % (header, netlist) + body)

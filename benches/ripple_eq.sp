@@ -48,7 +48,7 @@ ripple_eq: filter-output ripple on the approach to the pseudo-resistor equilibri
 * clk rises at 15 us and falls at 40 us + k x 50 us; no hold
 .param clkdel=15u trel=40u thold0=1 thold1=1.1 hph=0
 * ---- probe
-.save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(xdut.xamp.gp) v(xdut.xamp.gn)
+.save v(voutp) v(voutn) v(xdut.outp) v(xdut.outn) v(xdut.xamp.gp) v(xdut.xamp.gn) v(rst_ana)
 * ---- control
 .control
 * 0.63 mV on the threshold of every gp-side input-pair device (alter lines from benches/ripple_eq.py)
@@ -59,6 +59,13 @@ set xtrtol=7
 tran 100n 3.5m 0 1u
 if time[length(time)-1] < 3.5m*0.999
   echo "error: the transient stopped before 3.5m; no figures"
+  quit 1
+end
+* chop_seq's release as the logic gave it (rst_n at 40 us: rst_ana falls at 240 us); a run in
+* which the logic did not act prints no figure
+meas tran t_rel when v(rst_ana)=$&vhalf fall=last
+if t_rel < 235u | t_rel > 245u
+  echo "error: rst_ana fell at $&t_rel s, not at 240 us as chop_seq releases it; no figures"
   quit 1
 end
 let vout = v(voutp) - v(voutn)

@@ -160,9 +160,11 @@ Third review (R10 to R14)
    * - R12
      - standard cells in every channel-type run break CI's 30 minutes
      - timed first, as asked: with the cells the channel stopped at clock edges and ran about ten
-       times slower (design note 45, three attempts); the channel decks drive the analog part
-       with chop_seq's sequence from the bench, and CI's time per configuration is in the README
-     - open (signoff/pending: chop_seq_cells_in_channel)
+       times slower (design note 45, three attempts). Now chop_seq's RTL runs inside ngspice
+       (d_cosim with Icarus) with the kit's buffers on transistors at its outputs, in the
+       channel, channel_hold, ripple_eq, offset, gain and agreement runs (design note 64); the
+       model bench's ccia block runs still take the bench clock; CI's time is in the README
+     - run; open for the model's block runs (signoff/pending: chop_seq_in_model_runs)
    * - R13
      - the offset of the drawn input pair would be set on one piece of it
      - bench ``ripple_eq`` (benches/ripple_eq.py) finds every MOS of ota_core with its gate on gp

@@ -30,7 +30,7 @@ VOS_3SIGMA = 0.63e-3  # the OTA's 3-sigma chopped offset, V: above the simulated
 #                       (design note 26), the same shift that the ripple_eq bench applies
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|^error:|Timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|no such command|Unable to open|"
-                   r"doAnalyses: .* failed", re.M)
+                   r"doAnalyses: .* failed|mismatched XSPICE/co-simulator", re.M)
 FIGURE = re.compile(r"(?m)^(\w+)\s+=\s+(-?[0-9.]+(?:[eE][-+]?\d+)?)\b")
 
 

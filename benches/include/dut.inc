@@ -22,3 +22,4 @@ XDUT vdd vss chop rst_ana rst_bias voutp voutn chopthermo_ana
 Cl_p voutp vss 2p   ; the next stage's input, 2 pF per output
 Cl_n voutn vss 2p
 Cl_r ready vss 10f  ; the host's input on ready
+.csparam vhalf={vdd/2}

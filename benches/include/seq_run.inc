@@ -8,3 +8,4 @@ Vhph hold_ph 0 0
 XSEQ vdd vss clk rst_n hold hold_ph chop rst_ana rst_bias ready chop_seq_ng
 XMBP rstb rst_ana vdd vdd sg13_lv_pmos w=1u   l=0.13u  ; the top level's rstb inverter
 XMBN rstb rst_ana vss vss sg13_lv_nmos w=0.5u l=0.13u
+.csparam vhalf={vdd/2}
