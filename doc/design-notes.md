@@ -741,7 +741,15 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    -0.4264 % at -40, 27, 125 C (CI on 1d6207a: -0.2473, -0.3198, -0.4274), supply 21.162 uA
    (21.16), the four buffers' current included; channel_hold -0.319 %, hold shift 3.68 mV (3.77);
    agreement +0.074, +0.108, +0.210 mV (the same to 1 uV); gain error -0.568 % with nog and lpf
-   extracted (-0.576); offset -1.45 uV with no mismatch. The logic's own supply current, from
+   extracted (-0.576); offset -1.45 uV with no mismatch. (d) The ripple_eq bench writes its
+   decks itself too (benches/ripple_eq.py): its first run with chop_seq found no compiled file,
+   and d_cosim only warned ("mismatched XSPICE/co-simulator input counts: 4/0") and ran with its
+   outputs stuck low; the deck's own check refused the run (the ripple grew over the last 1 ms).
+   Fix: ripple_eq.py writes its decks through the same inline step; that warning is now an
+   error in both deck writers, and gain, offset and ripple_eq print no figure unless rst_ana
+   fell at 240 us. ripple_eq then at ff_hot (`signoff sim ... ripple_eq --corner ff_hot`, nog,
+   lpf and ptat_ref extracted): 30.49 uVpp, approach from above (-2.2 % over the last 1 ms),
+   0.632 mV applied, 367 CPU-s; gain error at ss_hot -0.726 % (-0.732 in the CI on 1d6207a). The logic's own supply current, from
    the flow's report_power (flow/sta.tcl; the clock at 20 kHz, rst_n, hold and hold_ph still;
    `python3 benches/flow.py /tmp/flowtest` on 3d06c26's tree): 33.7 nA at typical (1.2 V, 25 C),
    81.7 nA slow (1.08 V, 125 C), 48.2 nA fast (1.32 V, -40 C). Not moved to chop_seq: the model
