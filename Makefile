@@ -137,6 +137,14 @@ plots:
 rules: layout
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 
+# bjt_core's extraction with selft=0 put back on every npn13G2 (design review R17, design note 4;
+# scripts/mend_selft.py): the netlist that both configurations simulate (their 'extracted')
+build/extracted_mended/bjt_core.spice: build/gds/bjt_core.gds blocks/bjt_core.sp scripts/mend_selft.py
+	signoff extract -D mended= signoff/bjt_core.toml bjt_core
+	@mkdir -p build/extracted_mended
+	python3 scripts/mend_selft.py build/extracted/bjt_core.spice $@
+sim bench dev core-mismatch crossings signoff: build/extracted_mended/bjt_core.spice
+
 test: check-tools pytest pending layout rules cosim signoff
 
 lock:
