@@ -84,10 +84,4 @@ XRB23 rb22 rb23 vss rppd w=0.5u l=45u b=26  ; bottom unit 23
 XRB24 rb23 rb24 vss rppd w=0.5u l=45u b=26  ; bottom unit 24
 XRB25 rb24 vss  vss rppd w=0.5u l=45u b=26  ; bottom unit 25
 
-* ---- wire-load estimates ----
-CW1 vbe1 vss 10f  ; wire-load estimate, removed when drawn (route to CHin)
-CW2 vbe8 vss 10f  ; wire-load estimate, removed when drawn (route to CHin)
-CW3 vbp  vss 5f   ; wire-load estimate, removed when drawn (gate line inside the core)
-CW4 ctap vss 5f   ; wire-load estimate, removed when drawn (tap to the sink units' bases)
-
 .ends bjt_core
