@@ -12,9 +12,11 @@ DERIVATIONS", layers from rule_decks/layers_def.drc), all on drawing layers, fla
     pwell   = extent - NWell(31/0) - PWell.block(46/21) - the 1 nm rim of DigiSub(60/0)
     nactiv  = Activ(1/0) - (pSD(14/0) + nSD.block(7/21))
     pactiv  = Activ(1/0) & pSD(14/0)
-    ptap    = pactiv & pwell            (the substrate tie)
+    ptap    = (pactiv & pwell) interacting Cont(6/0)   (the substrate tie: contacted)
     nact    = nactiv & pwell            (N+ outside an n-well, the kit's nact_fet)
 
+The kit's deck takes any P+ outside an n-well as a tie; here only a P+ piece that carries a
+contact counts, so a P+ ring that nothing ties (the fixed npn13G2's own, say) is no tie.
 LU.b: every point of nact lies within 20 um (Euclidean) of ptap.  The figure is the largest
 distance from any point of nact to the nearest ptap, found by bisection on
 nact - (ptap (+) disc(d)), the disc a 512-gon inscribed in the circle (under 0.4 nm short at
@@ -37,7 +39,7 @@ import klayout.db as db
 
 GDS_HEADER = b"\x00\x06\x00\x02"   # first record of every GDSII stream: HEADER, 2-byte int
 
-L_ACTIV, L_PSD, L_NSD_BLOCK = (1, 0), (14, 0), (7, 21)
+L_ACTIV, L_PSD, L_NSD_BLOCK, L_CONT = (1, 0), (14, 0), (7, 21), (6, 0)
 L_NWELL, L_PWELL_BLOCK, L_DIGISUB = (31, 0), (46, 21), (60, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
           "Metal5": (67, 0), "TopMetal2": (134, 0)}
@@ -104,7 +106,7 @@ def lu_b(ly, cell):
     activ = region(ly, cell, L_ACTIV)
     psd = region(ly, cell, L_PSD)
     nact = ((activ - (psd + region(ly, cell, L_NSD_BLOCK))) & pwell).merged()
-    ptap = ((activ & psd) & pwell).merged()
+    ptap = ((activ & psd) & pwell).merged().interacting(region(ly, cell, L_CONT))
     if nact.is_empty():
         return None, 0, None, "no N+ area outside an n-well"
     if ptap.is_empty():

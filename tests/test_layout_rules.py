@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
 PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 M = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 TM2 = (134, 0)
 
@@ -72,8 +72,11 @@ def rule(text, name):
     return (float(w.group(1)) if w else None), int(m.group(2))
 
 
-def ptap(x1, y1, x2, y2):
-    return [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)]
+def ptap(x1, y1, x2, y2, contact=True):
+    """A substrate tie: P+ active, with one contact at its centre unless CONTACT is False."""
+    xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+    return [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)] + \
+        ([(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)] if contact else [])
 
 
 def nplus(x1, y1, x2, y2):
@@ -132,6 +135,16 @@ def test_lub_ignores_n_plus_in_a_well_and_p_plus_in_a_well(tmp_path):
     code, out = check(gds)
     assert code == 0, out
     assert lu_b(out) == (pytest.approx(15.0, abs=0.003), 0)
+
+
+def test_lub_uncontacted_p_plus_is_no_tie(tmp_path):
+    # a P+ piece with no contact beside the N+ (as the fixed npn13G2's own ring): the contacted
+    # tie 25 um away is the nearest, so LU.b is violated
+    gds = draw(tmp_path, "ring", {"top": ptap(0, 0, 1, 1) + ptap(24, 0, 25, 1, contact=False)
+                                  + nplus(26, 0, 27, 1)})
+    rc, out = check(gds)
+    assert rc == 1
+    assert lu_b(out) == (pytest.approx(26.0, abs=0.003), 1)
 
 
 def test_lub_no_tie_fails(tmp_path):
