@@ -302,9 +302,11 @@ work, and are not in signoff/pending, which lists the parts of the specification
      - open (power-down not built)
    * - R17
      - an extracted npn13G2 may run with self-heating on
-     - planned: the channel deck with bjt_core extracted at every corner, its netlist keeping
-       selft=0
-     - open (the extracted core not built)
+     - the extraction does lose it (Magic writes nx only); scripts/mend_selft.py puts selft=0
+       back on every npn13G2 and both configurations simulate the mended netlist (``extracted``,
+       matched to the schematic by LVS; tests/test_mend_selft.py); the channel deck and every
+       closed-loop deck with bjt_core so extracted at every corner (design note 68)
+     - run
    * - R18
      - the macro's extracted netlist holds the logic's 848 MOS
      - planned: the macro's configuration, its one row taken with the clock stopped (the

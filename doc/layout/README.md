@@ -13,3 +13,4 @@ colours (sg13g2.lyp), 640 px wide. The GDS itself is built, never committed.
 | ptat_ref | 120.3 x 44.1 | layout/ptat_ref.py |
 | nog | 61.8 x 11.7 | layout/nog.py |
 | lpf | 436.1 x 189.8 | layout/lpf.py |
+| bjt_core | 172.4 x 229.3 | layout/bjt_core.py |
