@@ -4,9 +4,9 @@ chop-averaged output at typical (design review R8).
 
 signoff runs it at tt (the agreement row's corner) with $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the
 cells, extracted where drawn) and $SIGNOFF_DIR. Side by side, on a few threads:
-- the transistors: the channel bench's deck (benches/channel.sp: the analog channel with
-  chop_seq's sequence from bench sources, not its standard cells (design note 45), from a 10 us
-  supply ramp, averaged over the four whole chopping periods after ready's time);
+- the transistors: the channel bench's deck (benches/channel.sp: the analog channel driven by
+  chop_seq inside ngspice, its RTL in Icarus with the kit's buffers at its outputs (design note
+  64), from a 10 us supply ramp, averaged over the four whole chopping periods after ready);
 - the model from its own block runs at this corner and temperature (model/blockruns.py: the core's
   dVBE, the ccia with its real core straight and swapped, the lpf's poles), then
   model/chopthermo.sv in Icarus, averaged over whole periods after it has settled.

@@ -1,6 +1,7 @@
 * chopthermo_ana: the analog channel of chopthermo (level above the cells; decks include this
-* file). The sequencing logic (chop_seq) drives it in blocks/chopthermo.sp; the decks drive it from
-* bench sources with chop_seq's sequence, as the logic's cells are not in them (design note 45).
+* file). The sequencing logic (chop_seq) drives it in blocks/chopthermo.sp; in the decks chop_seq
+* runs inside ngspice, its RTL in Icarus with the kit's buffers at its outputs
+* (benches/include/chop_seq.inc; design note 64).
 *   chop      the chopping clock into the nog (p1 while high, p2 while low)
 *   rst_ana   high: every phase low, CHin and CHfb tie their outputs to their input, the ota in its reset state
 *   rst_bias  high: gp, gn tied to their bias (falls one clock before rst_ana)
