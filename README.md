@@ -9,22 +9,25 @@ the 20 kHz chopping clock comes from outside. A later phase puts a second-order 
 converter behind it.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the whole channel works
-in ngspice on transistors at typical and at the corners. Four cells are drawn with the kit's
-KLayout PCells, one script each in layout/: the input and feedback chopper, the capacitor array,
-the OTA's core and its common-mode sense. Each passes DRC and LVS in its own configuration and is
-judged there on its extracted netlist, and every closed-loop bench simulates the four extracted
-netlists together. The sequencing logic chop_seq (rtl/chop_seq.sv) is synthesisable
+in ngspice on transistors at typical and at the corners. All eight cells are drawn with the kit's
+KLayout PCells (the bipolar core with the kit's fixed npn13G2 cell), one script each in layout/:
+the PTAT reference, the bipolar core, the phase generator, the input and feedback chopper, the
+capacitor array, the OTA's core and its common-mode sense, and the filter. Each passes DRC and
+LVS in its own configuration and is judged there on its extracted netlist, and every
+closed-loop bench simulates the eight extracted netlists together (the core's with selft=0 put
+back, scripts/mend_selft.py). The sequencing logic chop_seq (rtl/chop_seq.sv) is synthesisable
 SystemVerilog, judged in Icarus by a self-checking bench around the real-number model
-(model/chopthermo.sv) and taken through the kit's stock OpenROAD flow. The model takes its
-parameters from block runs at each corner and is held against the extracted channel at typical.
-doc/datasheet.md is the reference manual. signoff/pending lists every open item with its reason:
-the logic's standard cells are not yet in the transistor channel (the channel decks drive the
-analog part with chop_seq's sequence from the bench; design note 45); the stretch figures not
-met (the nonlinearity's 0.15 C at ff_hot and ff_cold, 0.153 C; the offset's 30 uV, 30.6 uV);
-and three design budgets (the ccia gain's flatness at ss, by 0.002 %; the core alone's bow,
-set against the ccia on purpose; the model against the channel at 125 C, 0.210 against 0.15
-mV; design notes 56, 61). Every row of the specification is met at the five corners. The core's nonlinearity over mismatch is
-within the row with the four-unit sink of design note 51 (`make core-mismatch`, outside CI).
+(model/chopthermo.sv) and taken through the kit's stock OpenROAD flow; in every channel deck it
+runs inside ngspice (its RTL in Icarus through d_cosim, the kit's buffers on transistors at its
+outputs: benches/include/chop_seq.inc). The model takes its parameters from block runs at each
+corner and is held against the extracted channel at typical. doc/datasheet.md is the reference
+manual. signoff/pending lists every open item with its reason: the model's ccia block runs
+still take the bench clock, not chop_seq (design note 64); the stretch figures not met (the
+nonlinearity's 0.15 C at ff_hot and ff_cold; the offset's 30 uV); and three design budgets
+(the ccia gain's flatness at ss; the core alone's bow, set against the ccia on purpose; the
+model against the channel at 125 C; design notes 56, 61). Every row of the specification is
+met at the five corners. The core's nonlinearity over mismatch is within the row with the
+four-unit sink of design note 51 (`make core-mismatch`, outside CI).
 
 ## How it works
 
@@ -89,8 +92,8 @@ most of them.
 
 In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb)(vbe1 - vbe8). While rst_ana is high
 the array is held at zero differential charge (design review R1); rst_n is released at 80 us in
-the channel bench, after the reference has settled, and chop_seq's sequence follows from bench
-sources: rst_bias falls at 240 us, rst_ana at 290 us.
+the channel bench, after the reference has settled, and chop_seq, running inside ngspice,
+releases rst_bias at 240 us and rst_ana at 290 us.
 
 What changed from the 65 nm CCIA this is carried from: the DC servo loop is dropped (a dVBE
 source has no electrode offset); the ripple-reduction loop gives way to the passive low-pass
@@ -198,8 +201,8 @@ the IHP SG13G2 kit under PDK_ROOT.
 
 - blocks/: one subcircuit per file (ptat_ref, bjt_core, nog, chopper, cap_array, ota_core,
   ota_cms, lpf), and the levels above: ccia.sp (with the ota as ota_core and ota_cms),
-  chopthermo_ana.sp (the analog channel) and chopthermo.sp (the IP: chop_seq and the analog
-  channel), which decks include.
+  chopthermo_ana.sp (the analog channel, which decks include) and chopthermo.sp (the IP: chop_seq
+  and the analog channel).
 - rtl/chop_seq.sv: the sequencing logic; tb/ its self-checking bench around the model and its
   reset test; flow/ the stock OpenROAD flow's configuration, constraints and scripts.
 - model/: chopthermo.sv, the real-number model; tb_model.sv, its run over temperature;
@@ -207,16 +210,18 @@ the IHP SG13G2 kit under PDK_ROOT.
 - benches/: the sign-off benches as plain ngspice decks (channel, channel_hold, offset, gain,
   stability, startup, ripple_eq) and command benches (ripple_eq.py, model.py, agreement.py,
   logic.py, flow.py); benches/cells/ the drawn cells' own benches; benches/dev/ the development
-  and datasheet decks (`make dev`); benches/include/ what the decks share.
-- layout/: one KLayout Python script per drawn cell (chopper, cap_array, ota_core, ota_cms) and
-  draw.py, the drawing calls they share.
+  and datasheet decks (`make dev`); benches/include/ what the decks share (chop_seq.inc: the
+  logic inside ngspice, compiled by `make cosim`).
+- layout/: one KLayout Python script per drawn cell (ptat_ref, bjt_core, nog, chopper,
+  cap_array, ota_core, ota_cms, lpf) and draw.py, the drawing calls they share.
 - signoff/: chopthermo.toml (cells, benches, the project's own rows), one configuration per drawn
   cell, include/ (the drawn cells' corners, the crossings), the locked limits and the pending list.
 - scripts/: measure.py (chop average over whole periods, peak to peak, settling time, two-point
   trim and its nonlinearity, worst case, |mean| + 3 sigma: used by the model bench and the
   plots), gen_cap_array.py (writes blocks/cap_array.sp and benches/include/ratio.inc),
   flow_netlist.py (the flow's routed netlist as kit cells), datasheet_plots.py, layout_rules.py,
-  layout_png.py, crossings.py, results.py.
+  layout_png.py, crossings.py, results.py, mend_selft.py (selft=0 back on the extracted core's
+  npn13G2, design review R17).
 - tests/: the scripts' tests; tests/faults/ the planted faults that the sign-off applies to a copy;
   tests/cases/ the inputs the tests use.
 - doc/: datasheet.md (the reference manual), plots/ (its curves, `make plots`),

@@ -36,6 +36,13 @@ Budget (tt, from benches/startup.sp): two branches 2 x 1 uA + leaker 0.18 uA = 2
 Ports: vdd vss; vbp = PMOS gate line (output to bjt_core and used here); ibias = one unit
 sourced into the ota's diode-connected NMOS bias input (0.22 - 0.5 V there, XP5 saturated
 down to 0.6 V of VSD).
+Drawn (layout/ptat_ref.py, 120.3 x 44.1 um; design note 65): the 3 x 3 NMOS centroid with XN1
+in the middle and a dummy at each end of each row, in a ring of substrate ties; the PMOS row
+D XS1 XP3 XP4 XP5 D in one n-well with XS3 beside it; the rppd as four 77 um stripes side by
+side under the PMOS row; XS2 along the bottom tie. Extracted wiring against the estimates that
+went: vbp 115 fF (20), vn 68 (5), vs 26 (5), su 18 (2), ibias 6 (20). Its own bench (`signoff
+run signoff/ptat_ref.toml`, extracted): 1.001 uA at 27 C at tt (0.859 ss, 1.173 ff), slope
+0.355 %/K at tt (0.358 ss, 0.362 ff; PTAT is 0.333 %/K).
 ```
 
 ## bjt_core: the 1:8 npn13G2 pair
@@ -57,14 +64,19 @@ Mirror: VSD = vdd - VBE, 0.34 V at 1.08 V and -40 C (VBE1 0.74 V, ss; dev deck),
 VSD,sat about 0.1 V; L = 8 um gives VA >= 18 V there, so the VSD difference between the sides
 (dVBE) moves the current ratio by dVBE/VA <= 0.4 % and dVBE by VT/VA <= 0.15 % (budget 0.2 %).
 
-Layout intent (common centroid; the core is a schematic cell, not drawn yet):
-  PMOS: A B B A (A = vbe1 side, B = vbe8 side), dummies at both ends, gates on vbp;
-  npn:  40 units in a 5 x 8 array inside a ring of dummies: the four Q1 and the four sink
-        units (XQXA..D) on the centre rows, the 32 Q8 units around them, each its own
-        instance (eight Nx=4 devices would give Q8 eight area draws, not 32; the kit's sigma
-        falls with the count of instances, not with Nx: design note 51);
-  divider: 27 identical folded rppd units side by side, the two top units (XRT1, XRT2) in the
-        middle of the row.
+Layout (layout/bjt_core.py, 172.4 x 229.3 um; design note 68):
+  PMOS: D A B B A D (A = vbe1 side, B = vbe8 side, D dummies on vdd), gates on vbp;
+  npn:  the kit's fixed npn13G2 cell (its generator's GDS fails the deck), 40 units in a
+        10 x 4 array inside a ring of 32 dummies (12 x 6): Q1 X X Q1 over X Q1 Q1 X at the
+        centre, so Q1 and the sink (X) are each centred in both axes, the 32 Q8 units around
+        them, each its own instance (eight Nx=4 devices would give Q8 eight area draws, not
+        32; the kit's sigma falls with the count of instances, not with Nx: design note 51);
+        contacted substrate ties along the array's centre line and above and below it (LU.b
+        11.1 um at worst);
+  divider: 27 identical bent rppd units in three rows of nine, one chain; the tap's two units
+        sit at one end of the block, not at its centroid (a gradient moves dVBE by under
+        0.05 % by estimate, not simulated);
+  extraction: selft=0 put back on every npn13G2 (scripts/mend_selft.py, design review R17).
 
 Curvature correction: the kit's npn13G2 has tnf = 1.5e-4/K, so dVBE = nf(T) (kT/q) ln(8 I1/I8)
 bends by +2.8 % from -40 to 125 C (1.11 C INL after a two-point trim). That is a T^2 term in dVBE;
@@ -123,6 +135,12 @@ Loads per phase line: CHin and CHfb (2 NMOS 3u or 2 PMOS 6u gates each, ~35 fF) 
   edges under 0.7 ns at every corner (benches/dev/dev_nog.sp).
 Dead time (schematic, dev_nog): 13.8 ns tt, 13.9 ss_cold, 23.2 ss_hot, 16.5 ff_hot; the long-L
   chain's delay moves little over corners (mobility and overdrive trade against each other).
+Drawn (layout/nog.py, 61.8 x 11.7 um): one row of columns, NMOS below and PMOS above each gate
+  line; the A half (p1, p1b) the mirror image of the B half about the centre, the p1 and p2
+  feedback on two Metal3 tracks of equal length (p1 6.0 fF against p2 5.6 fF extracted).
+  Extracted, its own bench (clk and rst from sg13g2_buf_2, the three choppers' gates and 31 fF
+  a phase): 14.3 ns tt, 14.5 ss_cold, 24.2 ss_hot, 17.0 ff_hot, 9.6 ff_cold, edges 0.33 to
+  0.76 ns, p to pb skew at most 0.05 ns (`signoff run signoff/nog.toml`).
 No static current: CMOS only; the average is C V f plus leakage: 16 nA at tt, 0.15 uA at ff_hot.
 ```
 
@@ -256,10 +274,16 @@ Ripple budget: |H(20 kHz)| <= 2.5e-3 at ff_hot (rppd and cap_cmim at bcs, 125 C)
 Impedance rises section by section (R x2.6, x2.9; C /3, /3.3) so the sections load each other
   little and the slowest pole stays near 0.8 kHz (tau about 210 us at tt), not the 0.4 kHz of
   three equal sections of the same area.
-Area (estimate): rppd w=0.5u at a pitch of w+0.18u plus heads, about 0.37 um2 per square:
-  2 x 12.6 MOhm (1.12 + 2.93 + 8.55 MOhm a leg, each rppd 1.14 times its first length: design
-  note 57) = about 97,000 squares = 35,900 um2; cap_cmim 53.8 pF at 1.5 fF/um2 = 35,800 um2;
-  about 0.072 mm2 side by side (the MIM may be stacked over the poly resistors in layout).
+Area (estimate before drawing): rppd w=0.5u at a pitch of w+0.18u plus heads, about 0.37 um2
+  per square: 2 x 12.6 MOhm (1.12 + 2.93 + 8.55 MOhm a leg, each rppd 1.14 times its first
+  length: design note 57) = about 97,000 squares = 35,900 um2; cap_cmim 53.8 pF at 1.5 fF/um2 =
+  35,800 um2; about 0.072 mm2 side by side (the MIM may be stacked over the poly resistors).
+Drawn (layout/lpf.py, 436.1 x 189.8 um, 0.083 mm2): each leg one row of three bent rppd, one
+  device a section, heads facing the axis; the n leg the p leg's mirror image; the ten cap_cmim
+  over the resistors, the five with the top plate on p over the p leg; the PCell's stripe pitch
+  is 1.4 um at the least, so the stripes alone take 0.069 mm2. The rppd lines carry ps=0.9u (the
+  PCell's) with l shortened to keep each leff (design note 66). Extracted, its own bench
+  (`signoff run signoff/lpf.toml`): lowest pole 762 Hz tt, 625 Hz ss_hot, 935 Hz ff_cold.
 Schematic figures (benches/dev/dev_lpf.sp, design note 57): tt f3dB 675 Hz, |H(20k)| 0.874e-3,
   tau_slow 209 us; ss_hot tau 254 us. The filter's step from zero to the 125 C output stays
   within 0.1 C from 2.27 ms at ss_hot (benches/dev/dev_ds_zout.sp), which sets ready's count.
@@ -290,6 +314,8 @@ hold and hold_ph pass two-flop synchronisers; when hold falls the whole reset se
   active-low reset rst_n.
 The stock OpenROAD flow makes 74 of the kit's standard cells (848 MOS) of it; it is judged in
   Icarus on the RTL and on the synthesised netlist (logic bench) and by the flow's timing. Its
-  cells are not in the transistor channel: the decks drive chopthermo_ana with its sequence from
-  bench sources (design note 45).
+  cells are not in the transistor channel (design note 45); the decks run its RTL inside ngspice
+  (d_cosim with Icarus) and its outputs drive chopthermo_ana through the kit's sg13g2_buf_2 and
+  sg13g2_buf_4 on transistors (benches/include/chop_seq.inc, design note 64). Its own supply
+  current, from the flow's power report: 33.7 nA at typical.
 ```

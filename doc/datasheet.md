@@ -16,9 +16,11 @@ Every figure says what it was simulated on and which run gave it:
   block runs hold the drawn cells extracted.
 - **schematic**: the hand-written SPICE subcircuits of blocks/ on the kit's devices, with
   junction areas and estimated wire loads.
-- **extracted**: the drawn cells (chopper, cap_array, ota_core, ota_cms) as their extracted
-  layouts (capacitance only); in a closed-loop run the other blocks (ptat_ref, bjt_core, nog, lpf)
-  are still schematic, and the run says so.
+- **extracted**: the eight drawn cells (ptat_ref, bjt_core, nog, chopper, cap_array, ota_core,
+  ota_cms, lpf) as their extracted layouts (capacitance only; the core's npn13G2 with selft=0
+  put back, scripts/mend_selft.py, design review R17). In every closed-loop run all eight are
+  extracted; the wire loads between the cells are still estimates (blocks/chopthermo_ana.sp),
+  as the macro is not drawn.
 
 The specification table is filled from the whole sign-off run of a clean clone's CI (`signoff run
 signoff/chopthermo.toml` in `make test`, commit 0f48c84, 2026-12-25 12:40, five corners;
@@ -28,7 +30,8 @@ doc/results.md lists every run). The characterisation figures below come from de
 with the present filter (design note 57), each section naming its run. Those runs came before
 design note 61 put CHin's PMOS wells on its inputs and moved the core's curvature tap (the
 transfer about 0.5 % lower since, the gain's dip at ss halved); they were not rerun. Under
-`signoff sim` the four drawn cells are extracted wherever a deck holds them.
+`signoff sim` the drawn cells are extracted wherever a deck holds them (four were drawn when
+those runs were made; all eight now).
 
 ## Block diagram
 
@@ -58,8 +61,9 @@ transfer about 0.5 % lower since, the gain's dip at ss halved); they were not re
   divider, 27 units of 634 kOhm rppd (17.1 MOhm) across vbe8, draws a bleed that takes out the
   remaining tilt.
 - **nog**: NOR-latch non-overlapping generator: chop into p1, p1b, p2, p2b, two long-L inverters
-  per phase for the dead time (schematic, benches/dev/dev_nog.sp: 13.8 ns at tt); rst_ana holds
-  every phase low.
+  per phase for the dead time (extracted, its own bench with the choppers' gates and 31 fF a
+  phase as the load: 14.3 ns at tt, 9.6 ns at ff_cold to 24.2 ns at ss_hot, `signoff run
+  signoff/nog.toml`); rst_ana holds every phase low.
 - **CHin, CHfb**: transmission-gate choppers (W = 3u/6u, L = 0.13u), each with a reset tie of both
   outputs to its input; the ota carries a third chopper at its cascode sources. p1 high:
   straight; p2 high: crossed. The PMOS halves sit in two n-wells: CHin ties each to the input
@@ -71,21 +75,24 @@ transfer about 0.5 % lower since, the gain's dip at ss halved); they were not re
   resistive-sense CMFB to vdd/2 (ota_cms), gp and gn biased by PMOS pseudo-resistors and tied to
   their bias while rst_bias is high.
 - **lpf**: rppd and cap_cmim ladder, three poles, 12.6 MOhm a leg (1.12, 2.93 and 8.55 MOhm),
-  |H(20 kHz)| = 0.874e-3 at tt (benches/dev/dev_lpf.sp and dev_ds_zout, schematic; design
-  note 57).
+  one bent rppd a leg a section with the cap_cmim over them: lowest pole 762 Hz at tt, 625 Hz at
+  ss_hot, 935 Hz at ff_cold, |H(20 kHz)| = 0.871e-3 at tt and 1.60e-3 at ff_cold (extracted,
+  `signoff run signoff/lpf.toml`; design notes 57, 66).
 - **chop_seq**: the sequencing logic, rtl/chop_seq.sv (synthesisable SystemVerilog): the
   phases' clock chop, the reset order (rst_bias one clock period before rst_ana) and ready. It
   is judged in Icarus on the RTL and on the synthesised netlist and taken through the kit's
-  stock OpenROAD flow (74 standard cells). Its standard cells are not yet in the transistor
-  runs, which drive the analog channel with its sequence from bench sources (design note 45;
-  below).
+  stock OpenROAD flow (74 standard cells). In the transistor runs of the channel its RTL runs
+  inside ngspice (d_cosim with Icarus) and drives the analog channel through the kit's
+  standard-cell buffers on transistors (design note 64; below).
 
 In the chop-averaged domain v(voutp) - v(voutn) = (Cin/Cfb) (vbe1 - vbe8).
 
-Layouts of the drawn cells (`make pictures`): [chopper](layout/chopper.png) 12.5 x 22.9 um,
-[cap_array](layout/cap_array.png) 95.4 x 186.9 um, [ota_core](layout/ota_core.png)
-481.9 x 285.9 um, [ota_cms](layout/ota_cms.png) 119.4 x 120.5 um. ptat_ref, bjt_core, nog and the
-lpf (about 0.07 mm2 of rppd and cap_cmim, estimate) are not drawn yet.
+Layouts of the drawn cells (`make pictures`): [ptat_ref](layout/ptat_ref.png) 120.3 x 44.1 um,
+[bjt_core](layout/bjt_core.png) 172.4 x 229.3 um, [nog](layout/nog.png) 61.8 x 11.7 um,
+[chopper](layout/chopper.png) 15.3 x 23.6 um, [cap_array](layout/cap_array.png) 95.4 x 186.9 um,
+[ota_core](layout/ota_core.png) 481.9 x 285.9 um, [ota_cms](layout/ota_cms.png)
+119.4 x 120.5 um, [lpf](layout/lpf.png) 436.1 x 189.8 um (0.083 mm2, over the plan's 0.07:
+design note 66). The macro that places them and chop_seq is not drawn yet.
 
 ## Pins
 
@@ -112,9 +119,15 @@ hold_ph while hold is high (hold is synchronised by two flops: it takes effect w
 periods, and a hold shorter than two periods may be missed, though ready still drops at once);
 it releases rst_bias (the OTA's input bias ties) one clock period before rst_ana (the plates
 and the phases), both on a falling clk edge, so the first phase after a release is a whole p2.
-In the sign-off's transistor runs its outputs come from bench sources with that timing; the
-logic itself runs in Icarus and through the stock flow (its standard cells in the transistor
-channel are an open item: signoff/pending, design note 45).
+In the sign-off's transistor runs the RTL runs inside ngspice (d_cosim with Icarus): clk, rst_n,
+hold and hold_ph enter it at vdd/2, and its outputs drive the channel through the kit's
+sg13g2_buf_2 and sg13g2_buf_4 on transistors (benches/include/chop_seq.inc, design note 64). Its
+74 routed cells are not on transistors in those runs (design note 45); the model bench's ccia
+block runs still take the bench clock (signoff/pending). The logic's own supply current, from
+the flow's power report with the clock at 20 kHz and rst_n, hold and hold_ph still (flow/sta.tcl;
+the flow bench prints it), is 33.7 nA at typical (1.2 V, 25 C), 81.7 nA at the slow corner
+(1.08 V, 125 C) and 48.2 nA at the fast one (1.32 V, -40 C) (`python3 benches/flow.py` on
+commit 3d06c26's tree).
 
 ## Operating conditions
 
