@@ -349,3 +349,42 @@ Cases found while mending the gain's bend (design notes 61 and 62)
      - the bench's first guess carried from the last operating point; the clean clone's CI
        time, which ``make test`` prints (README; design note 62)
      - run
+
+Cases found while putting chop_seq into the channel and drawing the last four cells (design notes 64 to 68)
+------------------------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - finding
+     - test or run that covers it
+     - status
+   * - X1
+     - d_cosim that finds no compiled logic only warns ("mismatched XSPICE/co-simulator input
+       counts: 4/0") and runs on with its outputs stuck: a channel deck could be judged with no
+       logic acting
+     - the warning is an error in both deck writers (model/blockruns.py, benches/ripple_eq.py);
+       channel and channel_hold take their windows from ready's own rise, and gain, offset and
+       ripple_eq print no figure unless rst_ana fell at 240 us (design note 64)
+     - run
+   * - X2
+     - an XSPICE device lowers ngspice's trtol from 7 to 1 for the whole circuit, doubling the
+       channel's run time
+     - ``set xtrtol=7`` before each transient of the decks with chop_seq; the clean clone's CI
+       time (README; design note 64)
+     - run
+   * - X3
+     - the project's LU.b measurement took any P+ outside an n-well as a substrate tie, so the
+       fixed npn13G2's own uncontacted ring read as a tie (2.1 um where the contacted ties were
+       45 um away)
+     - only contacted P+ counts (scripts/layout_rules.py), with a test case in
+       tests/test_layout_rules.py; ``make rules`` on every drawn GDS (design note 68)
+     - run
+   * - X4
+     - the lpf's rppd lines carried the model's default ps (0.18 um) where the PCell draws 0.9 um,
+       which would have lengthened each leg by about 1 % once drawn
+     - ps=0.9u with l shortened on the six lines; the lpf's own row (lowest pole) at five corners
+       and the channel's rows (design note 66)
+     - run
