@@ -793,9 +793,9 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    contact (a test case in tests/test_layout_rules.py): 11.1 um at worst (`make rules`; every
    other drawn cell's figure unchanged). (c) The extraction loses selft=0 (design review R17):
    Magic writes each npn13G2 with nx only, so the kit's default selft=1 returns. Fix:
-   scripts/mend_selft.py writes build/extracted_mended/bjt_core.spice with selft=0 on all 72
-   npn13G2 (the dummies too), every other line unchanged, and both configurations simulate it
-   (`extracted`; it still matches the schematic). `signoff extract` refuses a configuration
+   scripts/mend_selft.py writes build/extracted_mended/bjt_core.spice with selft=0 on every
+   npn13G2 (the 32 shorted dummies are left out since design note 69), other lines unchanged,
+   and both configurations simulate it (`extracted`; it still matches the schematic). `signoff extract` refuses a configuration
    whose `extracted` file does not exist yet, so bjt_core.toml gives the path as a [vars] entry
    that the Makefile's rule empties for its own extraction. At DC the row moves little (1.01997
    unmended, 1.02005 mended, tt); the hazard is design note 4's stop in the transient, which the
@@ -810,3 +810,18 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    Figures (`signoff run signoff/bjt_core.toml`, extracted): 1.02005 tt, 1.02032 ss, 1.01987 ff
    (0.005 % inside). The core thus sits 0.48 % below the ratio's centre at tt, as design note 61
    recentred it without redrawing 69/7; the channel's transfer (-0.32 to -0.43 % at tt) shows it.
+69. **CI time with all eight cells extracted and chop_seq in the decks.** The clean clone's CI on
+   8bd4d13 passed every configuration but took 1504 s of `make test` (chopthermo 1454 s: spec
+   1201 s, faults 253 s), over the 1,500 s. Against the CI on 1d6207a (spec 951 s) the runs'
+   own times (file times of each run's deck and log, under CI's load) grew most in the start-up
+   bench (5 runs, 677 to 1245 s in all), the channel (1845 to 2307 s), gain (1180 to 1413 s, the
+   runs 640 us long now) and offset (1081 to 1350 s); the spec phase keeps all eight cores busy to
+   its end, so its time follows the CPU time. The drawn core's extraction holds the array's 32
+   dummy npn13G2 (all four terminals on vss), and ngspice evaluates each HICUM device at every
+   step. Fix: scripts/mend_selft.py leaves out the npn13G2 whose four terminals are one net (LVS
+   drops them too; bjt_core's configuration still passes LVS on the mended netlist, and with no
+   node of their own but vss they change no equation): the start-up bench at tt, both netlists
+   side by side on an idle machine, 86.3 against 77.0 CPU-s with every printed figure the same
+   (`signoff sim signoff/chopthermo.toml startup --corner tt`). The clean clone's CI with it:
+   see the README.
+
