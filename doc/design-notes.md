@@ -795,8 +795,8 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    Magic writes each npn13G2 with nx only, so the kit's default selft=1 returns. Fix:
    scripts/mend_selft.py writes build/extracted_mended/bjt_core.spice with selft=0 on every
    npn13G2 (the 32 shorted dummies are left out since design note 69), other lines unchanged,
-   and both configurations simulate it (`extracted`; it still matches the schematic). `signoff extract` refuses a configuration
-   whose `extracted` file does not exist yet, so bjt_core.toml gives the path as a [vars] entry
+   and both configurations simulate it (`extracted`; it still matches the schematic).
+   `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so bjt_core.toml gives the path as a [vars] entry
    that the Makefile's rule empties for its own extraction. At DC the row moves little (1.01997
    unmended, 1.02005 mended, tt); the hazard is design note 4's stop in the transient, which the
    channel decks at every corner now run on the mended core. The row, dVBE / ((kT/q) ln 8) at
