@@ -710,118 +710,115 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    the upward sweep's first points carried note 55's small offset; 0.44 uV at x_fs, 1.08 V).
 
 ## The logic in the loop, and the rest of the channel drawn
-64. **chop_seq inside ngspice (design note 45's stand-in gone from the channel decks).** The
-   decks ran the channel from bench sources in chop_seq's order (benches/include/dut_ana.inc).
-   Now chop_seq's RTL runs in Icarus inside ngspice through XSPICE's d_cosim ("ivlng"; `make
-   cosim` compiles it with a timescale, which the RTL lacks): clk, rst_n, hold and hold_ph enter
-   through adc_bridge at vdd/2, and chop, rst_ana, rst_bias and ready leave through dac_bridge
-   into the kit's sg13g2_buf_2 (chop, rst_bias, ready) and sg13g2_buf_4 (rst_ana, which fans out
-   to the nog, both choppers, the ota and the rstb inverter) on transistors, each bridge's level
-   taken to the supply as it stands (benches/include/chop_seq.inc). The channel, channel_hold and
-   ripple_eq decks include it through benches/include/dut.inc, offset and gain through
-   benches/include/seq_run.inc; the agreement bench's channel run is the channel deck.
-   Three things met on the way. (a) With an XSPICE 'A' device in the circuit ngspice lowers
-   trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"): the
-   channel at tt and its three temperatures took 29.6 CPU-minutes (`signoff sim
-   signoff/chopthermo.toml channel --corner tt` on the tree of 3d06c26 without its xtrtol line), about twice
-   what it took from bench sources. Fix: `set xtrtol=7` before each transient, which keeps the
-   analog part's time-step control as it was; channel_hold then took 300 CPU-s (332 s in the
-   CI on 1d6207a). (b) The agreement bench writes its own decks (model/blockruns.py): the
-   compiled logic is found by path ($ROOT, which signoff fills in for its decks), so run_deck
-   now writes the project's includes out in place with $ROOT filled in, as signoff does; the
-   kit's cell SPICE comes from the configuration's spice.include, as the command bench's
-   sourcepath holds only the project (the first agreement run stopped on "Could not find include
-   file sg13g2_stdcell.spice"). (c) chop_seq releases the analog part no earlier than its fourth
-   rising clk edge after rst_n, 3.5 to 4.5 periods: offset and gain, which released at 80 us from
-   rst_n's inverters, now take rst_n at 40 us (the reference has settled 25 us after the ramp),
-   rst_bias falls at 190 us and rst_ana at 240 us, and every window moves by 160 us (runs of 640
-   us in place of 480); ripple_eq takes rst_n at 40 us too (release at 240 us in place of 90.2
-   us) and keeps its 3.5 ms end, whose approach from above the deck still checks. Figures at tt
-   (`signoff sim ... --corner tt`, schematic ptat_ref and bjt_core): transfer -0.2459, -0.3186,
-   -0.4264 % at -40, 27, 125 C (CI on 1d6207a: -0.2473, -0.3198, -0.4274), supply 21.162 uA
-   (21.16), the four buffers' current included; channel_hold -0.319 %, hold shift 3.68 mV (3.77);
-   agreement +0.074, +0.108, +0.210 mV (the same to 1 uV); gain error -0.568 % with nog and lpf
-   extracted (-0.576); offset -1.45 uV with no mismatch. (d) The ripple_eq bench writes its
-   decks itself too (benches/ripple_eq.py): its first run with chop_seq found no compiled file,
-   and d_cosim only warned ("mismatched XSPICE/co-simulator input counts: 4/0") and ran with its
-   outputs stuck low; the deck's own check refused the run (the ripple grew over the last 1 ms).
-   Fix: ripple_eq.py writes its decks through the same inline step; that warning is now an
-   error in both deck writers, and gain, offset and ripple_eq print no figure unless rst_ana
-   fell at 240 us. ripple_eq then at ff_hot (`signoff sim ... ripple_eq --corner ff_hot`, nog,
-   lpf and ptat_ref extracted): 30.49 uVpp, approach from above (-2.2 % over the last 1 ms),
-   0.632 mV applied, 367 CPU-s; gain error at ss_hot -0.726 % (-0.732 in the CI on 1d6207a). The logic's own supply current, from
-   the flow's report_power (flow/sta.tcl; the clock at 20 kHz, rst_n, hold and hold_ph still;
-   `python3 benches/flow.py /tmp/flowtest` on 3d06c26's tree): 33.7 nA at typical (1.2 V, 25 C),
-   81.7 nA slow (1.08 V, 125 C), 48.2 nA fast (1.32 V, -40 C). Not moved to chop_seq: the model
-   bench's ccia block runs (model/runs/ccia.sp, released at 30 us in p1), which the same release
-   would lengthen from 320 us to 480 us or more, about 2,100 CPU-s over the five corners, ff at
-   1.08 V and the agreement (their 36 runs took about 103 CPU-s each in the CI on 1d6207a), and
-   whose settling extrapolation (design note 56) would have to be taken again (signoff/pending).
-65. **ptat_ref: Metal1 slots at the corners of the substrate-tie ring (M1.b, 4 errors).** The
-   ptap1 PCell's Metal1 stops 0.03 um inside its Activ, so where two ties abut at a corner of the
-   ring their Metal1 was 0.06 um apart. Fix: each tie's Metal1 drawn over its whole box, so the
-   ring is one piece of Metal1 (`signoff run signoff/ptat_ref.toml --only drc,lvs`: 0 errors,
-   LVS match). Drawn, the reference's nets carry more wiring than the estimates that went: vbp
-   115 fF (20 estimated), vn 68 (5), vs 26 (5), su 18 (2), ibias 6 (20); its DC figures moved by
-   under 0.01 % and its start-up at tt by 0.1 us (1.51 us extracted, 1.41 schematic, the cell's
-   own bench).
-66. **lpf: the schematic's rppd had the model's default ps (0.18 um); the PCell draws 0.9 um.**
-   The kit's model counts each bend as (2 weff/kappa + ps) of length, and the extraction takes
-   the drawn ps = 0.9u. Drawn with the first cut's l, each leg would have come out 1.3 % (R1),
-   1.0 % (R2) and 0.8 % (R3) longer than design note 57's, moving the poles and eating into
-   ready's 32 us margin at ss_hot (note 60). ps cannot be smaller (SalBlock and EXTBlock rules,
-   notes 36, 41). Fix: ps=0.9u on the six rppd lines and each l shortened by 0.72 b/(b+1) um
-   (54.65 to 53.95, 71.28 to 70.57, 87.92 to 87.205 um), so leff is unchanged within 0.003 %
-   (`signoff sim signoff/lpf.toml lpf --corner ss_hot --schematic`: tau 253.9 us; note 57: 254
-   us). The drawn lpf is 436.1 x 189.8 um, 0.083 mm2, some 18 % over the architecture's 0.07 mm2:
-   the rppd stripes alone take 0.069 mm2 at the narrowest pitch the PCell allows (1.4 um).
+64. **chop_seq inside ngspice (design note 45's stand-in gone from the channel decks).** The decks
+   ran the channel from bench sources in chop_seq's order (benches/include/dut_ana.inc). Now
+   chop_seq's RTL runs in Icarus inside ngspice through XSPICE's d_cosim ("ivlng"; `make cosim`
+   compiles it with a timescale, which the RTL lacks): clk, rst_n, hold and hold_ph enter through
+   adc_bridge at vdd/2, and chop, rst_ana, rst_bias and ready leave through dac_bridge into the
+   kit's sg13g2_buf_2 (chop, rst_bias, ready) and sg13g2_buf_4 (rst_ana, which fans out to the nog,
+   both choppers, the ota and the rstb inverter) on transistors, each bridge's level taken to the
+   supply as it stands (benches/include/chop_seq.inc). The channel, channel_hold and ripple_eq
+   decks include it through benches/include/dut.inc, offset and gain through
+   benches/include/seq_run.inc; the agreement bench's channel run is the channel deck. Four things
+   met on the way. (a) With an XSPICE 'A' device in the circuit ngspice lowers trtol from 7 to 1
+   for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"): the channel at tt and its
+   three temperatures took 29.6 CPU-minutes (`signoff sim signoff/chopthermo.toml channel --corner
+   tt` on the tree of 3d06c26 without its xtrtol line), about twice what it took from bench
+   sources. Fix: `set xtrtol=7` before each transient, which keeps the analog part's time-step
+   control as it was; channel_hold then took 300 CPU-s (332 s in the CI on 1d6207a). (b) The
+   agreement bench writes its own decks (model/blockruns.py): the compiled logic is found by path
+   ($ROOT, which signoff fills in for its decks), so run_deck now writes the project's includes out
+   in place with $ROOT filled in, as signoff does; the kit's cell SPICE comes from the
+   configuration's spice.include, as the command bench's sourcepath holds only the project (the
+   first agreement run stopped on "Could not find include file sg13g2_stdcell.spice"). (c) chop_seq
+   releases the analog part no earlier than its fourth rising clk edge after rst_n, 3.5 to 4.5
+   periods: offset and gain, which released at 80 us from rst_n's inverters, now take rst_n at 40
+   us (the reference has settled 25 us after the ramp), rst_bias falls at 190 us and rst_ana at 240
+   us, and every window moves by 160 us (runs of 640 us in place of 480); ripple_eq takes rst_n at
+   40 us too (release at 240 us in place of 90.2 us) and keeps its 3.5 ms end, whose approach from
+   above the deck still checks. Figures at tt (`signoff sim ... --corner tt`, schematic ptat_ref
+   and bjt_core): transfer -0.2459, -0.3186, -0.4264 % at -40, 27, 125 C (CI on 1d6207a: -0.2473,
+   -0.3198, -0.4274), supply 21.162 uA (21.16), the four buffers' current included; channel_hold
+   -0.319 %, hold shift 3.68 mV (3.77); agreement +0.074, +0.108, +0.210 mV (the same to 1 uV);
+   gain error -0.568 % with nog and lpf extracted (-0.576); offset -1.45 uV with no mismatch. (d)
+   The ripple_eq bench writes its decks itself too (benches/ripple_eq.py): its first run with
+   chop_seq found no compiled file, and d_cosim only warned ("mismatched XSPICE/co-simulator input
+   counts: 4/0") and ran with its outputs stuck low; the deck's own check refused the run (the
+   ripple grew over the last 1 ms). Fix: ripple_eq.py writes its decks through the same inline
+   step; that warning is now an error in both deck writers, and gain, offset and ripple_eq print no
+   figure unless rst_ana fell at 240 us. ripple_eq then at ff_hot (`signoff sim ... ripple_eq
+   --corner ff_hot`, nog, lpf and ptat_ref extracted): 30.49 uVpp, approach from above (-2.2 % over
+   the last 1 ms), 0.632 mV applied, 367 CPU-s; gain error at ss_hot -0.726 % (-0.732 in the CI on
+   1d6207a). The logic's own supply current, from the flow's report_power (flow/sta.tcl; the clock
+   at 20 kHz, rst_n, hold and hold_ph still; `python3 benches/flow.py /tmp/flowtest` on 3d06c26's
+   tree): 33.7 nA at typical (1.2 V, 25 C), 81.7 nA slow (1.08 V, 125 C), 48.2 nA fast (1.32 V, -40
+   C). Not moved to chop_seq: the model bench's ccia block runs (model/runs/ccia.sp, released at 30
+   us in p1), which the same release would lengthen from 320 us to 480 us or more, about 2,100
+   CPU-s over the five corners, ff at 1.08 V and the agreement (their 36 runs took about 103 CPU-s
+   each in the CI on 1d6207a), and whose settling extrapolation (design note 56) would have to be
+   taken again (signoff/pending).
+65. **ptat_ref: Metal1 slots at the corners of the substrate-tie ring (M1.b, 4 errors).** The ptap1
+   PCell's Metal1 stops 0.03 um inside its Activ, so where two ties abut at a corner of the ring
+   their Metal1 was 0.06 um apart. Fix: each tie's Metal1 drawn over its whole box, so the ring is
+   one piece of Metal1 (`signoff run signoff/ptat_ref.toml --only drc,lvs`: 0 errors, LVS match).
+   Drawn, the reference's nets carry more wiring than the estimates that went: vbp 115 fF (20
+   estimated), vn 68 (5), vs 26 (5), su 18 (2), ibias 6 (20); its DC figures moved by under 0.01 %
+   and its start-up at tt by 0.1 us (1.51 us extracted, 1.41 schematic, the cell's own bench).
+66. **lpf: the schematic's rppd had the model's default ps (0.18 um); the PCell draws 0.9 um.** The
+   kit's model counts each bend as (2 weff/kappa + ps) of length, and the extraction takes the
+   drawn ps = 0.9u. Drawn with the first cut's l, each leg would have come out 1.3 % (R1), 1.0 %
+   (R2) and 0.8 % (R3) longer than design note 57's, moving the poles and eating into ready's 32 us
+   margin at ss_hot (note 60). ps cannot be smaller (SalBlock and EXTBlock rules, notes 36, 41).
+   Fix: ps=0.9u on the six rppd lines and each l shortened by 0.72 b/(b+1) um (54.65 to 53.95,
+   71.28 to 70.57, 87.92 to 87.205 um), so leff is unchanged within 0.003 % (`signoff sim
+   signoff/lpf.toml lpf --corner ss_hot --schematic`: tau 253.9 us; note 57: 254 us). The drawn lpf
+   is 436.1 x 189.8 um, 0.083 mm2, some 18 % over the architecture's 0.07 mm2: the rppd stripes
+   alone take 0.069 mm2 at the narrowest pitch the PCell allows (1.4 um).
 67. **lpf bench: ngspice's pz found no usable poles.** `pz inp inn outp outn vol pol` on the lpf
    gave 74 poles, some in the right half-plane, then stopped with "incomplete CKTunsetup()". Fix:
-   benches/cells/lpf.sp fits 1/H = 1 + a1 s + a2 s^2 + a3 s^3 from the AC run at 100 Hz, 500 Hz
-   and 1 kHz and takes the smallest root by Newton's method: at tt tau 208.2 us on the schematic,
+   benches/cells/lpf.sp fits 1/H = 1 + a1 s + a2 s^2 + a3 s^3 from the AC run at 100 Hz, 500 Hz and
+   1 kHz and takes the smallest root by Newton's method: at tt tau 208.2 us on the schematic,
    against dev_lpf's transient fit of 209 us.
 68. **bjt_core drawn: three failures met, and its row's window.** (a) Minimum metal area at via
-   stacks: the first DRC run gave 6 x M2.d and 1 x M3.d; the kit's via_stack from Metal1 to
-   Metal3 or Metal4 draws its inner pads at 0.29 x 0.2 um, under 0.144 um2. Fix: the script
-   grows the inner pads to 0.4 x 0.4 um, as note 32 did (`signoff run signoff/bjt_core.toml
-   --only drc`: 0 errors). (b) LU.b read low: the first drawing had substrate ties only below
-   the array and below the divider, and `make rules` printed 2.1 um, because
-   scripts/layout_rules.py took the fixed npn13G2's own P+ ring, which carries no contact, as a
-   tie (as the kit's deck does); with contacted ties only the top row's collectors were about
-   45 um from one. Fix: ties along the array's centre line (a 2 um gap between rows 2 and 3, the
-   centroid kept) and above it, and the script now counts only a P+ piece that carries a
-   contact (a test case in tests/test_layout_rules.py): 11.1 um at worst (`make rules`; every
-   other drawn cell's figure unchanged). (c) The extraction loses selft=0 (design review R17):
-   Magic writes each npn13G2 with nx only, so the kit's default selft=1 returns. Fix:
-   scripts/mend_selft.py writes build/extracted_mended/bjt_core.spice with selft=0 on every
-   npn13G2 (the 32 shorted dummies are left out since design note 69), other lines unchanged,
-   and both configurations simulate it (`extracted`; it still matches the schematic).
-   `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so bjt_core.toml gives the path as a [vars] entry
-   that the Makefile's rule empties for its own extraction. At DC the row moves little (1.01997
-   unmended, 1.02005 mended, tt); the hazard is design note 4's stop in the transient, which the
-   channel decks at every corner now run on the mended core. The row, dVBE / ((kT/q) ln 8) at
-   27 C at the five corners, has its window centred on the figure that the drawn ratio 69/7
-   corrects, 10 (1 + L) / (69/7) = 1.02494 with the input loading L = 1.03 % as a divider, and
-   as wide as the tt transfer budget, +-0.5 %: 1.01982 to 1.03007. The window was first written
-   with the first-order form 10 / ((69/7)(1 - L)) = 1.0251 and its lower edge rounded up to
-   1.0200; after the schematic's run at the five corners showed 1.01987 at ff, it was rewritten
-   with the exact divider form, which moves the lower edge by 0.012 % and decides whether ff
-   passes: both forms come from the same budget, and the record says which was written first.
-   Figures (`signoff run signoff/bjt_core.toml`, extracted): 1.02005 tt, 1.02032 ss, 1.01987 ff
-   (0.005 % inside). The core thus sits 0.48 % below the ratio's centre at tt, as design note 61
-   recentred it without redrawing 69/7; the channel's transfer (-0.32 to -0.43 % at tt) shows it.
+   stacks: the first DRC run gave 6 x M2.d and 1 x M3.d; the kit's via_stack from Metal1 to Metal3
+   or Metal4 draws its inner pads at 0.29 x 0.2 um, under 0.144 um2. Fix: the script grows the
+   inner pads to 0.4 x 0.4 um, as note 32 did (`signoff run signoff/bjt_core.toml --only drc`: 0
+   errors). (b) LU.b read low: the first drawing had substrate ties only below the array and below
+   the divider, and `make rules` printed 2.1 um, because scripts/layout_rules.py took the fixed
+   npn13G2's own P+ ring, which carries no contact, as a tie (as the kit's deck does); with
+   contacted ties only the top row's collectors were about 45 um from one. Fix: ties along the
+   array's centre line (a 2 um gap between rows 2 and 3, the centroid kept) and above it, and the
+   script now counts only a P+ piece that carries a contact (a test case in
+   tests/test_layout_rules.py): 11.1 um at worst (`make rules`; every other drawn cell's figure
+   unchanged). (c) The extraction loses selft=0 (design review R17): Magic writes each npn13G2 with
+   nx only, so the kit's default selft=1 returns. Fix: scripts/mend_selft.py writes
+   build/extracted_mended/bjt_core.spice with selft=0 on every npn13G2 (the 32 shorted dummies are
+   left out since design note 69), other lines unchanged, and both configurations simulate it
+   (`extracted`; it still matches the schematic). `signoff extract` refuses a configuration whose
+   `extracted` file does not exist yet, so bjt_core.toml gives the path as a [vars] entry that the
+   Makefile's rule empties for its own extraction. At DC the row moves little (1.01997 unmended,
+   1.02005 mended, tt); the hazard is design note 4's stop in the transient, which the channel
+   decks at every corner now run on the mended core. The row, dVBE / ((kT/q) ln 8) at 27 C at the
+   five corners, has its window centred on the figure that the drawn ratio 69/7 corrects, 10 (1 +
+   L) / (69/7) = 1.02494 with the input loading L = 1.03 % as a divider, and as wide as the tt
+   transfer budget, +-0.5 %: 1.01982 to 1.03007. The window was first written with the first-order
+   form 10 / ((69/7)(1 - L)) = 1.0251 and its lower edge rounded up to 1.0200; after the
+   schematic's run at the five corners showed 1.01987 at ff, it was rewritten with the exact
+   divider form, which moves the lower edge by 0.012 % and decides whether ff passes: both forms
+   come from the same budget, and the record says which was written first. Figures (`signoff run
+   signoff/bjt_core.toml`, extracted): 1.02005 tt, 1.02032 ss, 1.01987 ff (0.005 % inside). The
+   core thus sits 0.48 % below the ratio's centre at tt, as design note 61 recentred it without
+   redrawing 69/7; the channel's transfer (-0.32 to -0.43 % at tt) shows it.
 69. **CI time with all eight cells extracted and chop_seq in the decks.** The clean clone's CI on
-   8bd4d13 passed every configuration but took 1504 s of `make test` (chopthermo 1454 s: spec
-   1201 s, faults 253 s), over the 1,500 s. Against the CI on 1d6207a (spec 951 s) the runs'
-   own times (file times of each run's deck and log, under CI's load) grew most in the start-up
-   bench (5 runs, 677 to 1245 s in all), the channel (1845 to 2307 s), gain (1180 to 1413 s, the
-   runs 640 us long now) and offset (1081 to 1350 s); the spec phase keeps all eight cores busy to
-   its end, so its time follows the CPU time. The drawn core's extraction holds the array's 32
-   dummy npn13G2 (all four terminals on vss), and ngspice evaluates each HICUM device at every
-   step. Fix: scripts/mend_selft.py leaves out the npn13G2 whose four terminals are one net (LVS
-   drops them too; bjt_core's configuration still passes LVS on the mended netlist, and with no
-   node of their own but vss they change no equation): the start-up bench at tt, both netlists
-   side by side on an idle machine, 86.3 against 77.0 CPU-s with every printed figure the same
-   (`signoff sim signoff/chopthermo.toml startup --corner tt`). The clean clone's CI with it:
-   see the README.
-
+   8bd4d13 passed every configuration but took 1504 s of `make test` (chopthermo 1454 s: spec 1201
+   s, faults 253 s), over the 1,500 s. Against the CI on 1d6207a (spec 951 s) the runs' own times
+   (file times of each run's deck and log, under CI's load) grew most in the start-up bench (5
+   runs, 677 to 1245 s in all), the channel (1845 to 2307 s), gain (1180 to 1413 s, the runs 640 us
+   long now) and offset (1081 to 1350 s); the spec phase keeps all eight cores busy to its end, so
+   its time follows the CPU time. The drawn core's extraction holds the array's 32 dummy npn13G2
+   (all four terminals on vss), and ngspice evaluates each HICUM device at every step. Fix:
+   scripts/mend_selft.py leaves out the npn13G2 whose four terminals are one net (LVS drops them
+   too; bjt_core's configuration still passes LVS on the mended netlist, and with no node of their
+   own but vss they change no equation): the start-up bench at tt, both netlists side by side on an
+   idle machine, 86.3 against 77.0 CPU-s with every printed figure the same (`signoff sim
+   signoff/chopthermo.toml startup --corner tt`). The clean clone's CI with it: see the README.
