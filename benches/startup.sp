@@ -39,7 +39,9 @@ BTK tk 0 V=temper+273.15  ; run temperature in kelvin, for the ideal dVBE only
 let settle_us = 999
 let iref_ua = 0
 save i(VMI) i(VMC) i(VMR) i(VSUP) v(vbe1) v(vbe8) v(ibias) v(vbp) v(vdd) v(tk)
-tran 10n 150u 0 20n
+* largest step 100 ns: settle_us is resolved to a step, a fiftieth of a percent of the 50 us
+* limit (20 ns before design note 69: at tt 1.17 us against 1.13 us now, the averages the same)
+tran 10n 150u 0 100n
 let ii = i(VMI)
 let ic = i(VMC)
 let np = length(ii)

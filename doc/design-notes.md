@@ -821,4 +821,12 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    too; bjt_core's configuration still passes LVS on the mended netlist, and with no node of their
    own but vss they change no equation): the start-up bench at tt, both netlists side by side on an
    idle machine, 86.3 against 77.0 CPU-s with every printed figure the same (`signoff sim
-   signoff/chopthermo.toml startup --corner tt`). The clean clone's CI with it: see the README.
+   signoff/chopthermo.toml startup --corner tt`). The clean clone's CI on d26e533 with it took
+   1444 s (spec 1183 s, faults 210 s): within the 1,500 s, but by less than the spread between
+   runs (1199 to 1345 s for one tree before). Second fix: the start-up bench's largest step, 20 ns
+   over its 150 us, became 100 ns; settle_us is resolved to a step, a fiftieth of a percent of the
+   row's 50 us, and moved from 1.17 to 1.13 us at tt, 0.45 to 0.47 at ss_cold and 1.65 to 1.60 at
+   ff_cold, with iref, the core's current, dVBE and the supply current the same to the printed
+   digit (`signoff sim signoff/chopthermo.toml startup --corner tt,ss_cold,ff_cold`: three runs
+   in 61 CPU-s, about a quarter of what they took). The clean clone's CI with both: see the
+   README.
