@@ -114,59 +114,64 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 
 ## Results
 
-Figures from the clean clone's `.ci/run` on commit 0f48c84 (`signoff run
-signoff/chopthermo.toml`, 2026-12-25 12:40, five corners; doc/results.md lists every run and
+Figures from the clean clone's `.ci/run` on commit 6368b35 (`signoff run
+signoff/chopthermo.toml`, 2026-12-25 17:03, five corners; doc/results.md lists every run and
 figure; the datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row
-the four drawn cells (chopper, cap_array, ota_core, ota_cms) are their extracted layouts
-(capacitance only); the reference, the bipolar core, the phase generator and the filter are
-schematic, so the status column of doc/results.md says "met on the schematic". The model rows
-are the real-number model's, with parameters from block runs on the same netlists. After that
-run, design note 63 turned the model's core sweep round (downwards from 127 C); at the ss
-corners it moved the nonlinearity to 0.143 C (ss_cold) and 0.141 C (ss_hot) and the dVBE
-table's largest second difference to 0.208 uV (`signoff sim signoff/chopthermo.toml model
---corner ss_cold`, `--corner ss_hot` on commit e738557); the other corners' tables agree within
-0.03 uV.
+all eight drawn cells are their extracted layouts (capacitance only; the core's npn13G2 with
+selft=0 put back), and chop_seq runs inside ngspice with the kit's buffers at its outputs; as
+those buffers are kit cells with no drawn layout of the project's, the status column of
+doc/results.md says "met on the schematic" for the decks that hold them. The model rows are the
+real-number model's, with parameters from block runs on the same extracted netlists.
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | -0.427 % | tt, 125 C (-0.320 % at 27 C, -0.247 % at -40 C) | drawn cells extracted |
-| transfer at every corner | within +-2 % | -0.559 % | ss_hot (-0.126 % to -0.362 % at the others) | drawn cells extracted |
-| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | -0.319 % | tt | drawn cells extracted |
-| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the logic's own current not in it) | drawn cells extracted |
-| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | -30.6 uV | tt, 30 fixed-seed samples (stretch missed by 0.6 uV) | drawn cells extracted |
-| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.732 % | ss_hot (-0.644 % over 30 mismatch samples) | drawn cells extracted |
-| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.4 over 5 mismatch samples) | drawn cells extracted |
-| CMFB phase margin | at least 55 deg | 76.0 deg | ff_cold (77.7 over 5 mismatch samples) | drawn cells extracted |
-| PTAT reference settling after a 10 us ramp | at most 50 us | 1.63 us | ff_cold | schematic (ota_core extracted as the load) |
-| ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 62.5 uVpp | ff_cold | model (transistor run at ff_hot on the approach to the equilibrium: 30.5 uVpp, project row) |
-| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.153 C | ff_hot and ff_cold (0.063 C tt, 0.142 C ss_cold, 0.141 C ss_hot, 0.149 C at ff and 1.08 V; stretch missed at ff_hot and ff_cold: design note 61) | model |
-| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.210 mV | tt, 125 C (+0.108 mV at 27 C, +0.074 mV at -40 C) | model and drawn cells extracted |
-| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.469 uV | ss_cold | schematic core |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | -0.425 % | tt, 125 C (-0.314 % at 27 C, -0.241 % at -40 C) | all cells extracted, chop_seq in ngspice |
+| transfer at every corner | within +-2 % | -0.558 % | ss_hot (-0.120 % to -0.355 % at the others) | all cells extracted, chop_seq in ngspice |
+| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | -0.313 % | tt | all cells extracted, chop_seq in ngspice |
+| supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the four output buffers in it; the logic's own 33.7 nA at typical from the flow's power report is not) | all cells extracted, chop_seq in ngspice |
+| input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | -34.0 uV | tt, 30 fixed-seed samples (stretch missed) | all cells extracted, chop_seq in ngspice |
+| closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.726 % | ss_hot (-0.628 % over 30 mismatch samples) | all cells extracted, chop_seq in ngspice |
+| OTA phase margin, choppers held in either phase | at least 55 deg | 90.2 deg | ss_cold (90.4 over 5 mismatch samples) | all cells extracted |
+| CMFB phase margin | at least 55 deg | 76.0 deg | ff_cold (77.8 over 5 mismatch samples) | all cells extracted |
+| PTAT reference settling after a 10 us ramp | at most 50 us | 1.60 us | ff_cold (1.13 us tt; the bench's largest step 100 ns, design note 69) | all cells extracted |
+| ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 62.1 uVpp | ff_cold | model (transistor run at ff_hot on the approach to the equilibrium: 30.5 uVpp, project row) |
+| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.158 C | ff_hot and ff_cold (0.067 C tt, 0.144 C ss_cold, 0.143 C ss_hot, 0.155 C at ff and 1.08 V; stretch missed at ff: design note 61) | model |
+| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.206 mV | tt, 125 C (+0.105 mV at 27 C, +0.074 mV at -40 C) | model and all cells extracted |
+| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.208 uV | ss_cold and ss_hot | extracted core |
 | logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.125 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
 Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI) the channel's
 nonlinearity stays within the row: |mean| + 3 sigma 0.218 C, schematic core through the ccia's
-tables of `make bench B=model C=tt`, both on commit 1d8d592 (design note 61; the datasheet).
-The ccia's closed-loop gain over -40 to 125 C (the model bench's tables) is flat within
-0.017 % of its mean at tt, 0.022 % at ff and 0.032 % at ss, against a design budget of 0.03 %
-(signoff/pending, ccia_gain_flat).
+tables of `make bench B=model C=tt`, both on commit 1d8d592 (design note 61; the datasheet; not
+rerun on the drawn core). The ccia's closed-loop gain over -40 to 125 C (the model bench's
+tables in the same CI run) is flat within 0.019 % of its mean at tt, 0.024 % at ff and 0.036 %
+at ss, against a design budget of 0.03 % (signoff/pending, ccia_gain_flat).
 The drawn cells in their own configurations, extracted, worst of five corners
 (the same CI run):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|
+| ptat_ref | PTAT unit current at 27 C; its slope | 0.68 to 1.33 uA; 0.27 to 0.40 %/K | 0.859 uA (1.001 tt, 1.173 ff); 0.362 %/K | ss; ff | 120.3 x 44.1 um |
+| bjt_core | dVBE / ((kT/q) ln 8) at 27 C | 1.01982 to 1.03007 | 1.01987 (1.02005 tt, 1.02032 ss) | ff | 172.4 x 229.3 um |
+| nog | dead time, both ways | 5 to 50 ns | 9.58 ns (24.20 ns at ss_hot) | ff_cold | 61.8 x 11.7 um |
 | chopper | on-resistance of one gate, 0.15 to 1.0 V, n-wells at vdd (as CHfb) | at most 37 kOhm | 29.06 kOhm (9.03 kOhm wired as CHin) | ss_cold | 15.3 x 23.6 um |
 | cap_array | Cin/Cfb against 69/7 as each virtual ground sees it | within +-0.3 % | +0.050 % | ff_cold | 95.4 x 186.9 um |
 | ota_core | open-loop DC gain | at least 86 dB | 92.85 dB | ff_hot (104.65 dB best) | 481.9 x 285.9 um |
 | ota_cms | CM sense error, outputs 0.72 V apart | within +-5 mV | -0.0002 mV | ss_hot | 119.4 x 120.5 um |
+| lpf | lowest pole, 2 pF per output | 618 to 1059 Hz | 625.2 Hz (935.1 Hz at ff_cold) | ss_hot | 436.1 x 189.8 um |
 
-Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`. The crossings of
-the specification's ranges (doc/crossings.md, outside CI; the page names its run) give every
-block's shortest bench and the model bench their figures. The four planted faults are caught:
-CHfb's phases swapped (gain row, -99.2 % at ff_hot), the curvature sink's tap from the wrong
-end of its divider (the model's nonlinearity row, 1.32 C at ss_cold), rst_bias released with
-rst_ana (logic bench, 11 failures), cap_array's row-0 top plates open (LVS).
+Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`; `make rules`
+measures LU.b (contacted substrate ties only) and the wide-metal spacing on each GDS. The core's
+row sits 0.005 % inside its window at ff: the core, recentred in design note 61 without
+redrawing 69/7, uses almost all of the tt transfer budget by itself (design note 68). The
+crossings of the specification's ranges (doc/crossings.md, outside CI, run on commit e738557
+with four cells drawn and chop_seq's sequence from bench sources; not rerun) give every block's
+shortest bench and the model bench their figures. The four planted faults are caught: CHfb's
+phases swapped (gain row, -99.2 % at ff_hot), the curvature sink's tap from the wrong end of its
+divider, in the schematic and the drawn core alike (the model's nonlinearity row, 1.32 C at
+ss_cold), rst_bias released with rst_ana (logic bench, 11 failures), cap_array's row-0 top
+plates open (LVS).
 
 ## Use
 
@@ -185,10 +190,12 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the crossings of the specification's ranges, the model bench first (outside CI, about 20 minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
-A clean clone's `.ci/run` on 8 cores (commit 0f48c84, empty HOME, bare PATH, five corners) took
-1345 s in `make test`: cap_array 8 s, chopper 7 s, chopthermo 1282 s (spec 1088 s, faults
-193 s), ota_cms 12 s, ota_core 9 s; within the 1,500 s that the project allows it (design notes
-50, 52, 58, 62: the stability bench's operating points now converge from the last one).
+A clean clone's `.ci/run` on 8 cores (commit 6368b35, empty HOME, bare PATH, five corners) took
+1351 s in `make test`: chopthermo 1308 s (spec 1094 s, faults 213 s), with the cells' own
+configurations run beside it (bjt_core 7 s, cap_array 9, chopper 15, lpf 9, nog 19, ota_cms
+24, ota_core 17, ptat_ref 11 s); within the 1,500 s that the project allows it (design notes 50,
+52, 58, 62, 69: the core's shorted dummies left out of its mended netlist, the start-up bench's
+step).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each

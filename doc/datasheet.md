@@ -23,7 +23,7 @@ Every figure says what it was simulated on and which run gave it:
   as the macro is not drawn.
 
 The specification table is filled from the whole sign-off run of a clean clone's CI (`signoff run
-signoff/chopthermo.toml` in `make test`, commit 0f48c84, 2026-12-25 12:40, five corners;
+signoff/chopthermo.toml` in `make test`, commit 6368b35, 2026-12-25 17:03, five corners;
 doc/results.md lists every run). The characterisation figures below come from development decks
 (benches/dev/dev_ds_channel.sp, dev_ds_zout.sp, dev_noise.sp) run outside CI through
 `signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes), on commit f3a76fa
@@ -109,8 +109,8 @@ design note 66). The macro that places them and chop_seq is not drawn yet.
 
 While held (hold high), the output moves by the OTA's offset over the feedback factor (design
 review R9): the hold case of the channel bench (`channel_hold tt`, choppers held in p2 for six
-periods, drawn cells extracted; sign-off run of commit 0f48c84) saw the OTA output move by
-3.68 mV, about 2.1 C once it reaches the filter output; ready is low for that reason, and when
+periods, all cells extracted, chop_seq in ngspice with hold from its pin; sign-off run of commit
+6368b35) saw the OTA output move by 3.65 mV, about 2.1 C once it reaches the filter output; ready is low for that reason, and when
 hold falls chop_seq runs the whole reset sequence again before counting ready anew (second
 review S2; the transfer afterwards is a row of the table below).
 
@@ -185,7 +185,7 @@ core alone 0.308 C (mean 0.124 C: its nominal bow is deliberate, above). The cci
 the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
-from the CSV files of the model bench in the clean clone's sign-off run (commit 0f48c84): the
+from the CSV files of the model bench in the clean clone's sign-off run (commit 6368b35): the
 transfer and the nonlinearity at ff_hot (the worst corner for it), the ripple at ff_cold (the
 worst corner for it):
 
@@ -198,41 +198,40 @@ worst corner for it):
 Limits from signoff/chopthermo.limits.toml (the specification's rows, locked) and the project's
 own rows from signoff/chopthermo.toml. Each figure comes from the whole sign-off run, which also
 names the corner or sample where the worst case fell. Rows marked stretch are printed and gate
-nothing. After that run, design note 63 turned the model's core sweep round (downwards from
-127 C): at the ss corners the nonlinearity became 0.143 C (ss_cold) and 0.141 C (ss_hot) and
-the dVBE table's largest second difference 0.208 uV (`signoff sim signoff/chopthermo.toml model
---corner ss_cold`, `--corner ss_hot` on commit e738557); the other corners' tables agree within
-0.03 uV.
+nothing. "All cells extracted" means the eight drawn cells as their extracted layouts, the
+core's with selft=0 put back; "chop_seq in ngspice" means its RTL in Icarus through d_cosim with
+the kit's buffers on transistors at its outputs (the sign-off's status reads "met on the
+schematic" for those decks, as the buffers are kit cells with no drawn layout of the project's).
 
 | row | limit | figure | tag (what the row is simulated on) |
 |---|---|---|---|
-| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | -0.427 % worst (tt, 125 C; -0.320 % at 27 C, -0.247 % at -40 C) | transistors: drawn cells extracted, others schematic (bench channel) |
-| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | -0.559 % worst (ss_hot; -0.362 % ss_cold, -0.304 % ff_hot, -0.126 % ff_cold) | transistors: drawn cells extracted, others schematic (bench channel) |
-| Supply current, averaged over whole chopping periods (tt) | at most 40 uA | 21.16 uA (analog channel; the logic's own current not included, design note 45) | transistors: drawn cells extracted, others schematic (bench channel) |
-| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | -30.6 uV (\|mean\| + 3 sigma; samples from -30.6 to +27.3 uV) | transistors: drawn cells extracted, others schematic (bench offset) |
-| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | -0.732 % worst (ss_hot) | transistors: drawn cells extracted, others schematic (bench gain) |
-| OTA phase margin in the closed loop, choppers held in either phase | at least 55 deg | 90.2 deg worst (ss_cold) | transistors: drawn cells extracted, others schematic (bench stability) |
-| Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | 76.0 deg worst (ff_cold) | transistors: drawn cells extracted, others schematic (bench stability) |
-| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | 1.63 us worst (ff_cold) | transistors: schematic reference, extracted ota as its load (bench startup) |
-| Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | 62.5 uVpp worst (ff_cold; 27.9 tt, 19.1 ss_cold, 12.3 ss_hot, 49.9 ff_hot) | model, on the extracted OTA's output ripple |
-| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.153 C worst (ff_hot; 0.063 tt, 0.142 ss_cold, 0.141 ss_hot, 0.153 ff_cold) | model |
-| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.108 mV (model 536.23 mV, transistors 536.13 mV, 27 C) | model and transistors (bench agreement) |
-| Residual input-referred offset, stretch | -30 to +30 uV | -30.6 uV: missed by 0.6 uV (33.7 uV before design note 61, design note 54) | as the offset row |
-| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.153 C: missed at ff_hot and ff_cold, met at tt, ss_cold and ss_hot (design note 61) | model |
+| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | -0.425 % worst (tt, 125 C; -0.314 % at 27 C, -0.241 % at -40 C) | transistors: all cells extracted, chop_seq in ngspice (bench channel) |
+| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | -0.558 % worst (ss_hot; -0.355 % ss_cold, -0.301 % ff_hot, -0.120 % ff_cold) | transistors: all cells extracted, chop_seq in ngspice (bench channel) |
+| Supply current, averaged over whole chopping periods (tt) | at most 40 uA | 21.16 uA (the analog channel and chop_seq's four output buffers; the logic's own 33.7 nA at typical, from the flow's power report, on top) | transistors: all cells extracted, chop_seq in ngspice (bench channel); the logic's current from the flow bench |
+| Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | -34.0 uV (\|mean\| + 3 sigma; samples from -26.9 to +15.7 uV) | transistors: all cells extracted, chop_seq in ngspice (bench offset) |
+| Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | -0.726 % worst (ss_hot) | transistors: all cells extracted, chop_seq in ngspice (bench gain) |
+| OTA phase margin in the closed loop, choppers held in either phase | at least 55 deg | 90.2 deg worst (ss_cold) | transistors: all cells extracted, phases held (bench stability) |
+| Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | 76.0 deg worst (ff_cold) | transistors: all cells extracted, phases held (bench stability) |
+| PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | 1.60 us worst (ff_cold; 1.13 tt, 0.47 ss_cold, 0.41 ss_hot, 0.94 ff_hot; largest step 100 ns, design note 69) | transistors: extracted reference, core and ota (bench startup) |
+| Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | 62.1 uVpp worst (ff_cold; 27.7 tt, 19.0 ss_cold, 12.2 ss_hot, 49.6 ff_hot) | model, on the extracted OTA's output ripple |
+| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.158 C worst (ff_hot and ff_cold; 0.067 tt, 0.144 ss_cold, 0.143 ss_hot) | model |
+| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.105 mV (model 536.26 mV, transistors 536.16 mV, 27 C) | model and transistors (bench agreement) |
+| Residual input-referred offset, stretch | -30 to +30 uV | -34.0 uV: missed (30.6 uV with four cells drawn, design note 61) | as the offset row |
+| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.158 C: missed at ff_hot and ff_cold, met at tt, ss_cold and ss_hot (design note 61) | model |
 | Self-checking bench of the logic around the channel model: failed checks | 0 | 0 | chop_seq RTL with the model (Icarus) |
 | Reset test in Icarus: outputs unknown after reset | 0 | 0 (RTL and synthesised netlist) | chop_seq RTL (Icarus) |
 | Worst setup slack at the slow corner, 5 % derate | at least 0 ns | 24999 ns (50 us clock) | chop_seq through the kit's stock OpenROAD flow |
 | Worst hold slack at the fast corner, 5 % derate | at least 0 ns | 0.125 ns | chop_seq through the kit's stock OpenROAD flow |
 | Routing and DRC violations after the stock flow | 0 | 0 | chop_seq through the kit's stock OpenROAD flow |
-| Filter-output ripple on the approach to the pseudo-resistor equilibrium from above, 0.63 mV OTA offset, 3.5 ms from release, ff_hot (project row, second review S1) | at most 90 uV | 30.5 uVpp, still falling by 3.1 % over the last 1 ms (OTA square wave 19.3 mVpp, against the model equation's 27.5; 29.8 uVpp and 18.85 mVpp at 8 ms, design note 58) | transistors: drawn cells extracted, others schematic (bench ripple_eq) |
+| Filter-output ripple on the approach to the pseudo-resistor equilibrium from above, 0.63 mV OTA offset, 3.5 ms from release, ff_hot (project row, second review S1) | at most 90 uV | 30.5 uVpp, still falling by 2.5 % over the last 1 ms (OTA square wave 19.4 mVpp, against the model equation's 27.5 at ff_hot; released at 240 us by chop_seq; 29.8 uVpp and 18.85 mVpp at 8 ms with the release at 90 us from bench sources, design note 58) | transistors: all cells extracted, chop_seq in ngspice (bench ripple_eq) |
 | Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | 0.632 mV | transistors: extracted ota (bench ripple_eq) |
-| Model against extracted transistors at -40 C and at 125 C, tt (project rows) | -0.36 to +0.36 mV | +0.074 mV at -40 C, +0.210 mV at 125 C (design note 56) | model and transistors (bench agreement) |
-| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | -0.319 % | transistors: drawn cells extracted, others schematic (bench channel_hold) |
-| Temperature nonlinearity after a two-point trim at ff and 1.08 V, ff_hot's passives and temperature (project row; its stretch row 0.15 C) | at most 0.3 C | 0.149 C (stretch met) | model |
-| Largest second difference of the model's dVBE table in 1 C steps (project row) | at most 1 uV | 0.469 uV worst (ss_cold) | schematic core (the model bench's core run) |
-| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | -0.644 % worst (sample 3) | transistors: drawn cells extracted, others schematic (bench gain) |
-| OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 90.4 deg worst (sample 4) | transistors: drawn cells extracted, others schematic (bench stability) |
-| CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 77.7 deg worst (sample 5) | transistors: drawn cells extracted, others schematic (bench stability) |
+| Model against extracted transistors at -40 C and at 125 C, tt (project rows) | -0.36 to +0.36 mV | +0.074 mV at -40 C, +0.206 mV at 125 C (design note 56) | model and transistors (bench agreement) |
+| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | -0.313 % | transistors: all cells extracted, chop_seq in ngspice, hold from the bench's hold pin (bench channel_hold) |
+| Temperature nonlinearity after a two-point trim at ff and 1.08 V, ff_hot's passives and temperature (project row; its stretch row 0.15 C) | at most 0.3 C | 0.155 C (stretch missed) | model |
+| Largest second difference of the model's dVBE table in 1 C steps (project row) | at most 1 uV | 0.208 uV worst (ss_cold and ss_hot) | extracted core (the model bench's core run) |
+| Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | -0.628 % worst (sample 27) | transistors: all cells extracted, chop_seq in ngspice (bench gain) |
+| OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 90.4 deg worst (sample 2) | transistors: all cells extracted, phases held (bench stability) |
+| CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 77.8 deg worst (sample 4) | transistors: all cells extracted, phases held (bench stability) |
 
 ## The model
 
@@ -241,34 +240,36 @@ closed loop's time constant after the release, plus the OTA output's ripple (the
 one period from a ccia run and the equilibrium square wave of the 3-sigma offset, A = Vos x GBW
 x T/2, second review S1), then three real poles and the output loading. The logic in it is
 rtl/chop_seq.sv as written. Parameters per corner, from the model bench's own block runs in the
-sign-off run of commit 0f48c84 (drawn cells extracted; the ccia runs' chop average with the
-lpf's charging extrapolated out, 138 to 230 uV of OTA output taken at the corners'
-temperatures, design note 56):
+sign-off run of commit 6368b35 (all eight cells extracted; the ccia runs' chop average with
+the lpf's charging extrapolated out, 134 to 220 uV of OTA output taken at the corners'
+temperatures, design note 56; their clock and reset still from the bench, signoff/pending):
 
 | corner | G at the corner's temperature | Voff | GBW (fc / beta) | equilibrium square wave | lowest filter pole | nonlinearity | ripple |
 |---|---|---|---|---|---|---|---|
-| tt (27 C) | 9.759 | -0.007 mV | 238.7 kHz | 23.6 mVpp | 764 Hz | 0.063 C | 27.9 uVpp |
-| ss_cold (-40 C) | 9.740 | -0.016 mV | 222.5 kHz | 22.0 mVpp | 646 Hz | 0.142 C | 19.0 uVpp |
-| ss_hot (125 C) | 9.737 | +0.101 mV | 189.0 kHz | 18.7 mVpp | 626 Hz | 0.141 C | 12.3 uVpp |
-| ff_hot (125 C) | 9.779 | +0.057 mV | 277.8 kHz | 27.5 mVpp | 909 Hz | 0.153 C | 49.9 uVpp |
-| ff_cold (-40 C) | 9.784 | -0.004 mV | 299.7 kHz | 29.7 mVpp | 937 Hz | 0.153 C | 62.5 uVpp |
-| ff_hot at 1.08 V (125 C) | 9.775 | +0.065 mV | 267.9 kHz | 26.5 mVpp | 909 Hz | 0.149 C | 48.5 uVpp |
+| tt (27 C) | 9.760 | -0.009 mV | 238.7 kHz | 23.6 mVpp | 762 Hz | 0.067 C | 27.7 uVpp |
+| ss_cold (-40 C) | 9.741 | -0.018 mV | 222.5 kHz | 22.0 mVpp | 645 Hz | 0.144 C | 19.0 uVpp |
+| ss_hot (125 C) | 9.737 | +0.106 mV | 189.0 kHz | 18.7 mVpp | 625 Hz | 0.143 C | 12.2 uVpp |
+| ff_hot (125 C) | 9.780 | +0.055 mV | 277.8 kHz | 27.5 mVpp | 908 Hz | 0.158 C | 49.6 uVpp |
+| ff_cold (-40 C) | 9.784 | -0.005 mV | 299.7 kHz | 29.7 mVpp | 936 Hz | 0.158 C | 62.1 uVpp |
+| ff_hot at 1.08 V (125 C) | 9.775 | +0.060 mV | 267.9 kHz | 26.5 mVpp | 908 Hz | 0.155 C | 48.1 uVpp |
 
 The equilibrium cannot be reached in a run at four corners (Rps x Ctot is 0.4 s and more), so
 the model takes the square wave from the equation at every corner; the transistor run at ff_hot
-(bench ripple_eq, 3.5 ms on the approach from above, design note 58) gave 19.3 mVpp against the
-equation's 27.5 mVpp and 30.5 uVpp at the filter output against the model's 49.9 uVpp: the
+(bench ripple_eq, 3.5 ms on the approach from above, design note 58) gave 19.4 mVpp against the
+equation's 27.5 mVpp and 30.5 uVpp at the filter output against the model's 49.6 uVpp: the
 equation bounds it. The nonlinearity is what is left of two bows set against each other: at
 slow process and 1.08 V, G dips by about 0.04 % in the middle of the range (0.07 % before CHin's
 wells went onto its inputs, design notes 59 and 61), and the core's dVBE, set past its own
 flattest point, bows the other way by 0.11 C at tt (design notes 51, 61); at fast process G
-falls nearly linearly with temperature (within 0.022 % of its mean), so the core's bow is what
-is left there. The gain tables' largest deviation from their mean is 0.017 % at tt, 0.032 % at
-ss and 0.022 % at ff, against the design budget of 0.03 % (signoff/pending, ccia_gain_flat).
+falls nearly linearly with temperature (within 0.024 % of its mean), so the core's bow is what
+is left there. The gain tables' largest deviation from their mean is 0.019 % at tt, 0.036 % at
+ss and 0.024 % at ff (0.026 % at ff and 1.08 V), against the design budget of 0.03 %
+(signoff/pending, ccia_gain_flat).
 
-Each drawn cell also has its own configuration (signoff/chopper.toml, cap_array.toml,
-ota_core.toml, ota_cms.toml) with zero DRC errors, an LVS match and one row on the cell alone;
-doc/results.md lists their figures.
+Each drawn cell also has its own configuration (signoff/ptat_ref.toml, bjt_core.toml,
+nog.toml, chopper.toml, cap_array.toml, ota_core.toml, ota_cms.toml, lpf.toml) with zero DRC
+errors, an LVS match and its rows on the cell alone; the README's table of the drawn cells
+gives their figures from the same CI run.
 
 ## Sensitivity to the supply
 

@@ -828,5 +828,6 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    row's 50 us, and moved from 1.17 to 1.13 us at tt, 0.45 to 0.47 at ss_cold and 1.65 to 1.60 at
    ff_cold, with iref, the core's current, dVBE and the supply current the same to the printed
    digit (`signoff sim signoff/chopthermo.toml startup --corner tt,ss_cold,ff_cold`: three runs
-   in 61 CPU-s, about a quarter of what they took). The clean clone's CI with both: see the
-   README.
+   in 61 CPU-s, about a quarter of what they took). The clean clone's CI on 6368b35 with both: 1351
+   s of make test (spec 1094 s, faults 213 s), every printed figure but settle_us the same as on
+   d26e533.
