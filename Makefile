@@ -98,7 +98,7 @@ core-mismatch: check-tools build/dev.toml
 	signoff sim build/dev.toml dev_core_mc --corner tt --samples 2
 	python3 benches/dev/core_mc_summary.py
 
-crossings: check-tools layout
+crossings: check-tools layout cosim
 	python3 scripts/crossings.py --jobs 3
 
 pending:

@@ -26,15 +26,17 @@ BENCHES = [
     ("model (whole channel)", "signoff/chopthermo.toml", "model",
      ["inl_c", "ripple_uvpp", "dvbe_d2_uv", "gain", "gbw_khz"]),
     ("ptat_ref, bjt_core", "signoff/chopthermo.toml", "startup", ["settle_us", "iref_ua", "dvbe_mv"]),
+    ("ptat_ref", "signoff/ptat_ref.toml", "ptat_ref", ["i_27_ua", "slope_pct_k"]),
+    ("bjt_core", "signoff/bjt_core.toml", "bjt_core", ["dvbe_ratio"]),
     ("bjt_core", "signoff/chopthermo.toml", "dev_ref_temp", ["inl_2pt_c", "ratio_min", "ratio_max"]),
-    ("nog", "signoff/chopthermo.toml", "dev_nog", ["dead_min_ns", "dead_max_ns", "edge_max_ns"]),
+    ("nog", "signoff/nog.toml", "nog", ["dead_min_ns", "dead_max_ns", "edge_max_ns"]),
     ("chopper", "signoff/chopper.toml", "chopper", ["ron_ss_max_kohm", "ratio"]),
     ("cap_array", "signoff/cap_array.toml", "cap_array", ["ratio_err_pct"]),
     ("ota_core", "signoff/ota_core.toml", "ota_core", ["a0_db"]),
     ("ota_cms", "signoff/ota_cms.toml", "ota_cms", ["sense_err_mv", "dm_to_cm_mv"]),
     ("ccia (ota in the loop)", "signoff/chopthermo.toml", "stability", ["pm_deg", "cmfb_pm_deg"]),
     ("ccia", "signoff/chopthermo.toml", "gain", ["error_pct"]),
-    ("lpf", "signoff/chopthermo.toml", "dev_lpf", ["h20k", "settle12_ms"]),
+    ("lpf", "signoff/lpf.toml", "lpf", ["f_pole_hz", "h20k"]),
 ]
 
 SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
