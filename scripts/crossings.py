@@ -13,6 +13,7 @@ table as such: it is never left out.
 import argparse
 import concurrent.futures as cf
 import datetime
+import glob
 import os
 import re
 import subprocess
@@ -20,7 +21,8 @@ import sys
 
 CROSSINGS_TOML = "signoff/include/crossings.toml"
 
-# block, configuration, bench, the figures the table shows (the run prints more)
+# block, configuration, bench, the figures the table shows (the run prints more), and any more
+# arguments of signoff sim
 BENCHES = [
     # the model bench first: its block runs are the longest (about 5 CPU minutes a crossing)
     ("model (whole channel)", "signoff/chopthermo.toml", "model",
@@ -28,7 +30,10 @@ BENCHES = [
     ("ptat_ref, bjt_core", "signoff/chopthermo.toml", "startup", ["settle_us", "iref_ua", "dvbe_mv"]),
     ("ptat_ref", "signoff/ptat_ref.toml", "ptat_ref", ["i_27_ua", "slope_pct_k"]),
     ("bjt_core", "signoff/bjt_core.toml", "bjt_core", ["dvbe_ratio"]),
-    ("bjt_core", "signoff/chopthermo.toml", "dev_ref_temp", ["inl_2pt_c", "ratio_min", "ratio_max"]),
+    # the core's own bow over temperature: its deck probes the sink's devices by their schematic
+    # names, which the drawn core's extraction does not keep, so it runs on the schematic
+    ("bjt_core (schematic)", "signoff/chopthermo.toml", "dev_ref_temp",
+     ["inl_2pt_c", "ratio_min", "ratio_max"], ["--schematic"]),
     ("nog", "signoff/nog.toml", "nog", ["dead_min_ns", "dead_max_ns", "edge_max_ns"]),
     ("chopper", "signoff/chopper.toml", "chopper", ["ron_ss_max_kohm", "ratio"]),
     ("cap_array", "signoff/cap_array.toml", "cap_array", ["ratio_err_pct"]),
@@ -68,18 +73,22 @@ def config_for(config, bench, crossing):
     return path
 
 
-def run(block, config, bench, figures, crossing):
+def run(block, config, bench, figures, crossing, extra=()):
     if not os.path.exists(config):
         return dict(block=block, bench=bench, crossing=crossing, values={},
                     rows=["no configuration %s" % config], kind="", ok=False)
     cfg = config_for(config, bench, crossing)
-    p = subprocess.run(["signoff", "sim", cfg, bench, "--corner", crossing, "--samples", "0"],
-                       capture_output=True, text=True)
+    p = subprocess.run(["signoff", "sim", cfg, bench, "--corner", crossing, "--samples", "0",
+                        *extra], capture_output=True, text=True)
     out = p.stdout + p.stderr
     values, rows, kind = {}, [], ""
     # the figures as the run printed them (the summary line is cut short for long benches)
     folder = "build/signoff/%s.sim.%s/spec/%s/%s" % (os.path.splitext(os.path.basename(cfg))[0],
                                                      bench, bench, crossing)
+    # a row with 'at' (bjt_core's, at 27 C) runs in CROSSING_temp_T
+    if not os.path.isdir(folder):
+        at = sorted(glob.glob(folder + "_*"))
+        folder = at[0] if len(at) == 1 else folder
     for log in ("run.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.exists(path):
@@ -117,7 +126,8 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    jobs = [(b, c, n, f, x) for (b, c, n, f) in BENCHES for x in crossings]
+    jobs = [(e[0], e[1], e[2], e[3], x, tuple(e[4]) if len(e) > 4 else ()) for e in BENCHES
+            for x in crossings]
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
         results = list(ex.map(lambda j: run(*j), jobs))
     bad = [r for r in results if not r["ok"]]
