@@ -165,9 +165,12 @@ Each has zero DRC errors and an LVS match in `signoff run signoff/CELL.toml`; `m
 measures LU.b (contacted substrate ties only) and the wide-metal spacing on each GDS. The core's
 row sits 0.005 % inside its window at ff: the core, recentred in design note 61 without
 redrawing 69/7, uses almost all of the tt transfer budget by itself (design note 68). The
-crossings of the specification's ranges (doc/crossings.md, outside CI, run on commit e738557
-with four cells drawn and chop_seq's sequence from bench sources; not rerun) give every block's
-shortest bench and the model bench their figures. The four planted faults are caught: CHfb's
+crossings of the specification's ranges (doc/crossings.md, `make crossings` outside CI, on
+commit e826801, its own page of the run before being the one uncommitted change) give every
+block's shortest bench and the model bench their figures: every run gave its figures; no row
+is missed there but the nonlinearity's stretch at x_ff_hot_lo (0.155 C, as at ff and 1.08 V)
+and the drawn core's own row at three crossings with best-case HBT parameters (1.01963 against
+1.01982; signoff/pending, bjt_core_ratio_crossings). The four planted faults are caught: CHfb's
 phases swapped (gain row, -99.2 % at ff_hot), the curvature sink's tap from the wrong end of its
 divider, in the schematic and the drawn core alike (the model's nonlinearity row, 1.32 C at
 ss_cold), rst_bias released with rst_ana (logic bench, 11 failures), cap_array's row-0 top
