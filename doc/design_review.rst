@@ -388,3 +388,10 @@ Cases found while putting chop_seq into the channel and drawing the last four ce
      - ps=0.9u with l shortened on the six lines; the lpf's own row (lowest pole) at five corners
        and the channel's rows (design note 66)
      - run
+   * - X5
+     - the drawn core's own row (dVBE / ((kT/q) ln 8) at 27 C, the tt transfer budget about the
+       figure that 69/7 corrects) is met at the lock's corners by 0.005 % only and missed at
+       three crossings with best-case HBT parameters: the core recentred in design note 61 sits
+       0.48 % below the ratio's centre
+     - ``make crossings`` (doc/crossings.md); the mend is to recentre the drawn ratio, not tried
+     - open (signoff/pending: bjt_core_ratio_crossings)
