@@ -11,9 +11,6 @@
 .control
 * tstep 100 ns: with 20 ns, ngspice stopped at a clock edge at ss_cold ('timestep too small' on
 * an npn13G2 at the breakpoint; doc/design-notes.md); the step is still capped at 1 us
-* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE 'A' devices (here
-* chop_seq's bridges); xtrtol keeps the analog part's time-step control as it was without them
-set xtrtol=7
 tran 100n $&tstop 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
 if time[length(time)-1] < tstop*0.999

@@ -22,8 +22,6 @@ Cl_n voutn vss 2p
 .save v(outp) v(outn) v(gdr) v(rst_ana)
 * ---- control
 .control
-* ngspice lowers trtol to 1 where XSPICE 'A' devices are (chop_seq's bridges); kept at 7
-set xtrtol=7
 tran 100n 640u 0 1u
 * a transient that stops short prints no figure: its averages would be over a cut window
 if time[length(time)-1] < 640u*0.999

@@ -53,9 +53,6 @@ ripple_eq: filter-output ripple on the approach to the pseudo-resistor equilibri
 .control
 * 0.63 mV on the threshold of every gp-side input-pair device (alter lines from benches/ripple_eq.py)
 * @pair_shift xdut.xamp.xota.xcore
-* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE 'A' devices (here
-* chop_seq's bridges); xtrtol keeps the analog part's time-step control as it was without them
-set xtrtol=7
 tran 100n 3.5m 0 1u
 if time[length(time)-1] < 3.5m*0.999
   echo "error: the transient stopped before 3.5m; no figures"

@@ -372,8 +372,8 @@ Cases found while putting chop_seq into the channel and drawing the last four ce
    * - X2
      - an XSPICE device lowers ngspice's trtol from 7 to 1 for the whole circuit, doubling the
        channel's run time
-     - ``set xtrtol=7`` before each transient of the decks with chop_seq; the clean clone's CI
-       time (README; design note 64)
+     - ``set xtrtol=7`` in the spice init of signoff/chopthermo.toml, which every run of the
+       decks with chop_seq reads; the clean clone's CI time (README; design note 64)
      - run
    * - X3
      - the project's LU.b measurement took any P+ outside an n-well as a substrate tie, so the

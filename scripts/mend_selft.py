@@ -10,7 +10,7 @@ selft it had taken out; every other line is copied as it is, but for the npn13G2
 terminals are all on one net (the array's shorted dummies): those are left out, as LVS drops
 them too. With every terminal on one node such a device adds nothing to any node's equation, so
 the simulation is the same; each one left in cost the closed-loop decks a HICUM evaluation at
-every step (32 of the core's 72; design note 68). It prints how many it mended and how many it
+every step (32 of the core's 72; design note 69). It prints how many it mended and how many it
 left out, and exits 1 when IN holds no npn13G2 that it keeps (nothing to mend is an error here,
 not a pass), 2 when IN can't be read.
 """

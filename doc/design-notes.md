@@ -724,8 +724,10 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"): the channel at tt and its
    three temperatures took 29.6 CPU-minutes (`signoff sim signoff/chopthermo.toml channel --corner
    tt` on the tree of 3d06c26 without its xtrtol line), about twice what it took from bench
-   sources. Fix: `set xtrtol=7` before each transient, which keeps the analog part's time-step
-   control as it was; channel_hold then took 300 CPU-s (332 s in the CI on 1d6207a). (b) The
+   sources. Fix: `set xtrtol=7` (first before each transient of the four decks; since 7efe2c2
+   once, in the configuration's spice init, which every run reads), which keeps the analog
+   part's time-step control as it was; channel_hold then took 300 CPU-s (332 s in the CI on
+   1d6207a). (b) The
    agreement bench writes its own decks (model/blockruns.py): the compiled logic is found by path
    ($ROOT, which signoff fills in for its decks), so run_deck now writes the project's includes out
    in place with $ROOT filled in, as signoff does; the kit's cell SPICE comes from the
