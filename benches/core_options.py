@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""core_options, a command bench: what the simulator options of the project's decks do to the
+core's dVBE.
+
+ngspice puts gmin across every junction of the kit's built-in devices, here each npn13G2 unit of
+the core; rshunt puts a conductance from every node to ground. Both take a share of the pair's
+current and move dVBE, which the transfer carries ten times over. For every deck that the
+sign-off and the model bench run (benches/*.sp, benches/include/*.inc, model/runs/*.sp), this
+bench takes the deck's own .options lines and runs benches/core_options.sp (ptat_ref and
+bjt_core, cells as signoff gives them, an operating point at the run's temperature) twice: with
+those lines as written, and with gmin, gshunt and rshunt taken out of them (the kit's default
+gmin, no shunts). It prints, for each set of options, the shift of dVBE in percent
+(shift_pct_<deck>), and dvbe_shift_pct, the largest of them in magnitude with its sign, which
+the core_options_dvbe row holds. A deck that has no .options line of its own takes the options
+of what it includes and is covered there. A run that fails, or a figure that is missing, exits
+non-zero with no dvbe_shift_pct.
+"""
+import glob
+import os
+import re
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import blockruns as br  # noqa: E402
+
+DECKS = ["benches/*.sp", "benches/include/*.inc", "model/runs/*.sp"]
+TEMPLATE = "benches/core_options.sp"
+OPTIONS = re.compile(r"(?mi)^\.options?\s+(.*)$")
+CONDUCTANCE = re.compile(r"(?i)^(gmin|gshunt|rshunt)=")
+
+
+def fail(msg):
+    print("core_options: " + msg)
+    sys.exit(1)
+
+
+def option_sets():
+    """{deck: [option words]} for each deck with .options lines of its own (comments after ';'
+    dropped), in path order."""
+    sets = {}
+    for pattern in DECKS:
+        for path in sorted(glob.glob(os.path.join(ROOT, pattern))):
+            rel = os.path.relpath(path, ROOT)
+            if rel == TEMPLATE:
+                continue
+            words = []
+            for line in OPTIONS.findall(open(path).read()):
+                words += line.split(";")[0].split()
+            if words:
+                sets[rel] = words
+    return sets
+
+
+def key(rel):
+    return re.sub(r"\W", "_", os.path.splitext(os.path.basename(rel))[0])
+
+
+def main():
+    header, netlist, folder, temp = br.signoff_env("core_options")
+    sets = option_sets()
+    if not sets:
+        fail("no deck with .options lines found under %s" % ", ".join(DECKS))
+    keys = [key(rel) for rel in sets]
+    if len(set(keys)) != len(keys):
+        fail("two decks give the same figure name: %s" % ", ".join(sorted(keys)))
+    jobs = {}
+    for rel, words in sets.items():
+        kept = [w for w in words if not CONDUCTANCE.match(w)]
+        for tag, ws in (("as_written", words), ("kit_gmin", kept)):
+            line = ".options " + " ".join(ws) if ws else "* no options"
+            jobs[(rel, tag)] = (lambda line=line, name="%s_%s" % (key(rel), tag):
+                                br.run_deck(TEMPLATE, folder, name, header, netlist,
+                                            subst={"* @options": line}))
+    try:
+        res = br.parallel(jobs, workers=2)
+    except (br.BlockRunError, OSError) as e:
+        fail(str(e))
+    worst = None
+    for rel, words in sets.items():
+        a, _ = res[(rel, "as_written")]
+        b, _ = res[(rel, "kit_gmin")]
+        if "dvbe_mv" not in a or "dvbe_mv" not in b:
+            fail("a run for %s printed no dvbe_mv" % rel)
+        shift = (a["dvbe_mv"] / b["dvbe_mv"] - 1.0) * 100.0
+        print("* %s: .options %s" % (rel, " ".join(words)))
+        print("dvbe_mv_%s = %.6f" % (key(rel), a["dvbe_mv"]))
+        print("dvbe_kit_mv_%s = %.6f" % (key(rel), b["dvbe_mv"]))
+        print("shift_pct_%s = %.5f" % (key(rel), shift))
+        if worst is None or abs(shift) > abs(worst):
+            worst = shift
+    print("dvbe_shift_pct = %.5f" % worst)
+
+
+if __name__ == "__main__":
+    main()
