@@ -5,13 +5,13 @@ core's dVBE.
 ngspice puts gmin across every junction of the kit's built-in devices, here each npn13G2 unit of
 the core; rshunt puts a conductance from every node to ground. Both take a share of the pair's
 current and move dVBE, which the transfer carries ten times over. For every deck that the
-sign-off and the model bench run (benches/*.sp, benches/include/*.inc, model/runs/*.sp), this
-bench takes the deck's own .options lines and runs benches/core_options.sp (ptat_ref and
+sign-off and the model bench run (benches/*.sp, benches/include/*.inc, model/runs/*.sp) and
+every development deck (benches/dev/*.sp), this bench takes the deck's own .options lines and runs benches/core_options.sp (ptat_ref and
 bjt_core, cells as signoff gives them, an operating point at the run's temperature) twice: with
 those lines as written, and with gmin, gshunt and rshunt taken out of them (the kit's default
-gmin, no shunts). It prints, for each set of options, the shift of dVBE in percent
-(shift_pct_<deck>), and dvbe_shift_pct, the largest of them in magnitude with its sign, which
-the core_options_dvbe row holds. A deck that has no .options line of its own takes the options
+gmin, no shunts). It prints, for each deck, the shift of dVBE in percent (shift_pct_<deck>),
+and dvbe_shift_pct, the largest of them in magnitude with its sign, which the core_options_dvbe
+row holds, with that deck's dVBE as written and at the kit's gmin (dvbe_mv, dvbe_kit_mv). Decks with the same words share their two runs. A deck that has no .options line of its own takes the options
 of what it includes and is covered there. A run that fails, or a figure that is missing, exits
 non-zero with no dvbe_shift_pct.
 """
@@ -24,7 +24,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import blockruns as br  # noqa: E402
 
-DECKS = ["benches/*.sp", "benches/include/*.inc", "model/runs/*.sp"]
+DECKS = ["benches/*.sp", "benches/include/*.inc", "model/runs/*.sp", "benches/dev/*.sp"]
 TEMPLATE = "benches/core_options.sp"
 OPTIONS = re.compile(r"(?mi)^\.options?\s+(.*)$")
 CONDUCTANCE = re.compile(r"(?i)^(gmin|gshunt|rshunt)=")
@@ -69,27 +69,30 @@ def main():
         kept = [w for w in words if not CONDUCTANCE.match(w)]
         for tag, ws in (("as_written", words), ("kit_gmin", kept)):
             line = ".options " + " ".join(ws) if ws else "* no options"
-            jobs[(rel, tag)] = (lambda line=line, name="%s_%s" % (key(rel), tag):
-                                br.run_deck(TEMPLATE, folder, name, header, netlist,
-                                            subst={"* @options": line}))
+            if line not in jobs:
+                name = "%s_%s" % (key(rel), tag)
+                jobs[line] = (lambda line=line, name=name:
+                              br.run_deck(TEMPLATE, folder, name, header, netlist,
+                                          subst={"* @options": line}))
     try:
         res = br.parallel(jobs, workers=2)
     except (br.BlockRunError, OSError) as e:
         fail(str(e))
-    worst = None
+    worst = None  # (shift, dvbe as written, dvbe at the kit's gmin)
     for rel, words in sets.items():
-        a, _ = res[(rel, "as_written")]
-        b, _ = res[(rel, "kit_gmin")]
+        kept = [w for w in words if not CONDUCTANCE.match(w)]
+        a, _ = res[".options " + " ".join(words)]
+        b, _ = res[".options " + " ".join(kept) if kept else "* no options"]
         if "dvbe_mv" not in a or "dvbe_mv" not in b:
             fail("a run for %s printed no dvbe_mv" % rel)
         shift = (a["dvbe_mv"] / b["dvbe_mv"] - 1.0) * 100.0
         print("* %s: .options %s" % (rel, " ".join(words)))
-        print("dvbe_mv_%s = %.6f" % (key(rel), a["dvbe_mv"]))
-        print("dvbe_kit_mv_%s = %.6f" % (key(rel), b["dvbe_mv"]))
         print("shift_pct_%s = %.5f" % (key(rel), shift))
-        if worst is None or abs(shift) > abs(worst):
-            worst = shift
-    print("dvbe_shift_pct = %.5f" % worst)
+        if worst is None or abs(shift) > abs(worst[0]):
+            worst = (shift, a["dvbe_mv"], b["dvbe_mv"])
+    print("dvbe_mv = %.6f" % worst[1])
+    print("dvbe_kit_mv = %.6f" % worst[2])
+    print("dvbe_shift_pct = %.5f" % worst[0])
 
 
 if __name__ == "__main__":

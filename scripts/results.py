@@ -38,6 +38,8 @@ SHOWN = {
                   "ripple_growth_pct", "out_drift_uv", "ota_sq_mvpp", "ota_sq_growth_pct",
                   "gp_gn_avg_uv"],
     "startup": ["settle_us", "iref_ua", "dvbe_mv", "vbe1_mv", "idd_ua"],
+    "core_options": ["dvbe_mv", "dvbe_kit_mv", "dvbe_shift_pct", "shift_pct_options",
+                     "shift_pct_core"],
 }
 
 

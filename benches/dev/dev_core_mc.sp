@@ -61,7 +61,7 @@ XK26 vdd 0 corecopy
 XK27 vdd 0 corecopy
 XK28 vdd 0 corecopy
 XK29 vdd 0 corecopy
-.options reltol=1e-6 gmin=1e-10  ; as the model's core run (design note 53)
+.options reltol=1e-6  ; as the model's core run (design note 53)
 .nodeset v(xk0.vbp)={vdd-0.44} v(xk0.ibias)=0.28 v(xk1.vbp)={vdd-0.44} v(xk1.ibias)=0.28 v(xk2.vbp)={vdd-0.44} v(xk2.ibias)=0.28 v(xk3.vbp)={vdd-0.44} v(xk3.ibias)=0.28 v(xk4.vbp)={vdd-0.44} v(xk4.ibias)=0.28 v(xk5.vbp)={vdd-0.44} v(xk5.ibias)=0.28 v(xk6.vbp)={vdd-0.44} v(xk6.ibias)=0.28 v(xk7.vbp)={vdd-0.44} v(xk7.ibias)=0.28 v(xk8.vbp)={vdd-0.44} v(xk8.ibias)=0.28 v(xk9.vbp)={vdd-0.44} v(xk9.ibias)=0.28 v(xk10.vbp)={vdd-0.44} v(xk10.ibias)=0.28 v(xk11.vbp)={vdd-0.44} v(xk11.ibias)=0.28 v(xk12.vbp)={vdd-0.44} v(xk12.ibias)=0.28 v(xk13.vbp)={vdd-0.44} v(xk13.ibias)=0.28 v(xk14.vbp)={vdd-0.44} v(xk14.ibias)=0.28 v(xk15.vbp)={vdd-0.44} v(xk15.ibias)=0.28 v(xk16.vbp)={vdd-0.44} v(xk16.ibias)=0.28 v(xk17.vbp)={vdd-0.44} v(xk17.ibias)=0.28 v(xk18.vbp)={vdd-0.44} v(xk18.ibias)=0.28 v(xk19.vbp)={vdd-0.44} v(xk19.ibias)=0.28 v(xk20.vbp)={vdd-0.44} v(xk20.ibias)=0.28 v(xk21.vbp)={vdd-0.44} v(xk21.ibias)=0.28 v(xk22.vbp)={vdd-0.44} v(xk22.ibias)=0.28 v(xk23.vbp)={vdd-0.44} v(xk23.ibias)=0.28 v(xk24.vbp)={vdd-0.44} v(xk24.ibias)=0.28 v(xk25.vbp)={vdd-0.44} v(xk25.ibias)=0.28 v(xk26.vbp)={vdd-0.44} v(xk26.ibias)=0.28 v(xk27.vbp)={vdd-0.44} v(xk27.ibias)=0.28 v(xk28.vbp)={vdd-0.44} v(xk28.ibias)=0.28 v(xk29.vbp)={vdd-0.44} v(xk29.ibias)=0.28
 .control
 let nc = 30

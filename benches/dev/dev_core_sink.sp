@@ -45,7 +45,7 @@ XC8 vdd 0 vbp p8 n8 corex ns=4 nq=4 nt=53 nbl=676
 XC9 vdd 0 vbp p9 n9 corex ns=4 nq=4 nt=54 nbl=684
 XC10 vdd 0 vbp p10 n10 corex ns=4 nq=4 nt=56 nbl=700
 XC11 vdd 0 vbp p11 n11 corex ns=4 nq=4 nt=54 nbl=675 nxs=1e-4
-.options reltol=1e-6 gmin=1e-10  ; as the model's core run (design note 53)
+.options reltol=1e-6  ; as the model's core run (design note 53)
 .nodeset v(vbp)={vdd-0.44} v(ibias)=0.28
 .control
 let nc = 12

@@ -18,7 +18,7 @@ XCORE vdd 0 vbp vbe1 vbe8 bjt_core
 XOTA vdd 0 gp gn outp outn 0 vdd 0 vdd ibias vdd vdd ota  ; the ota's real bias input, in reset
 Cw_vbe1 vbe1 0 20f  ; the top level's wire-load estimates (DC: no effect)
 Cw_vbe8 vbe8 0 20f
-.options reltol=1e-6 gmin=1e-10
+.options reltol=1e-6
 * reltol 1e-6: dVBE is the difference of two 0.7 V nodes; at 1e-5 (7 uV a node) the ff_hot sweep
 * kept a 12 uV step between -30 and -25 C, 0.6 C in the trimmed error (design note 53)
 * the pair's nodes guessed as well (design note 60: at the crossing x_sf an operating point at
