@@ -5,15 +5,17 @@ core's dVBE.
 ngspice puts gmin across every junction of the kit's built-in devices, here each npn13G2 unit of
 the core; rshunt puts a conductance from every node to ground. Both take a share of the pair's
 current and move dVBE, which the transfer carries ten times over. For every deck that the
-sign-off and the model bench run (benches/*.sp, benches/include/*.inc, model/runs/*.sp) and
-every development deck (benches/dev/*.sp), this bench takes the deck's own .options lines and runs benches/core_options.sp (ptat_ref and
+sign-off and the model bench run (benches/*.sp, benches/include/*.inc, model/runs/*.sp), the
+drawn cells' own benches (benches/cells/*.sp) and every development deck (benches/dev/*.sp), this
+bench takes the deck's own .options lines and runs benches/core_options.sp (ptat_ref and
 bjt_core, cells as signoff gives them, an operating point at the run's temperature) twice: with
 those lines as written, and with gmin, gshunt and rshunt taken out of them (the kit's default
-gmin, no shunts). It prints, for each deck, the shift of dVBE in percent (shift_pct_<deck>),
-and dvbe_shift_pct, the largest of them in magnitude with its sign, which the core_options_dvbe
-row holds, with that deck's dVBE as written and at the kit's gmin (dvbe_mv, dvbe_kit_mv). Decks with the same words share their two runs. A deck that has no .options line of its own takes the options
-of what it includes and is covered there. A run that fails, or a figure that is missing, exits
-non-zero with no dvbe_shift_pct.
+gmin, no shunts); decks with the same words share their runs. It prints, for each deck, the
+shift of dVBE in percent (shift_pct_<deck>), and dvbe_shift_pct, the largest of them in
+magnitude with its sign, which the core_options_dvbe row holds, with that deck's dVBE as written
+and at the kit's gmin (dvbe_mv, dvbe_kit_mv). A deck that has no .options line of its own takes
+the options of what it includes and is covered there. A run that fails, or a figure that is
+missing, exits non-zero with no dvbe_shift_pct.
 """
 import glob
 import os
@@ -24,10 +26,12 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import blockruns as br  # noqa: E402
 
-DECKS = ["benches/*.sp", "benches/include/*.inc", "model/runs/*.sp", "benches/dev/*.sp"]
+DECKS = ["benches/*.sp", "benches/include/*.inc", "model/runs/*.sp", "benches/cells/*.sp",
+         "benches/dev/*.sp"]
 TEMPLATE = "benches/core_options.sp"
 OPTIONS = re.compile(r"(?mi)^\.options?\s+(.*)$")
 CONDUCTANCE = re.compile(r"(?i)^(gmin|gshunt|rshunt)=")
+SET_ELSEWHERE = re.compile(r"(?i)\b(gmin|gshunt|rshunt)\s*=")
 
 
 def fail(msg):
@@ -37,7 +41,7 @@ def fail(msg):
 
 def option_sets():
     """{deck: [option words]} for each deck with .options lines of its own (comments after ';'
-    dropped), in path order."""
+    dropped), in path order; a deck that sets gmin, gshunt or rshunt anywhere else fails."""
     sets = {}
     for pattern in DECKS:
         for path in sorted(glob.glob(os.path.join(ROOT, pattern))):
@@ -45,15 +49,25 @@ def option_sets():
             if rel == TEMPLATE:
                 continue
             words = []
-            for line in OPTIONS.findall(open(path).read()):
-                words += line.split(";")[0].split()
+            for line in open(path).read().splitlines():
+                if line.startswith("*"):
+                    continue
+                m = OPTIONS.match(line)
+                if m:
+                    words += m.group(1).split(";")[0].split()
+                elif SET_ELSEWHERE.search(line.split(";")[0]):
+                    # a continuation line or a control section's 'option': not read here
+                    fail("%s sets a conductance option outside a one-line .options: %s"
+                         % (rel, line.strip()))
             if words:
                 sets[rel] = words
     return sets
 
 
 def key(rel):
-    return re.sub(r"\W", "_", os.path.splitext(os.path.basename(rel))[0])
+    """The figure's name for a deck: its file's stem, 'cell_' before a drawn cell's own bench."""
+    stem = re.sub(r"\W", "_", os.path.splitext(os.path.basename(rel))[0])
+    return "cell_" + stem if rel.startswith("benches/cells/") else stem
 
 
 def main():

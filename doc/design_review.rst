@@ -395,3 +395,21 @@ Cases found while putting chop_seq into the channel and drawing the last four ce
        0.48 % below the ratio's centre
      - ``make crossings`` (doc/crossings.md); the mend is to recentre the drawn ratio, not tried
      - open (signoff/pending: bjt_core_ratio_crossings)
+
+Case found in the benches' simulator options (design note 70)
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 50 15
+
+   * - id
+     - finding
+     - test or run that covers it
+     - status
+   * - G1
+     - gmin = 1e-10 in the channel decks and the model's core run lifted the core's dVBE by 0.09
+       to 0.23 %
+     - gmin back to the kit's default; project row core_options_dvbe holds every deck's options
+       within 0.01 %
+     - fixed

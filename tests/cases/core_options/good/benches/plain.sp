@@ -1,0 +1,3 @@
+a deck with no options of its own
+.include benches/include/options.inc
+.end

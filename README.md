@@ -23,7 +23,7 @@ outputs: benches/include/chop_seq.inc). The model takes its parameters from bloc
 corner and is held against the extracted channel at typical. doc/datasheet.md is the reference
 manual. signoff/pending lists every open item with its reason: the model's ccia block runs
 still take the bench clock, not chop_seq (design note 64); the stretch figures not met (the
-nonlinearity's 0.15 C at ff_hot and ff_cold; the offset's 30 uV); and three design budgets
+nonlinearity's 0.15 C at ss_cold; the offset's 30 uV); and three design budgets
 (the ccia gain's flatness at ss; the core alone's bow, set against the ccia on purpose; the
 model against the channel at 125 C; design notes 56, 61). Every row of the specification is
 met at the five corners. The core's nonlinearity over mismatch is within the row with the
@@ -114,9 +114,11 @@ source has no electrode offset); the ripple-reduction loop gives way to the pass
 
 ## Results
 
-Figures from the clean clone's `.ci/run` on commit 6368b35 (`signoff run
-signoff/chopthermo.toml`, 2026-12-25 17:03, five corners; doc/results.md lists every run and
-figure; the datasheet, doc/datasheet.md, gives them with their tags). In every closed-loop row
+Figures from the whole sign-off run `signoff run signoff/chopthermo.toml` on the tree of commit
+69e58c7 (2026-12-26 04:01, five corners; doc/results.md lists every run and figure; the
+datasheet, doc/datasheet.md, gives them with their tags). Every deck that holds the core runs
+with the kit's default gmin: the row core_options_dvbe holds each deck's options against it
+(design note 70). In every closed-loop row
 all eight drawn cells are their extracted layouts (capacitance only; the core's npn13G2 with
 selft=0 put back), and chop_seq runs inside ngspice with the kit's buffers at its outputs; as
 those buffers are kit cells with no drawn layout of the project's, the status column of
@@ -125,9 +127,9 @@ real-number model's, with parameters from block runs on the same extracted netli
 
 | row | limit | worst | where | simulated |
 |---|---|---|---|---|
-| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | -0.425 % | tt, 125 C (-0.314 % at 27 C, -0.241 % at -40 C) | all cells extracted, chop_seq in ngspice |
-| transfer at every corner | within +-2 % | -0.558 % | ss_hot (-0.120 % to -0.355 % at the others) | all cells extracted, chop_seq in ngspice |
-| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | -0.313 % | tt | all cells extracted, chop_seq in ngspice |
+| transfer at typical, error against 10 (kT/q) ln 8 | within +-1 % | -0.510 % | tt, 125 C (-0.453 % at 27 C, -0.436 % at -40 C) | all cells extracted, chop_seq in ngspice |
+| transfer at every corner | within +-2 % | -0.657 % | ss_hot (-0.286 % to -0.583 % at the others) | all cells extracted, chop_seq in ngspice |
+| transfer after a hold and the rerun reset sequence (project row, review S2) | within +-1 % | -0.452 % | tt | all cells extracted, chop_seq in ngspice |
 | supply current, averaged over whole periods | at most 40 uA | 21.2 uA | tt (the four output buffers in it; the logic's own 33.7 nA at typical from the flow's power report is not) | all cells extracted, chop_seq in ngspice |
 | input-referred offset, \|mean\| + 3 sigma | within +-100 uV (stretch 30) | -34.0 uV | tt, 30 fixed-seed samples (stretch missed) | all cells extracted, chop_seq in ngspice |
 | closed-loop gain against the drawn ratio 69/7 | within +-1.5 % | -0.726 % | ss_hot (-0.628 % over 30 mismatch samples) | all cells extracted, chop_seq in ngspice |
@@ -135,9 +137,10 @@ real-number model's, with parameters from block runs on the same extracted netli
 | CMFB phase margin | at least 55 deg | 76.0 deg | ff_cold (77.8 over 5 mismatch samples) | all cells extracted |
 | PTAT reference settling after a 10 us ramp | at most 50 us | 1.60 us | ff_cold (1.13 us tt; the bench's largest step 100 ns, design note 69) | all cells extracted |
 | ripple at the filter output, 3-sigma OTA offset | at most 90 uVpp | 62.1 uVpp | ff_cold | model (transistor run at ff_hot on the approach to the equilibrium: 30.5 uVpp, project row) |
-| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.158 C | ff_hot and ff_cold (0.067 C tt, 0.144 C ss_cold, 0.143 C ss_hot, 0.155 C at ff and 1.08 V; stretch missed at ff: design note 61) | model |
-| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.206 mV | tt, 125 C (+0.105 mV at 27 C, +0.074 mV at -40 C) | model and all cells extracted |
-| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.208 uV | ss_cold and ss_hot | extracted core |
+| nonlinearity after the two-point trim, -40 to 125 C | at most 0.3 C (stretch 0.15) | 0.150 C | ss_cold (0.057 C tt, 0.149 C ss_hot, 0.147 C ff_hot and ff_cold, 0.146 C at ff and 1.08 V; stretch missed at ss_cold by 0.0003 C: design notes 61, 70) | model |
+| model against the extracted channel (27 C; project rows at -40 and 125 C) | within +-0.36 mV | +0.206 mV | tt, 125 C (+0.105 mV at 27 C, +0.075 mV at -40 C) | model and all cells extracted |
+| the model's dVBE table, largest second difference in 1 C steps (project row) | at most 1 uV | 0.209 uV | ss_cold and ss_hot | extracted core |
+| the core's dVBE under each deck's simulator options against the kit's default gmin (project row) | within +-0.01 % | +0.0047 % | ss, -40 C (rshunt of the channel decks' options) | extracted reference and core |
 | logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | Icarus, RTL and synthesised netlist | logic |
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.125 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
@@ -145,10 +148,10 @@ Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI)
 nonlinearity stays within the row: |mean| + 3 sigma 0.218 C, schematic core through the ccia's
 tables of `make bench B=model C=tt`, both on commit 1d8d592 (design note 61; the datasheet; not
 rerun on the drawn core). The ccia's closed-loop gain over -40 to 125 C (the model bench's
-tables in the same CI run) is flat within 0.019 % of its mean at tt, 0.024 % at ff and 0.036 %
-at ss, against a design budget of 0.03 % (signoff/pending, ccia_gain_flat).
+tables in the same sign-off run) is flat within 0.019 % of its mean at tt, 0.024 % at ff and
+0.037 % at ss, against a design budget of 0.03 % (signoff/pending, ccia_gain_flat).
 The drawn cells in their own configurations, extracted, worst of five corners
-(the same CI run):
+(the clean clone's CI on 6368b35; no cell bench sets gmin):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|

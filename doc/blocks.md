@@ -94,7 +94,9 @@ a = 2/27 over-corrects the core on purpose: at the ss corners the ccia's closed-
 dips by 0.04 % between the ends and the middle of the range (0.07 % before CHin's wells went
 onto its inputs, design note 61), which alone bows the output the other way; at tt and ff it
 does not. The exponent is the least of the largest nonlinearity over tt, ss, ff and ff at
-1.08 V (model bench: 0.063, 0.142, 0.153, 0.149 C); note 51's a = 1/10 was set against the
+1.08 V (model bench of design note 61, taken with gmin = 1e-10: 0.063, 0.142, 0.153, 0.149 C;
+at the kit's default gmin the sign-off run on commit 69e58c7 gives 0.057, 0.150, 0.147,
+0.146 C, design note 70); note 51's a = 1/10 was set against the
 larger dip, and a = 1/15, the least bow of the core alone, would leave the ss corners near
 0.2 C. The core alone therefore bows by 0.11 C at tt and 0.15 C at ff after its own trim
 (signoff/pending, core_alone_bow); that figure is not the one to judge it by.
@@ -197,8 +199,8 @@ Ratio: chosen when the core gave 1.0255 (kT/q) ln 8 at 27 C, tt, so 10 / 1.0255 
   chopping-frequency run, extrapolated to zero frequency), which asks about 9.85. 69:7 is the
   whole-unit count chosen among 59:6, 69:7, 79:8 and 128:13 (design review R4); the gain row is
   judged against 69/7. The core recentred in design note 61 gives 1.0202, so the transfer sits
-  about 0.5 % lower (-0.25 to -0.43 % at tt); the array is left as drawn, the next count up
-  (79:8, 9.875) moving it by only +0.2 %.
+  about 0.5 % lower (-0.44 to -0.51 % at tt, sign-off run on commit 69e58c7); the array is left
+  as drawn, the next count up (79:8, 9.875) moving it by only +0.2 %.
 Top plates (PLUS) on gp, gn: the virtual grounds see the quiet top plate; the bottom plates'
   substrate parasitic hangs on the driven nets xp, xn, fp, fn, where it does not enter beta.
 Cfb from fp to gn and from fn to gp: negative feedback around the OTA.

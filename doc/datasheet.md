@@ -22,16 +22,17 @@ Every figure says what it was simulated on and which run gave it:
   extracted; the wire loads between the cells are still estimates (blocks/chopthermo_ana.sp),
   as the macro is not drawn.
 
-The specification table is filled from the whole sign-off run of a clean clone's CI (`signoff run
-signoff/chopthermo.toml` in `make test`, commit 6368b35, 2026-12-25 17:03, five corners;
-doc/results.md lists every run). The characterisation figures below come from development decks
-(benches/dev/dev_ds_channel.sp, dev_ds_zout.sp, dev_noise.sp) run outside CI through
-`signoff sim build/dev.toml BENCH` (build/dev.toml is what `make dev` writes), on commit f3a76fa
-with the present filter (design note 57), each section naming its run. Those runs came before
-design note 61 put CHin's PMOS wells on its inputs and moved the core's curvature tap (the
-transfer about 0.5 % lower since, the gain's dip at ss halved); they were not rerun. Under
-`signoff sim` the drawn cells are extracted wherever a deck holds them (four were drawn when
-those runs were made; all eight now).
+The specification table is filled from the whole sign-off run `signoff run
+signoff/chopthermo.toml` on the tree of commit 69e58c7 (2026-12-26 04:01, five corners;
+doc/results.md lists every run), with the kit's default gmin in every deck (design note 70).
+The characterisation figures below come from development decks (benches/dev/dev_ds_channel.sp,
+dev_ds_zout.sp, dev_noise.sp) run outside CI through `signoff sim build/dev.toml BENCH`
+(build/dev.toml is what `make dev` writes), each section naming its run. The supply and
+chopping-frequency runs are from commit 69e58c7, with all eight cells extracted. The output
+impedance, start-up and noise runs are from commit f3a76fa with the present filter (design note
+57), before design note 61 put CHin's PMOS wells on its inputs and moved the core's curvature
+tap; they were not rerun (the output impedance and the filter's settling hold the lpf alone; the
+noise run holds the core of that time, taken with the kit's default gmin).
 
 ## Block diagram
 
@@ -109,8 +110,8 @@ design note 66). The macro that places them and chop_seq is not drawn yet.
 
 While held (hold high), the output moves by the OTA's offset over the feedback factor (design
 review R9): the hold case of the channel bench (`channel_hold tt`, choppers held in p2 for six
-periods, all cells extracted, chop_seq in ngspice with hold from its pin; sign-off run of commit
-6368b35) saw the OTA output move by 3.65 mV, about 2.1 C once it reaches the filter output; ready is low for that reason, and when
+periods, all cells extracted, chop_seq in ngspice with hold from its pin; sign-off run on commit
+69e58c7) saw the OTA output move by 3.64 mV, about 2.1 C once it reaches the filter output; ready is low for that reason, and when
 hold falls chop_seq runs the whole reset sequence again before counting ready anew (second
 review S2; the transfer afterwards is a row of the table below).
 
@@ -153,8 +154,8 @@ The chop-averaged output is the filter output averaged over whole chopping perio
 core, unloaded, gives dVBE = 1.020 (kT/q) ln 8 at 27 C (tt, schematic: r27_7, the shipped core's
 ratio, of benches/dev/dev_core_sink.sp; doc/blocks.md): the kit's npn13G2 has nf = 1.018, and the
 curvature correction in bjt_core adds its own share. The drawn ratio Cin/Cfb = 69/7 = 9.857 was
-set when the core gave 1.0255, so the transfer now sits about 0.5 % below 10 (kT/q) ln 8 (see
-What changed from the 65 nm CCIA).
+set when the core gave 1.0255, so the transfer sits 0.44 to 0.51 % below 10 (kT/q) ln 8 at tt
+(specification table; see What changed from the 65 nm CCIA).
 The transfer's error against the ideal line, at typical and at every corner, is in the
 specification table.
 
@@ -171,9 +172,9 @@ design notes 59 and 61), and the core's curvature sink is set past the core's ow
 point so that the two cancel in part (design notes 51 and 61, doc/blocks.md). The schematic
 core alone therefore leaves 0.11 C after its own trim at tt and 0.15 C at ff_hot
 (benches/dev/dev_core_sink.sp). Where the gain does not dip (fast process, and 1.32 V) the
-core's bow is left: the largest nonlinearity falls at ff_hot and ff_cold, and the stretch,
-0.15 C, is met at tt, ss_cold, ss_hot and at ff with 1.08 V but missed at ff_hot and ff_cold by
-0.003 C (specification table, signoff/pending).
+core's bow is left: 0.147 C at ff_hot and ff_cold. The largest nonlinearity, 0.150 C, falls at
+ss_cold, where the stretch, 0.15 C, is missed by 0.0003 C; it is met at every other corner and
+at ff with 1.08 V (specification table, signoff/pending).
 
 Over mismatch: `make core-mismatch` (benches/dev/dev_core_mc.sp, 30 copies of the reference
 and the core in one deck, two fixed-seed runs, so 60 draws at tt, schematic;
@@ -185,9 +186,9 @@ core alone 0.308 C (mean 0.124 C: its nominal bow is deliberate, above). The cci
 the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)
-from the CSV files of the model bench in the clean clone's sign-off run (commit 6368b35): the
-transfer and the nonlinearity at ff_hot (the worst corner for it), the ripple at ff_cold (the
-worst corner for it):
+from the CSV files of the model bench in the sign-off run on commit 69e58c7: the transfer and
+the nonlinearity at ss_cold (the worst corner for it), the ripple at ff_cold (the worst corner
+for it):
 
 - ![transfer](plots/transfer.png) output against temperature, with the ideal line;
 - ![nonlinearity](plots/nonlinearity.png) error after the two-point trim, in C;
@@ -205,8 +206,8 @@ schematic" for those decks, as the buffers are kit cells with no drawn layout of
 
 | row | limit | figure | tag (what the row is simulated on) |
 |---|---|---|---|
-| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | -0.425 % worst (tt, 125 C; -0.314 % at 27 C, -0.241 % at -40 C) | transistors: all cells extracted, chop_seq in ngspice (bench channel) |
-| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | -0.558 % worst (ss_hot; -0.355 % ss_cold, -0.301 % ff_hot, -0.120 % ff_cold) | transistors: all cells extracted, chop_seq in ngspice (bench channel) |
+| Temperature transfer at typical, error against 10 (kT/q) ln 8 (-40, 27, 125 C) | -1 to +1 % | -0.510 % worst (tt, 125 C; -0.453 % at 27 C, -0.436 % at -40 C) | transistors: all cells extracted, chop_seq in ngspice (bench channel) |
+| Temperature transfer at every corner, error against 10 (kT/q) ln 8 | -2 to +2 % | -0.657 % worst (ss_hot; -0.583 % ss_cold, -0.374 % ff_hot, -0.286 % ff_cold) | transistors: all cells extracted, chop_seq in ngspice (bench channel) |
 | Supply current, averaged over whole chopping periods (tt) | at most 40 uA | 21.16 uA (the analog channel and chop_seq's four output buffers; the logic's own 33.7 nA at typical, from the flow's power report, on top) | transistors: all cells extracted, chop_seq in ngspice (bench channel); the logic's current from the flow bench |
 | Residual input-referred offset before trim, chop-averaged, \|mean\| + 3 sigma (tt, 30 samples) | -100 to +100 uV | -34.0 uV (\|mean\| + 3 sigma; samples from -26.9 to +15.7 uV) | transistors: all cells extracted, chop_seq in ngspice (bench offset) |
 | Closed-loop gain against its capacitor ratio | -1.5 to +1.5 % | -0.726 % worst (ss_hot) | transistors: all cells extracted, chop_seq in ngspice (bench gain) |
@@ -214,10 +215,10 @@ schematic" for those decks, as the buffers are kit cells with no drawn layout of
 | Common-mode feedback loop phase margin, choppers held in either phase | at least 55 deg | 76.0 deg worst (ff_cold) | transistors: all cells extracted, phases held (bench stability) |
 | PTAT reference: time after the end of a 10 us supply ramp to stay within 1 % of final | at most 50 us | 1.60 us worst (ff_cold; 1.13 tt, 0.47 ss_cold, 0.41 ss_hot, 0.94 ff_hot; largest step 100 ns, design note 69) | transistors: extracted reference, core and ota (bench startup) |
 | Chopping ripple at the filter output with 3-sigma OTA offset | at most 90 uV (0.05 C) | 62.1 uVpp worst (ff_cold; 27.7 tt, 19.0 ss_cold, 12.2 ss_hot, 49.6 ff_hot) | model, on the extracted OTA's output ripple |
-| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.158 C worst (ff_hot and ff_cold; 0.067 tt, 0.144 ss_cold, 0.143 ss_hot) | model |
-| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.105 mV (model 536.26 mV, transistors 536.16 mV, 27 C) | model and transistors (bench agreement) |
+| Temperature nonlinearity after a two-point trim, -40 to 125 C | at most 0.3 C | 0.150 C worst (ss_cold; 0.057 tt, 0.149 ss_hot, 0.147 ff_hot and ff_cold) | model |
+| Model against extracted transistors, chop-averaged output (tt) | -0.36 to +0.36 mV (0.2 C) | +0.105 mV (model 535.52 mV, transistors 535.41 mV, 27 C) | model and transistors (bench agreement) |
 | Residual input-referred offset, stretch | -30 to +30 uV | -34.0 uV: missed (30.6 uV with four cells drawn, design note 61) | as the offset row |
-| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.158 C: missed at ff_hot and ff_cold, met at tt, ss_cold and ss_hot (design note 61) | model |
+| Temperature nonlinearity after a two-point trim, stretch | at most 0.15 C | 0.150 C: missed at ss_cold by 0.0003 C, met at tt, ss_hot, ff_hot and ff_cold (design notes 61, 70) | model |
 | Self-checking bench of the logic around the channel model: failed checks | 0 | 0 | chop_seq RTL with the model (Icarus) |
 | Reset test in Icarus: outputs unknown after reset | 0 | 0 (RTL and synthesised netlist) | chop_seq RTL (Icarus) |
 | Worst setup slack at the slow corner, 5 % derate | at least 0 ns | 24999 ns (50 us clock) | chop_seq through the kit's stock OpenROAD flow |
@@ -225,10 +226,11 @@ schematic" for those decks, as the buffers are kit cells with no drawn layout of
 | Routing and DRC violations after the stock flow | 0 | 0 | chop_seq through the kit's stock OpenROAD flow |
 | Filter-output ripple on the approach to the pseudo-resistor equilibrium from above, 0.63 mV OTA offset, 3.5 ms from release, ff_hot (project row, second review S1) | at most 90 uV | 30.5 uVpp, still falling by 2.5 % over the last 1 ms (OTA square wave 19.4 mVpp, against the model equation's 27.5 at ff_hot; released at 240 us by chop_seq; 29.8 uVpp and 18.85 mVpp at 8 ms with the release at 90 us from bench sources, design note 58) | transistors: all cells extracted, chop_seq in ngspice (bench ripple_eq) |
 | Chopped OTA offset applied by that run, from a DC run of the ota with the same shift, ff_hot (project row) | at least 0.59 mV | 0.632 mV | transistors: extracted ota (bench ripple_eq) |
-| Model against extracted transistors at -40 C and at 125 C, tt (project rows) | -0.36 to +0.36 mV | +0.074 mV at -40 C, +0.206 mV at 125 C (design note 56) | model and transistors (bench agreement) |
-| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | -0.313 % | transistors: all cells extracted, chop_seq in ngspice, hold from the bench's hold pin (bench channel_hold) |
-| Temperature nonlinearity after a two-point trim at ff and 1.08 V, ff_hot's passives and temperature (project row; its stretch row 0.15 C) | at most 0.3 C | 0.155 C (stretch missed) | model |
-| Largest second difference of the model's dVBE table in 1 C steps (project row) | at most 1 uV | 0.208 uV worst (ss_cold and ss_hot) | extracted core (the model bench's core run) |
+| Model against extracted transistors at -40 C and at 125 C, tt (project rows) | -0.36 to +0.36 mV | +0.075 mV at -40 C, +0.206 mV at 125 C (design note 56) | model and transistors (bench agreement) |
+| Temperature transfer after a hold of six periods and the rerun reset sequence, tt (project row, second review S2) | -1 to +1 % | -0.452 % | transistors: all cells extracted, chop_seq in ngspice, hold from the bench's hold pin (bench channel_hold) |
+| Temperature nonlinearity after a two-point trim at ff and 1.08 V, ff_hot's passives and temperature (project row; its stretch row 0.15 C) | at most 0.3 C | 0.146 C (stretch met) | model |
+| Largest second difference of the model's dVBE table in 1 C steps (project row) | at most 1 uV | 0.209 uV worst (ss_cold and ss_hot) | extracted core (the model bench's core run) |
+| Shift of the core's dVBE by the simulator options of any deck against the kit's default gmin, at tt, ss and ff, -40, 27 and 125 C (project row, design note 70) | -0.01 to +0.01 % | +0.0047 % worst (ss, -40 C: rshunt = 1e12 of the channel decks' options) | extracted reference and core (bench core_options) |
 | Closed-loop gain against the drawn ratio 69/7, every one of 30 fixed-seed mismatch samples, tt (project row) | -1.5 to +1.5 % | -0.628 % worst (sample 27) | transistors: all cells extracted, chop_seq in ngspice (bench gain) |
 | OTA phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 90.4 deg worst (sample 2) | transistors: all cells extracted, phases held (bench stability) |
 | CMFB phase margin, choppers held in either phase, every one of 5 fixed-seed mismatch samples, tt (project row) | at least 55 deg | 77.8 deg worst (sample 4) | transistors: all cells extracted, phases held (bench stability) |
@@ -240,18 +242,18 @@ closed loop's time constant after the release, plus the OTA output's ripple (the
 one period from a ccia run and the equilibrium square wave of the 3-sigma offset, A = Vos x GBW
 x T/2, second review S1), then three real poles and the output loading. The logic in it is
 rtl/chop_seq.sv as written. Parameters per corner, from the model bench's own block runs in the
-sign-off run of commit 6368b35 (all eight cells extracted; the ccia runs' chop average with
-the lpf's charging extrapolated out, 134 to 220 uV of OTA output taken at the corners'
+sign-off run on commit 69e58c7 (all eight cells extracted; the ccia runs' chop average with
+the lpf's charging extrapolated out, 133 to 228 uV of OTA output taken at the corners'
 temperatures, design note 56; their clock and reset still from the bench, signoff/pending):
 
 | corner | G at the corner's temperature | Voff | GBW (fc / beta) | equilibrium square wave | lowest filter pole | nonlinearity | ripple |
 |---|---|---|---|---|---|---|---|
-| tt (27 C) | 9.760 | -0.009 mV | 238.7 kHz | 23.6 mVpp | 762 Hz | 0.067 C | 27.7 uVpp |
-| ss_cold (-40 C) | 9.741 | -0.018 mV | 222.5 kHz | 22.0 mVpp | 645 Hz | 0.144 C | 19.0 uVpp |
-| ss_hot (125 C) | 9.737 | +0.106 mV | 189.0 kHz | 18.7 mVpp | 625 Hz | 0.143 C | 12.2 uVpp |
-| ff_hot (125 C) | 9.780 | +0.055 mV | 277.8 kHz | 27.5 mVpp | 908 Hz | 0.158 C | 49.6 uVpp |
-| ff_cold (-40 C) | 9.784 | -0.005 mV | 299.7 kHz | 29.7 mVpp | 936 Hz | 0.158 C | 62.1 uVpp |
-| ff_hot at 1.08 V (125 C) | 9.775 | +0.060 mV | 267.9 kHz | 26.5 mVpp | 908 Hz | 0.155 C | 48.1 uVpp |
+| tt (27 C) | 9.760 | -0.010 mV | 238.7 kHz | 23.6 mVpp | 762 Hz | 0.057 C | 27.7 uVpp |
+| ss_cold (-40 C) | 9.741 | -0.018 mV | 222.5 kHz | 22.0 mVpp | 645 Hz | 0.150 C | 19.0 uVpp |
+| ss_hot (125 C) | 9.737 | +0.101 mV | 189.0 kHz | 18.7 mVpp | 625 Hz | 0.149 C | 12.2 uVpp |
+| ff_hot (125 C) | 9.780 | +0.055 mV | 277.8 kHz | 27.5 mVpp | 908 Hz | 0.147 C | 49.6 uVpp |
+| ff_cold (-40 C) | 9.784 | -0.006 mV | 299.7 kHz | 29.7 mVpp | 936 Hz | 0.147 C | 62.1 uVpp |
+| ff_hot at 1.08 V (125 C) | 9.775 | +0.060 mV | 267.9 kHz | 26.5 mVpp | 908 Hz | 0.146 C | 48.1 uVpp |
 
 The equilibrium cannot be reached in a run at four corners (Rps x Ctot is 0.4 s and more), so
 the model takes the square wave from the equation at every corner; the transistor run at ff_hot
@@ -262,7 +264,7 @@ slow process and 1.08 V, G dips by about 0.04 % in the middle of the range (0.07
 wells went onto its inputs, design notes 59 and 61), and the core's dVBE, set past its own
 flattest point, bows the other way by 0.11 C at tt (design notes 51, 61); at fast process G
 falls nearly linearly with temperature (within 0.024 % of its mean), so the core's bow is what
-is left there. The gain tables' largest deviation from their mean is 0.019 % at tt, 0.036 % at
+is left there. The gain tables' largest deviation from their mean is 0.019 % at tt, 0.037 % at
 ss and 0.024 % at ff (0.026 % at ff and 1.08 V), against the design budget of 0.03 %
 (signoff/pending, ccia_gain_flat).
 
@@ -274,46 +276,46 @@ gives their figures from the same CI run.
 ## Sensitivity to the supply
 
 Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at vdd=1.08,1.2,1.32` (commit
-f3a76fa with the deck as changed here; tag: drawn cells extracted, ptat_ref, bjt_core, nog and
-lpf schematic). The channel at tt, 27 C, from a 10 us supply ramp, rst_n released at 80 us
-(rst_bias and rst_ana together, from inverters on rst_n in place of chop_seq), the output
-averaged over 2.5 to 2.7 ms (four whole periods, 2.42 to 2.62 ms after the release: after
-ready's 46 periods, as in the channel bench).
+69e58c7; tag: all eight cells extracted). The channel at tt, 27 C, from a 10 us supply ramp,
+rst_n released at 80 us (rst_bias and rst_ana together, from inverters on rst_n in place of
+chop_seq), the output averaged over 2.5 to 2.7 ms (four whole periods, 2.42 to 2.62 ms after the
+release: after ready's 46 periods, as in the channel bench).
 
 | vdd | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
 |---|---|---|---|
-| 1.08 V | 538.707 mV | +0.160 % | 20.23 uA |
-| 1.20 V | 538.850 mV | +0.187 % | 21.16 uA |
-| 1.32 V | 538.964 mV | +0.208 % | 22.05 uA |
+| 1.08 V | 535.288 mV | -0.476 % | 20.23 uA |
+| 1.20 V | 535.416 mV | -0.452 % | 21.16 uA |
+| 1.32 V | 535.516 mV | -0.433 % | 22.05 uA |
 
-Supply sensitivity of the transfer: +1.07 mV/V, or +0.60 C/V at 1.792 mV/C (end points; the two
-halves give 1.20 and 0.95 mV/V). Over the whole supply range the output moves by 0.26 mV
-(0.14 C). With the core before design note 51 the same deck gave +0.62 mV/V (commit f3fd143).
-The run does not separate the paths, so it does not say which one grew; the bipolar core's
-mirrors, whose VSD is vdd - VBE, are the one the design budgets (VT / VA, L = 8 um).
+Supply sensitivity of the transfer: +0.95 mV/V, or +0.53 C/V at 1.792 mV/C (end points; the two
+halves give 1.07 and 0.83 mV/V). Over the whole supply range the output moves by 0.23 mV
+(0.13 C). The run does not separate the paths; the bipolar core's mirrors, whose VSD is
+vdd - VBE, are the one the design budgets (VT / VA, L = 8 um). At 1.2 V the deck gives the
+channel bench's figure (-0.452 % against -0.453 %), though it releases the analog part from
+inverters and not through chop_seq.
 
 ## Sensitivity to the chopping frequency
 
 Run: `signoff sim build/dev.toml dev_ds_channel --corner tt --at fch=16k,25k` and the 20 kHz
-run above (commit f3a76fa with the deck as changed here; tag: drawn cells extracted, ptat_ref,
-bjt_core, nog and lpf schematic). The same deck with the clock period 1/fch, rst_n released in
-the middle of a p1 half period, the output averaged over the whole periods in the last 200 us
-before 2.7 ms (three at 16 kHz, four at 20 kHz, five at 25 kHz). The window is set by time, not
-by ready's count: at 16 kHz ready's 46 periods would end 2.88 ms after the release, after the
-run; the filter's settling (Start-up and ready) does not depend on fch.
+run above (commit 69e58c7; tag: all eight cells extracted). The same deck with the clock period
+1/fch, rst_n released in the middle of a p1 half period, the output averaged over the whole
+periods in the last 200 us before 2.7 ms (three at 16 kHz, four at 20 kHz, five at 25 kHz). The
+window is set by time, not by ready's count: at 16 kHz ready's 46 periods would end 2.88 ms
+after the release, after the run; the filter's settling (Start-up and ready) does not depend on
+fch.
 
 | fch | chop-averaged output | error against 10 (kT/q) ln 8 | supply current |
 |---|---|---|---|
-| 16 kHz | 539.975 mV | +0.396 % | 21.16 uA |
-| 20 kHz | 538.850 mV | +0.187 % | 21.16 uA |
-| 25 kHz | 537.445 mV | -0.074 % | 21.16 uA |
+| 16 kHz | 536.529 mV | -0.245 % | 21.16 uA |
+| 20 kHz | 535.416 mV | -0.452 % | 21.16 uA |
+| 25 kHz | 534.024 mV | -0.711 % | 21.16 uA |
 
-Chopping-frequency sensitivity of the transfer at tt, 27 C: -0.281 mV/kHz, or -0.157 C/kHz
-(-0.052 % of the output per kHz), the same on both intervals (-1.125 mV from 16 to 20 kHz,
--1.405 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
+Chopping-frequency sensitivity of the transfer at tt, 27 C: -0.278 mV/kHz, or -0.155 C/kHz
+(-0.052 % of the output per kHz), the same on both intervals (-1.113 mV from 16 to 20 kHz,
+-1.392 mV from 20 to 25 kHz). The slope fits the loading of the core by the chopped input
 capacitors: each half period Cin is recharged through the core's source resistance, an average
 loss of 4 f Cin (re1 + re8), with re = VT / 2 uA = 12.9 kOhm on each side: 4 x 5.05 pF x 25.9 kOhm
-= 0.052 % per kHz. Extrapolated to zero frequency the output would be 544.47 mV, 1.04 % higher
+= 0.052 % per kHz. Extrapolated to zero frequency the output would be 540.98 mV, 1.04 % higher
 (the loss at 20 kHz is 1.03 % of that); the drawn ratio takes that loss in at 20 kHz. A clock held
 within 1 % of 20 kHz keeps the transfer within 0.06 mV (0.03 C). The duty cycle was not varied.
 
@@ -484,10 +486,10 @@ The signal path is the capacitively-coupled chopper instrumentation amplifier ca
    benches/dev/dev_core_sink.sp, doc/blocks.md): 10 / 1.0255 = 9.751, and the drawn ratio is
    1.1 % above that, which makes up the gain lost between the core and the output, mostly the
    core's loading by the chopped Cin, 4 f Cin (re1 + re8): about 1.03 % at 20 kHz by the
-   chopping-frequency run above (0.281 mV/kHz x 20 kHz of the 544.47 mV extrapolated to zero
+   chopping-frequency run above (0.278 mV/kHz x 20 kHz of the 540.98 mV extrapolated to zero
    frequency). In whole units of 73 fF, 69:7 was the count that put the transfer at tt and
    27 C on 10 (kT/q) ln 8 (design review R4). The core recentred in design note 61 gives 1.0202,
-   so the transfer now sits about 0.5 % low (specification table); the array is left as drawn
+   so the transfer sits 0.44 to 0.51 % low at tt (specification table); the array is left as drawn
    (79:8 would move it by only +0.2 %). The gain row of the specification is judged against
    69/7.
 

@@ -833,3 +833,44 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    in 61 CPU-s, about a quarter of what they took). The clean clone's CI on 6368b35 with both: 1351
    s of make test (spec 1094 s, faults 213 s), every printed figure but settle_us the same as on
    d26e533.
+
+## The figures at the kit's default gmin
+70. **The benches' gmin = 1e-10 lifted the core's dVBE by 0.09 to 0.23 %.** benches/include/
+   options.inc (channel, channel_hold, offset, gain, ripple_eq, the model's ccia block runs and
+   dev_ds_channel) and model/runs/core.sp (the model's dVBE table) set gmin = 1e-10, kept since
+   design note 23 as part of the option set that let the clocked runs finish (the repeating PWL
+   clock was the fix that held). ngspice puts gmin across each junction of its built-in devices,
+   here every npn13G2 unit; the 32 units on vbe8 carry 62.5 nA each, so the added conductance
+   takes a share of their current, vbe8 falls and dVBE rises. options.inc's comment had put the
+   effect at about -0.03 % from the 0.25 to 2 uA of the other branches; no bench ran the core
+   with and without the option, so nothing showed it.
+   - The row first (benches/core_options.py, row core_options_dvbe): ptat_ref and bjt_core,
+     extracted, an operating point with each deck's own .options lines and again with gmin,
+     gshunt and rshunt taken out, at tt, ss_cold and ff_hot and at -40, 27 and 125 C, held within
+     0.01 %. On commit 38ef6b5 it printed +0.202, +0.143, +0.091 % at tt (-40, 27, 125 C) for
+     options.inc and +0.197, +0.140, +0.085 % for the core run's line: missed.
+   - Fix: gmin is the kit's default (ngspice's 1e-12) in options.inc, model/runs/core.sp and the
+     two dev decks that copied the core run's line (dev_core_mc, dev_core_sink). rshunt = 1e12
+     stays in options.inc (it holds gp, gn in common mode): the row gives 0.0042 % at tt, -40 C
+     and 0.0047 % at ss, -40 C, its worst.
+   - The clocked runs without it: the whole `signoff run signoff/chopthermo.toml` on the tree of
+     commit 69e58c7 (2026-12-26 04:01) finished every run with no ngspice error and passed. Run
+     time, old and new trees started together (`signoff sim`, user CPU time): channel at tt (four
+     runs) 1595 against 1590 CPU-s, ripple_eq at ff_hot 570 against 585 CPU-s. That whole run took 1871 s (spec
+     1564 s, faults 306 s, the faults phase beside these timing runs); the start-up bench, which
+     never had gmin, took 69 CPU-s at tt, ss_cold and ff_cold where design note 69 recorded 61.
+   - What moved (that run against the CI on 6368b35): transfer at tt -0.436 / -0.453 / -0.510 %
+     at -40 / 27 / 125 C (was -0.241 / -0.314 / -0.425); at the corners ss_cold -0.583 %
+     (-0.355), ss_hot -0.657 % (-0.558), ff_hot -0.374 % (-0.301), ff_cold -0.286 % (-0.120); the
+     hold row -0.452 % (-0.313); the model's nonlinearity tt 0.057 C (0.067), ss_cold 0.150
+     (0.144), ss_hot 0.149 (0.143), ff_hot and ff_cold 0.147 (0.158), ff at 1.08 V 0.146 (0.155);
+     the model's dVBE at 27 C, tt 54.87 mV (54.95). The model and the channel moved together:
+     agreement +0.075 / +0.105 / +0.206 mV (+0.074 / +0.105 / +0.206). The ccia's gain tables
+     hardly moved (ss 9.7415, 9.7353, 9.7367: 0.037 % flat). Every row stays met; the
+     nonlinearity's stretch now misses at ss_cold alone, by 0.0003 C (signoff/pending). The
+     schematic core of dev_core_sink moved by 0.008 % only (r27 1.02025 to 1.02017; its bow
+     0.111 to 0.109 C at tt): that deck writes the core with m= copies, one device a branch,
+     where the drawn core has an instance a unit (not studied further).
+   - Datasheet sensitivities, rerun on 69e58c7 (dev_ds_channel, tt, 27 C): supply +0.95 mV/V
+     (535.29 / 535.42 / 535.52 mV at 1.08 / 1.2 / 1.32 V), chopping frequency -0.278 mV/kHz
+     (536.53 / 535.42 / 534.02 mV at 16 / 20 / 25 kHz).
