@@ -145,9 +145,9 @@ real-number model's, with parameters from block runs on the same extracted netli
 | flow: setup, hold slack (5 % derate), violations | at least 0, 0, 0 | 24999 ns, 0.125 ns, 0 | slow and fast corners | stock OpenROAD flow |
 
 Over 60 fixed-seed mismatch draws of the core (`make core-mismatch`, outside CI) the channel's
-nonlinearity stays within the row: |mean| + 3 sigma 0.218 C, schematic core through the ccia's
-tables of `make bench B=model C=tt`, both on commit 1d8d592 (design note 61; the datasheet; not
-rerun on the drawn core). The ccia's closed-loop gain over -40 to 125 C (the model bench's
+nonlinearity stays within the row: |mean| + 3 sigma 0.243 C, worst draw 0.291 C, schematic core
+through the ccia's tables of `make bench B=model C=tt`, both on commit 69e58c7 (design note 70;
+the datasheet; not run on the drawn core). The ccia's closed-loop gain over -40 to 125 C (the model bench's
 tables in the same sign-off run) is flat within 0.019 % of its mean at tt, 0.024 % at ff and
 0.037 % at ss, against a design budget of 0.03 % (signoff/pending, ccia_gain_flat).
 The drawn cells in their own configurations, extracted, worst of five corners
@@ -169,11 +169,11 @@ measures LU.b (contacted substrate ties only) and the wide-metal spacing on each
 row sits 0.005 % inside its window at ff: the core, recentred in design note 61 without
 redrawing 69/7, uses almost all of the tt transfer budget by itself (design note 68). The
 crossings of the specification's ranges (doc/crossings.md, `make crossings` outside CI, on
-commit e826801, its own page of the run before being the one uncommitted change) give every
-block's shortest bench and the model bench their figures: every run gave its figures; no row
-is missed there but the nonlinearity's stretch at x_ff_hot_lo (0.155 C, as at ff and 1.08 V)
-and the drawn core's own row at three crossings with best-case HBT parameters (1.01963 against
-1.01982; signoff/pending, bjt_core_ratio_crossings). The four planted faults are caught: CHfb's
+commit 98af489) give every block's shortest bench and the model bench their figures: no row is
+missed there but the drawn core's own row at three crossings with best-case HBT parameters
+(1.01963 against 1.01982; signoff/pending, bjt_core_ratio_crossings); the model's nonlinearity
+is 0.146 C at most there (x_ff_hot_lo), within its stretch. The four planted faults are caught
+(the sign-off run on 69e58c7): CHfb's
 phases swapped (gain row, -99.2 % at ff_hot), the curvature sink's tap from the wrong end of its
 divider, in the schematic and the drawn core alike (the model's nonlinearity row, 1.32 C at
 ss_cold), rst_bias released with rst_ana (logic bench, 11 failures), cap_array's row-0 top

@@ -93,10 +93,9 @@ VBE8 itself.
 a = 2/27 over-corrects the core on purpose: at the ss corners the ccia's closed-loop gain still
 dips by 0.04 % between the ends and the middle of the range (0.07 % before CHin's wells went
 onto its inputs, design note 61), which alone bows the output the other way; at tt and ff it
-does not. The exponent is the least of the largest nonlinearity over tt, ss, ff and ff at
-1.08 V (model bench of design note 61, taken with gmin = 1e-10: 0.063, 0.142, 0.153, 0.149 C;
-at the kit's default gmin the sign-off run on commit 69e58c7 gives 0.057, 0.150, 0.147,
-0.146 C, design note 70); note 51's a = 1/10 was set against the
+does not. The exponent was chosen among three tries as the least of the largest nonlinearity
+over tt, ss, ff and ff at 1.08 V (design note 61); with it the sign-off run on commit 69e58c7
+gives 0.057, 0.150, 0.147 and 0.146 C (model); note 51's a = 1/10 was set against the
 larger dip, and a = 1/15, the least bow of the core alone, would leave the ss corners near
 0.2 C. The core alone therefore bows by 0.11 C at tt and 0.15 C at ff after its own trim
 (signoff/pending, core_alone_bow); that figure is not the one to judge it by.
@@ -107,7 +106,8 @@ divider's length as parameters, at each corner).
 Result (dev_core_sink, schematic): dVBE/((kT/q) ln 8) = 1.0202 at 27 C, tt.
 Mismatch (make core-mismatch: 60 fixed-seed draws at tt, each trimmed on its own; design notes
 51, 61): the channel's nonlinearity with the core's mismatch and the ccia's tt tables, |mean| +
-3 sigma 0.218 C on commit 1d8d592 (the single-unit sink of before note 51: 0.483 C).
+3 sigma 0.243 C, worst draw 0.291 C, on commit 69e58c7 (design note 70; the single-unit sink
+of before note 51: 0.483 C).
 Costs: no extra supply current (Ix and the bleed come out of the two mirror outputs); 30 more
 npn units than the core before design note 51 (one Q1, eight Q8 and one sink unit); the divider
 about 0.023 mm2 at the folded device's own pitch.

@@ -180,9 +180,9 @@ Over mismatch: `make core-mismatch` (benches/dev/dev_core_mc.sp, 30 copies of th
 and the core in one deck, two fixed-seed runs, so 60 draws at tt, schematic;
 benches/dev/core_mc_summary.py puts each draw's dVBE through the ccia's gain and offset
 tables of the model bench's run at tt, `make bench B=model C=tt`) gave the channel's
-nonlinearity with the core's mismatch as |mean| + 3 sigma 0.218 C (mean 0.098 C, sigma 0.040 C,
-worst draw 0.204 C; both runs on commit 1d8d592, design note 61), within the row's 0.3 C; the
-core alone 0.308 C (mean 0.124 C: its nominal bow is deliberate, above). The ccia's own mismatch is not in these figures. With
+nonlinearity with the core's mismatch as |mean| + 3 sigma 0.243 C (mean 0.101 C, sigma 0.047 C,
+worst draw 0.291 C; both runs on commit 69e58c7, design note 70), within the row's 0.3 C; the
+core alone 0.329 C (mean 0.129 C: its nominal bow is deliberate, above). The ccia's own mismatch is not in these figures. With
 the single-unit sink of before (design note 49) the same runs gave 0.483 C for the channel.
 
 Curves (tag: model), written by `make plots SWEEP=... RIPPLE=...` (scripts/datasheet_plots.py)

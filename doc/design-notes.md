@@ -874,3 +874,14 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    - Datasheet sensitivities, rerun on 69e58c7 (dev_ds_channel, tt, 27 C): supply +0.95 mV/V
      (535.29 / 535.42 / 535.52 mV at 1.08 / 1.2 / 1.32 V), chopping frequency -0.278 mV/kHz
      (536.53 / 535.42 / 534.02 mV at 16 / 20 / 25 kHz).
+   - `make core-mismatch` (60 draws of the schematic core, through the ccia's tt tables of `make
+     bench B=model C=tt` on the same tree): on 69e58c7 the channel gives |mean| + 3 sigma
+     0.243 C (mean 0.101, sigma 0.047, worst draw 0.291 C), the core alone 0.329 C. The same
+     commands on 38ef6b5 (gmin = 1e-10) gave 0.259 C (worst draw 0.304 C, over the row's
+     0.3 C) and 0.346 C. The figure the documents gave, 0.218 C (worst 0.204 C), was from commit
+     1d8d592, before the last four cells were drawn; it had not been rerun since, and what moved
+     it between 1d8d592 and 38ef6b5 was not separated.
+   - `make crossings` on 98af489: the model's nonlinearity is 0.146 C at most (x_ff_hot_lo, 0.155
+     before), so the stretch is met at every crossing; the other blocks' figures are as before,
+     the drawn core's own row still missed at three crossings (bjt_core_ratio_crossings: its
+     cell bench never set gmin).
