@@ -151,7 +151,7 @@ the datasheet; not run on the drawn core). The ccia's closed-loop gain over -40 
 tables in the same sign-off run) is flat within 0.019 % of its mean at tt, 0.024 % at ff and
 0.037 % at ss, against a design budget of 0.03 % (signoff/pending, ccia_gain_flat).
 The drawn cells in their own configurations, extracted, worst of five corners
-(the clean clone's CI on 6368b35; no cell bench sets gmin):
+(the clean clone's CI on 82cad99, the same figures as on 6368b35; no cell bench sets gmin):
 
 | cell | row | limit | worst | where | size |
 |---|---|---|---|---|---|
@@ -196,12 +196,14 @@ layout/CELL.py; `make rules` measures LU.b and the wide-metal spacing rules on t
 the crossings of the specification's ranges, the model bench first (outside CI, about 20 minutes on 8 cores) and
 writes doc/crossings.md; `make results` writes doc/results.md from the last sign-off run of a
 committed state. `.ci/run` installs what it uses and calls `make test`.
-A clean clone's `.ci/run` on 8 cores (commit 6368b35, empty HOME, bare PATH, five corners) took
-1351 s in `make test`: chopthermo 1308 s (spec 1094 s, faults 213 s), with the cells' own
-configurations run beside it (bjt_core 7 s, cap_array 9, chopper 15, lpf 9, nog 19, ota_cms
-24, ota_core 17, ptat_ref 11 s); within the 1,500 s that the project allows it (design notes 50,
-52, 58, 62, 69: the core's shorted dummies left out of its mended netlist, the start-up bench's
-step).
+A clean clone's `.ci/run` on 8 cores (commit 82cad99, empty HOME, five corners) took 2352 s
+in `make test`: chopthermo 2291 s (spec 1928 s, faults 363 s), with the cells' own
+configurations run beside it (bjt_core 10 s, cap_array 14, chopper 18, lpf 12, nog 21, ota_cms
+31, ota_core 24, ptat_ref 16 s). That is over the 1,500 s that the project allows it
+(signoff/pending, ci_time): on the same machine a clean clone of the tree before the gmin change
+(commit 580293f), run the same way just after, took 2267 s, where the CI of that commit had
+taken 1274 s; the runs measured old against new (channel at tt, ripple_eq, the model bench at
+ss_cold) took within 3 % of their former CPU time (design note 70).
 
 The project needs **signoff**, the sign-off tool installed on this machine (`signoff help`):
 `make test` runs `signoff run` whole on each configuration in signoff/ and prints the time each

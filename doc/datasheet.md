@@ -111,7 +111,7 @@ design note 66). The macro that places them and chop_seq is not drawn yet.
 While held (hold high), the output moves by the OTA's offset over the feedback factor (design
 review R9): the hold case of the channel bench (`channel_hold tt`, choppers held in p2 for six
 periods, all cells extracted, chop_seq in ngspice with hold from its pin; sign-off run on commit
-69e58c7) saw the OTA output move by 3.64 mV, about 2.1 C once it reaches the filter output; ready is low for that reason, and when
+69e58c7) saw the OTA output move by 3.64 mV, about 2.0 C once it reaches the filter output; ready is low for that reason, and when
 hold falls chop_seq runs the whole reset sequence again before counting ready anew (second
 review S2; the transfer afterwards is a row of the table below).
 

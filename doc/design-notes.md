@@ -856,11 +856,13 @@ wire loads). A run is named as `BENCH CORNER`, meaning
    - The clocked runs without it: the whole `signoff run signoff/chopthermo.toml` on the tree of
      commit 69e58c7 (2026-12-26 04:01) finished every run with no ngspice error and passed. Run
      time, old and new trees started together (`signoff sim`, user CPU time): channel at tt (four
-     runs) 1595 against 1590 CPU-s, ripple_eq at ff_hot 570 against 585 CPU-s. That whole run took 1871 s (spec
-     1564 s, faults 306 s, the faults phase beside these timing runs); the start-up bench, which
-     never had gmin, took 69 CPU-s at tt, ss_cold and ff_cold where design note 69 recorded 61.
-   - What moved (that run against the CI on 6368b35): transfer at tt -0.436 / -0.453 / -0.510 %
-     at -40 / 27 / 125 C (was -0.241 / -0.314 / -0.425); at the corners ss_cold -0.583 %
+     runs) 1595 against 1590 CPU-s, ripple_eq at ff_hot 570 against 585 CPU-s. That whole run
+     took 1871 s (spec 1564 s, faults 306 s, the faults phase beside these timing runs); the
+     start-up bench, which never had gmin, took 69 CPU-s at tt, ss_cold and ff_cold where design
+     note 69 recorded 61.
+   - What moved (that run, all eight cells extracted, against the CI on 6368b35): transfer at tt
+     -0.436 / -0.453 / -0.510 % at -40 / 27 / 125 C (was -0.241 / -0.314 / -0.425); at the
+     corners ss_cold -0.583 %
      (-0.355), ss_hot -0.657 % (-0.558), ff_hot -0.374 % (-0.301), ff_cold -0.286 % (-0.120); the
      hold row -0.452 % (-0.313); the model's nonlinearity tt 0.057 C (0.067), ss_cold 0.150
      (0.144), ss_hot 0.149 (0.143), ff_hot and ff_cold 0.147 (0.158), ff at 1.08 V 0.146 (0.155);
@@ -871,9 +873,9 @@ wire loads). A run is named as `BENCH CORNER`, meaning
      schematic core of dev_core_sink moved by 0.008 % only (r27 1.02025 to 1.02017; its bow
      0.111 to 0.109 C at tt): that deck writes the core with m= copies, one device a branch,
      where the drawn core has an instance a unit (not studied further).
-   - Datasheet sensitivities, rerun on 69e58c7 (dev_ds_channel, tt, 27 C): supply +0.95 mV/V
-     (535.29 / 535.42 / 535.52 mV at 1.08 / 1.2 / 1.32 V), chopping frequency -0.278 mV/kHz
-     (536.53 / 535.42 / 534.02 mV at 16 / 20 / 25 kHz).
+   - Datasheet sensitivities, rerun on 69e58c7 (dev_ds_channel, tt, 27 C, all eight cells
+     extracted): supply +0.95 mV/V (535.29 / 535.42 / 535.52 mV at 1.08 / 1.2 / 1.32 V),
+     chopping frequency -0.278 mV/kHz (536.53 / 535.42 / 534.02 mV at 16 / 20 / 25 kHz).
    - `make core-mismatch` (60 draws of the schematic core, through the ccia's tt tables of `make
      bench B=model C=tt` on the same tree): on 69e58c7 the channel gives |mean| + 3 sigma
      0.243 C (mean 0.101, sigma 0.047, worst draw 0.291 C), the core alone 0.329 C. The same
@@ -885,3 +887,10 @@ wire loads). A run is named as `BENCH CORNER`, meaning
      before), so the stretch is met at every crossing; the other blocks' figures are as before,
      the drawn core's own row still missed at three crossings (bjt_core_ratio_crossings: its
      cell bench never set gmin).
+   - CI time: a clean clone's `.ci/run` on commit 82cad99 took 2352 s of make test (chopthermo
+     2291 s: spec 1928 s, faults 363 s), over the 1,500 s. A clean clone of 580293f, the commit
+     before this change, run the same way on the same machine right after, took 2267 s (spec
+     1854 s, faults 344 s), where its own CI had taken 1274 s. So the change adds little (nine
+     core_options runs of 5 to 10 s each on two threads, and within 3 % on the runs timed above); the
+     machine is slower, and not steadily (the start-up bench's three runs: 69 CPU-s in one run,
+     88 CPU-s in another 80 minutes later, 61 in design note 69). signoff/pending, ci_time.
