@@ -70,6 +70,11 @@ def key(rel):
     return "cell_" + stem if rel.startswith("benches/cells/") else stem
 
 
+def option_line(words):
+    """The line that stands for the deck's '* @options' marker."""
+    return ".options " + " ".join(words) if words else "* no options"
+
+
 def main():
     header, netlist, folder, temp = br.signoff_env("core_options")
     sets = option_sets()
@@ -78,11 +83,13 @@ def main():
     keys = [key(rel) for rel in sets]
     if len(set(keys)) != len(keys):
         fail("two decks give the same figure name: %s" % ", ".join(sorted(keys)))
+    # each deck's two option lines: as written, and with the conductance options taken out
+    lines = {rel: (option_line(words),
+                   option_line([w for w in words if not CONDUCTANCE.match(w)]))
+             for rel, words in sets.items()}
     jobs = {}
-    for rel, words in sets.items():
-        kept = [w for w in words if not CONDUCTANCE.match(w)]
-        for tag, ws in (("as_written", words), ("kit_gmin", kept)):
-            line = ".options " + " ".join(ws) if ws else "* no options"
+    for rel, pair in lines.items():
+        for tag, line in zip(("as_written", "kit_gmin"), pair):
             if line not in jobs:
                 name = "%s_%s" % (key(rel), tag)
                 jobs[line] = (lambda line=line, name=name:
@@ -94,9 +101,7 @@ def main():
         fail(str(e))
     worst = None  # (shift, dvbe as written, dvbe at the kit's gmin)
     for rel, words in sets.items():
-        kept = [w for w in words if not CONDUCTANCE.match(w)]
-        a, _ = res[".options " + " ".join(words)]
-        b, _ = res[".options " + " ".join(kept) if kept else "* no options"]
+        (a, _), (b, _) = (res[line] for line in lines[rel])
         if "dvbe_mv" not in a or "dvbe_mv" not in b:
             fail("a run for %s printed no dvbe_mv" % rel)
         shift = (a["dvbe_mv"] / b["dvbe_mv"] - 1.0) * 100.0
